@@ -1,0 +1,65 @@
+HARLO transistor templates against the kit device of the same size
+
+* each grid cell in its ring runs beside a kit device written with the same
+* w, l and fingers; both at |vgs| = |vds| = vdd, sources and bodies on the rails
+vdd vdd 0 {vdd}
+
+* nfet cells: drain current through a 0 V sense source
+vn1 vdd dn1 0
+xn1 dn1 vdd 0 0 harlo_nfet_w0p42_l0p5_nf1
+vr1 vdd dr1 0
+xr1 dr1 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 m=1
+vn2 vdd dn2 0
+xn2 dn2 vdd 0 0 harlo_nfet_w2_l1_nf4
+vr2 vdd dr2 0
+xr2 dr2 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 m=4
+vn3 vdd dn3 0
+xn3 dn3 vdd 0 0 harlo_nfet_w5_l2_nf6
+vr3 vdd dr3 0
+xr3 dr3 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 m=6
+vn4 vdd dn4 0
+xn4 dn4 vdd 0 0 harlo_nfet_w20_l4_nf4
+vr4 vdd dr4 0
+xr4 dr4 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=1 m=4
+
+* pfet cells: source and n-well on vdd, gate and drain pulled to ground
+vp1 dp1 0 0
+xp1 dp1 0 vdd vdd harlo_pfet_w0p42_l0p5_nf1
+vq1 dq1 0 0
+xq1 dq1 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 m=1
+vp2 dp2 0 0
+xp2 dp2 0 vdd vdd harlo_pfet_w2_l1_nf4
+vq2 dq2 0 0
+xq2 dq2 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 m=4
+vp3 dp3 0 0
+xp3 dp3 0 vdd vdd harlo_pfet_w5_l2_nf6
+vq3 dq3 0 0
+xq3 dq3 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 m=6
+vp4 dp4 0 0
+xp4 dp4 0 vdd vdd harlo_pfet_w20_l4_nf4
+vq4 dq4 0 0
+xq4 dq4 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 m=4
+
+.control
+set num_threads=1
+op
+let ratio = vector(8)
+let ratio[0] = i(vn1) / i(vr1)
+let ratio[1] = i(vn2) / i(vr2)
+let ratio[2] = i(vn3) / i(vr3)
+let ratio[3] = i(vn4) / i(vr4)
+let ratio[4] = i(vp1) / i(vq1)
+let ratio[5] = i(vp2) / i(vq2)
+let ratio[6] = i(vp3) / i(vq3)
+let ratio[7] = i(vp4) / i(vq4)
+let id_nfet_min_ua = 1e6 * i(vn1)
+let id_pfet_min_ua = 1e6 * i(vp1)
+let id_ratio_min = vecmin(ratio)
+let id_ratio_max = vecmax(ratio)
+echo "id_ratio_min = $&id_ratio_min"
+echo "id_ratio_max = $&id_ratio_max"
+echo "id_nfet_min_ua = $&id_nfet_min_ua"
+echo "id_pfet_min_ua = $&id_pfet_min_ua"
+print ratio
+.endc
+.end

@@ -1,0 +1,76 @@
+"""Build every cell of the size grid: one GDS and one SPICE netlist each.
+
+    python -m harlo.build [--out build] [--backend laygo2|klayout]
+
+Each transistor is drawn in a library of its own and written with only what
+it instantiates, and its ring is written alone as a grid cell too.
+build/backend.txt names the path that each cell took.
+"""
+
+import argparse
+import os
+import sys
+
+from . import backend, netlist, tech
+from .grid import TRANSISTORS
+from .primitives import guarded
+
+
+def build_transistor(kind, w, l, nf, backend_name=None, kit=None):
+    """Draw one grid transistor in its ring; returns (layout, cell, ring)."""
+    layout = backend.new_layout(backend=backend_name, kit=kit)
+    cell, ring = guarded.draw(layout, kind, w, l, nf)
+    return layout, cell, ring
+
+
+def write_cell(layout, cell, subckt, out):
+    layout.write_gds(os.path.join(out, "gds", cell.name + ".gds"), top=cell.name)
+    netlist.write(os.path.join(out, "spice", cell.name + ".spice"), [subckt],
+                  title=f"{cell.name}, written by harlo.netlist")
+
+
+def build_all(out, backend_name=None, kit=None):
+    """Draw the grid into out/gds and out/spice; return {cell: backend path}."""
+    tech.kit(kit)
+    os.makedirs(os.path.join(out, "gds"), exist_ok=True)
+    os.makedirs(os.path.join(out, "spice"), exist_ok=True)
+    paths = {}
+    for kind, w, l, nf in TRANSISTORS:
+        layout, cell, ring = build_transistor(kind, w, l, nf, backend_name, kit)
+        write_cell(layout, cell, netlist.transistor(kind, w, l, nf), out)
+        write_cell(layout, ring, netlist.ring(ring.name), out)
+        paths.update(layout.paths)
+    return paths
+
+
+def grid_cells():
+    """Names of the signed-off grid cells: each transistor in its ring, then the rings."""
+    names, ring_names = [], []
+    for kind, w, l, nf in TRANSISTORS:
+        _, cell, ring = build_transistor(kind, w, l, nf, "klayout")
+        names.append(cell.name)
+        if ring.name not in ring_names:
+            ring_names.append(ring.name)
+    return names + ring_names
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m harlo.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--backend", choices=backend.BACKENDS)
+    parser.add_argument("--kit", help="process kit, default $PDK or sky130A")
+    args = parser.parse_args(argv)
+    try:
+        paths = build_all(args.out, args.backend, args.kit)
+    except (ValueError, RuntimeError) as error:
+        print(f"harlo.build: {error}", file=sys.stderr)
+        return 2
+    with open(os.path.join(args.out, "backend.txt"), "w") as out:
+        for name in sorted(paths):
+            out.write(f"{name} {paths[name]}\n")
+    print(f"built {len(paths)} cells into {args.out}; paths in {args.out}/backend.txt")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

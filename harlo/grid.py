@@ -1,0 +1,9 @@
+"""The size grid of release 0.1: the cells that signoff/harlo.toml signs off."""
+
+# (kind, w per finger um, l um, fingers): the smallest legal device, two mid
+# sizes with several fingers, and one large device
+TRANSISTORS = [
+    (kind, w, l, nf)
+    for kind in ("nfet", "pfet")
+    for (w, l, nf) in ((0.42, 0.5, 1), (2, 1, 4), (5, 2, 6), (20, 4, 4))
+]

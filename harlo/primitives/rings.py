@@ -1,0 +1,97 @@
+"""Tap guard rings: a p+ ring in the substrate or an n+ ring in an n-well.
+
+The origin is the lower-left inner corner of the ring. The tap, li and met1
+are each drawn as four sides, contacted along the straight parts. Thick oxide
+covers the ring and everything inside it, and an n+ ring brings the n-well of
+the devices it guards.
+"""
+
+from ..tech.rules import GENERATOR, RULES
+from ..templates.names import length_name
+
+KINDS = {"p": "psdm", "n": "nsdm"}
+
+
+def cell_name(kind, inner_w, inner_h):
+    if kind not in KINDS:
+        raise ValueError(f"unknown ring kind '{kind}', expected p or n")
+    return f"harlo_{kind}tapring_{length_name(inner_w / 1000)}x{length_name(inner_h / 1000)}"
+
+
+def sides(x0, y0, x1, y1, width):
+    """The four sides of a ring whose inner box is (x0, y0, x1, y1)."""
+    return [
+        (x0 - width, y0 - width, x1 + width, y0),
+        (x0 - width, y1, x1 + width, y1 + width),
+        (x0 - width, y0, x0, y1),
+        (x1, y0, x1 + width, y1),
+    ]
+
+
+def cuts(lo, hi, size, space):
+    """Contact positions along one straight side, centred in [lo, hi].
+
+    The run keeps one contact spacing clear of each corner, because the
+    contacts of the two sides meeting there would otherwise sit diagonally
+    closer than the spacing rule.
+    """
+    lo, hi = lo + space, hi - space
+    count = max(0, (hi - lo - size) // (size + space) + 1)
+    span = count * size + (count - 1) * space
+    start = lo + (hi - lo - span) // 2
+    start -= start % 5
+    return [start + k * (size + space) for k in range(count)]
+
+
+def draw(layout, kind, inner_w, inner_h, name=None):
+    """A tap ring around an inner box of inner_w x inner_h nanometres."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown ring kind '{kind}', expected p or n")
+    if inner_w < 2 * RULES["licon.1"] or inner_h < 2 * RULES["licon.1"]:
+        raise ValueError(f"ring inner box {inner_w} x {inner_h} nm is too small to contact")
+    if inner_w % 5 or inner_h % 5:
+        raise ValueError("ring inner box is off the 5 nm grid")
+    cell = layout.cell(name or cell_name(kind, inner_w, inner_h))
+    width = GENERATOR["ring_width"]
+    box = (0, 0, inner_w, inner_h)
+
+    for side in sides(*box, width):
+        cell.rect("tap", side)
+        cell.rect("li", side)
+    sides_m1 = sides(*box, width)
+    for side in sides_m1[1:]:
+        cell.rect("met1", side)
+    cell.pin("B", "met1", sides_m1[0])
+
+    # contacts on the straight parts of each side, none in the corners
+    size, centre = RULES["licon.1"], width // 2
+    mid = -width + centre - size // 2
+    for x in cuts(0, inner_w, size, RULES["licon.2"]):
+        for y in (mid, inner_h + centre - size // 2):
+            cell.rect("licon", (x, y, x + size, y + size))
+    for y in cuts(0, inner_h, size, RULES["licon.2"]):
+        for x in (mid, inner_w + centre - size // 2):
+            cell.rect("licon", (x, y, x + size, y + size))
+    size = RULES["ct.1"]
+    for x in cuts(0, inner_w, size, RULES["ct.2"]):
+        for y in (mid, inner_h + centre - size // 2):
+            cell.rect("mcon", (x, y, x + size, y + size))
+    for y in cuts(0, inner_h, size, RULES["ct.2"]):
+        for x in (mid, inner_w + centre - size // 2):
+            cell.rect("mcon", (x, y, x + size, y + size))
+
+    # implant over the tap, inside and out
+    enc = RULES["psd.5a"]
+    for side in sides(enc, enc, inner_w - enc, inner_h - enc, width + 2 * enc):
+        cell.rect(KINDS[kind], side)
+
+    outer = (-width, -width, inner_w + width, inner_h + width)
+    if kind == "n":
+        enc = RULES["difftap.19"]
+        outer = (outer[0] - enc, outer[1] - enc, outer[2] + enc, outer[3] + enc)
+        cell.rect("nwell", outer)
+    else:
+        enc = RULES["hvi.enc"]
+        outer = (outer[0] - enc, outer[1] - enc, outer[2] + enc, outer[3] + enc)
+    cell.rect("hvi", outer)
+    return cell

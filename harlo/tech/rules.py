@@ -1,0 +1,117 @@
+"""Rule values of sky130A used by the HARLO generators, in nanometres.
+
+Each entry is keyed by the rule's name in the SkyWater periphery rules (or,
+for rules that only Magic states, the name Magic prints with the check).
+Values that are a generator's choice and not a rule are in GENERATOR below.
+"""
+
+KIT = "sky130A"
+GRID = 5  # x.1b, manufacturing grid
+
+RULES = {
+    # poly
+    "poly.1a": 150,    # poly width
+    "poly.2": 210,     # poly spacing
+    "poly.4": 75,      # field poly to diffusion
+    "poly.5": 55,      # field poly to tap
+    "poly.7": 250,     # diffusion extension beyond a gate
+    "poly.8": 130,     # poly extension beyond a gate
+    "poly.13": 500,    # thick-oxide gate length
+    # diffusion and tap
+    "difftap.2": 420,  # transistor width
+    "difftap.3": 270,  # thick-oxide diffusion to tap
+    "difftap.14": 290,  # thick-oxide diffusion width
+    "difftap.15a": 300,  # thick-oxide diffusion spacing
+    "difftap.15b": 370,  # thick-oxide n+ diffusion to p+ tap
+    "difftap.19": 330,  # n-well enclosure of a thick-oxide n+ tap
+    "difftap.20": 760,  # thick-oxide diffusion in n-well to p+ tap
+    "difftap.pdiff_nwell": 330,  # n-well enclosure of thick-oxide p+ diffusion
+    "difftap.ndiff_nwell": 340,  # thick-oxide n+ diffusion to n-well
+    "difftap.ptap_nwell": 130,  # thick-oxide p+ tap to n-well
+    # contacts
+    "licon.1": 170,    # licon size
+    "licon.2": 170,    # licon spacing
+    "licon.5a": 40,    # diffusion enclosure of licon
+    "licon.5c": 60,    # diffusion enclosure of licon, two opposite sides
+    "licon.7": 120,    # tap enclosure of licon, two opposite sides
+    "licon.8": 50,     # poly enclosure of licon
+    "licon.8a": 80,    # poly enclosure of licon, two opposite sides
+    "licon.9": 235,    # poly licon to p+ diffusion
+    "licon.11": 55,    # diffusion licon to gate
+    "licon.14": 190,   # poly licon to diffusion
+    "licon.15": 100,   # npc enclosure of a poly licon
+    # local interconnect
+    "li.1": 170,       # li width
+    "li.3": 170,       # li spacing
+    "li.5": 80,        # li enclosure of licon, two opposite sides
+    "li.6": 56100,     # li area, nm2 / 1000 (0.0561 um2)
+    "ct.1": 170,       # mcon size
+    "ct.2": 190,       # mcon spacing
+    # metal 1
+    "m1.1": 140,       # met1 width
+    "m1.2": 140,       # met1 spacing
+    "m1.4": 30,        # met1 enclosure of mcon
+    "m1.5": 60,        # met1 enclosure of mcon, two opposite sides
+    "m1.6": 83000,     # met1 area, nm2 / 1000 (0.083 um2)
+    # wells and implants
+    "nwell.1": 840,    # n-well width
+    "nwell.2a": 1270,  # n-well spacing
+    "nwell.mv": 2000,  # spacing of thick-oxide n-wells
+    "nsd.1": 380,      # nsdm width
+    "nsd.2": 380,      # nsdm spacing
+    "nsd.5a": 125,     # nsdm enclosure of diffusion
+    "psd.1": 380,      # psdm width
+    "psd.5a": 125,     # psdm enclosure of diffusion
+    "npc.1": 270,      # npc width
+    "hvi.1": 600,      # hvi width
+    "hvi.2a": 700,     # hvi spacing
+    "hvi.enc": 185,    # hvi enclosure of thick-oxide diffusion
+    "hvntm.1": 700,    # hvntm width
+    "hvntm.2": 700,    # hvntm spacing
+    "hvntm.3": 185,    # hvntm enclosure of thick-oxide n+ diffusion
+}
+
+# generator choices built on the rules above
+GENERATOR = {
+    # gate to gate across a contacted source or drain; poly.4 plus the end
+    # extension below, so that a dummy gate at the same pitch clears the diffusion
+    "sd_gap": 370,
+    # diffusion beyond the outer gates: licon.11 + licon.1 + licon.5a rounded up
+    "sd_end": 290,
+    # contacted poly strap height: licon.1 + 2 * licon.8a
+    "strap": 330,
+    # tap ring width: licon.1 + 2 * licon.7
+    "ring_width": 410,
+    # clearance between a device's outline and the inner edge of its ring
+    "ring_clear": 300,
+    # metal bar height for the source, drain and gate straps
+    "bar": 290,
+    "bar_gap": 400,
+}
+
+# model limits of the thick-oxide devices
+DEVICE = {
+    "l_min": 500,
+    "l_max": 20000,   # longest gate the model bins accept
+    "w_min": 420,
+    "w_max": 100000,
+    "nf_max": 64,
+}
+
+
+def rule(name):
+    """Return the value of a named rule in nanometres."""
+    if name in RULES:
+        return RULES[name]
+    if name in GENERATOR:
+        return GENERATOR[name]
+    raise KeyError(f"no rule named '{name}' for {KIT}")
+
+
+def snap(value, grid=GRID):
+    """Round a length in nanometres up to the manufacturing grid."""
+    return -(-int(round(value)) // grid) * grid
+
+
+def snap_down(value, grid=GRID):
+    return (int(round(value)) // grid) * grid

@@ -1,0 +1,162 @@
+"""Multi-finger thick-oxide transistor templates, nfet_g5v0d10v5 and pfet_g5v0d10v5.
+
+The cell origin is the lower-left corner of the diffusion. Gates run vertically.
+Sources and drains alternate from the left (source first), sources strap to a
+met1 bar below the diffusion and drains to one above it. The gates rise past
+the drain bar to a contacted poly strap with the gate bar on met1. One
+unconnected dummy gate sits at the gate pitch beyond each end of the diffusion.
+"""
+
+from ..tech.rules import DEVICE, GENERATOR, RULES, snap, snap_down
+from .names import length_name
+
+MODELS = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+
+
+def to_nm(value_um, what):
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise ValueError(f"{what} must be a number in um, got {value_um!r}")
+    nm = round(value_um * 1000)
+    if abs(nm - value_um * 1000) > 1e-6 or nm % 5:
+        raise ValueError(f"{what} = {value_um} um is not on the 5 nm grid")
+    return int(nm)
+
+
+def check_params(kind, w, l, nf):
+    """Validate template parameters; w and l in um. Returns (w_nm, l_nm, nf)."""
+    if kind not in MODELS:
+        raise ValueError(f"unknown transistor kind '{kind}', expected nfet or pfet")
+    w_nm = to_nm(w, "w")
+    l_nm = to_nm(l, "l")
+    if w_nm < DEVICE["w_min"]:
+        raise ValueError(f"w = {w} um is below the {DEVICE['w_min'] / 1000} um minimum (difftap.2)")
+    if w_nm > DEVICE["w_max"]:
+        raise ValueError(f"w = {w} um is above the {DEVICE['w_max'] / 1000} um a finger may have")
+    if l_nm < DEVICE["l_min"]:
+        raise ValueError(f"l = {l} um is below the {DEVICE['l_min'] / 1000} um thick-oxide minimum (poly.13)")
+    if l_nm > DEVICE["l_max"]:
+        raise ValueError(f"l = {l} um is above the {DEVICE['l_max'] / 1000} um that the model bins accept")
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"nf must be a whole number of fingers of at least 1, got {nf!r}")
+    if nf > DEVICE["nf_max"]:
+        raise ValueError(f"nf = {nf} is above the {DEVICE['nf_max']} fingers a template draws")
+    return w_nm, l_nm, nf
+
+
+def cell_name(kind, w, l, nf):
+    check_params(kind, w, l, nf)
+    return f"harlo_{kind}_w{length_name(w)}_l{length_name(l)}_nf{nf}"
+
+
+class MosGeometry:
+    """Coordinates of one transistor template, in nanometres."""
+
+    def __init__(self, kind, w_nm, l_nm, nf):
+        self.kind, self.w, self.l, self.nf = kind, w_nm, l_nm, nf
+        gap, end = GENERATOR["sd_gap"], GENERATOR["sd_end"]
+        self.pitch = l_nm + gap
+        self.gates = [(end + i * self.pitch, end + i * self.pitch + l_nm) for i in range(nf)]
+        self.diff = (0, 0, 2 * end + nf * l_nm + (nf - 1) * gap, w_nm)
+        right = self.diff[2]
+        # contact column centres: the end regions are centred, the inner ones sit mid-gap
+        self.columns = [end // 2]
+        for i in range(1, nf):
+            self.columns.append(self.gates[i - 1][1] + gap // 2)
+        self.columns.append(right - end // 2)
+        self.dummies = [(end - gap - l_nm, end - gap), (right + gap - end, right + gap - end + l_nm)]
+        self.bar_low = (-GENERATOR["bar_gap"] - GENERATOR["bar"], -GENERATOR["bar_gap"])
+        self.bar_high = (w_nm + GENERATOR["bar_gap"], w_nm + GENERATOR["bar_gap"] + GENERATOR["bar"])
+        # gate strap clears the drain bar by more than m1.2 with the gate bar's enclosure
+        self.strap_y = w_nm + GENERATOR["bar_gap"] + GENERATOR["bar"] + 110
+        self.net = ["S" if j % 2 == 0 else "D" for j in range(nf + 1)]
+
+
+def contact_row(lo, hi, size, space, margin):
+    """Positions of as many contacts as fit in [lo + margin, hi - margin], centred."""
+    room = hi - lo - 2 * margin
+    count = max(1, (room - size) // (size + space) + 1)
+    span = count * size + (count - 1) * space
+    start = snap_down(lo + (hi - lo - span) // 2)
+    return [start + k * (size + space) for k in range(count)]
+
+
+def draw(layout, kind, w, l, nf, name=None):
+    """Draw the bare transistor (no guard ring) and return its canvas. w and l in um."""
+    w_nm, l_nm, nf = check_params(kind, w, l, nf)
+    name = name or cell_name(kind, w, l, nf) + "_dev"
+    geo = MosGeometry(kind, w_nm, l_nm, nf)
+    cell = layout.cell(name)
+    size, half = RULES["licon.1"], RULES["licon.1"] // 2
+    x0, y0, x1, y1 = geo.diff
+
+    cell.rect("diff", geo.diff)
+
+    # gates and dummies
+    top = geo.strap_y + GENERATOR["strap"]
+    for left, right in geo.gates:
+        cell.rect("poly", (left, -RULES["poly.8"], right, top))
+    for left, right in geo.dummies:
+        cell.rect("poly", (left, -RULES["poly.8"], right, y1 + RULES["poly.8"]))
+
+    # source and drain columns
+    rows = contact_row(y0, y1, size, RULES["licon.2"], RULES["licon.5c"])
+    li_lo = rows[0] - RULES["li.5"]
+    li_hi = rows[-1] + size + RULES["li.5"]
+    if li_hi - li_lo < 400:
+        grow = snap((400 - (li_hi - li_lo)) / 2)
+        li_lo, li_hi = li_lo - grow, li_hi + grow
+    mcons = contact_row(li_lo, li_hi, RULES["ct.1"], RULES["ct.2"], 0)
+    for cx, net in zip(geo.columns, geo.net):
+        for y in rows:
+            cell.rect("licon", (cx - half, y, cx + half, y + size))
+        cell.rect("li", (cx - half, li_lo, cx + half, li_hi))
+        for y in mcons:
+            cell.rect("mcon", (cx - half, y, cx + half, y + RULES["ct.1"]))
+        m1_lo = mcons[0] - RULES["m1.5"]
+        m1_hi = mcons[-1] + RULES["ct.1"] + RULES["m1.5"]
+        if net == "S":
+            m1_lo = geo.bar_low[0]
+        else:
+            m1_hi = geo.bar_high[1]
+        cell.rect("met1", (cx - half - RULES["m1.4"], m1_lo, cx + half + RULES["m1.4"], m1_hi))
+
+    # source and drain bars
+    for net, (lo, hi) in (("S", geo.bar_low), ("D", geo.bar_high)):
+        xs = [cx for cx, n in zip(geo.columns, geo.net) if n == net]
+        left = min(xs) - half - RULES["m1.4"]
+        right = max(xs) + half + RULES["m1.4"]
+        cell.pin(net, "met1", (min(left, x0), lo, max(right, x1), hi))
+
+    # gate strap: poly, licon, li, mcon and the gate bar
+    ys = geo.strap_y
+    cell.rect("poly", (geo.gates[0][0], ys, geo.gates[-1][1], ys + GENERATOR["strap"]))
+    cy = ys + RULES["licon.8a"]
+    centres = [(left + right) // 2 for left, right in geo.gates]
+    for cx in centres:
+        cell.rect("licon", (cx - half, cy, cx + half, cy + size))
+        cell.rect("mcon", (cx - half, cy, cx + half, cy + size))
+    cell.rect("npc", (centres[0] - half - RULES["licon.15"], cy - RULES["licon.15"],
+                      centres[-1] + half + RULES["licon.15"], cy + size + RULES["licon.15"]))
+    cell.rect("li", (centres[0] - half - RULES["li.5"], cy - 40,
+                     centres[-1] + half + RULES["li.5"], cy + size + 40))
+    cell.pin("G", "met1", (min(x0, centres[0] - half - RULES["m1.5"]), cy - RULES["m1.4"],
+                           max(x1, centres[-1] + half + RULES["m1.5"]), cy + size + RULES["m1.4"]))
+
+    # implants, thick oxide and well
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    enc = RULES["nsd.5a"]
+    cell.rect(implant, (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
+    if kind == "nfet":
+        enc = RULES["hvntm.3"]
+        cell.rect("hvntm", (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
+    else:
+        enc = RULES["difftap.pdiff_nwell"]
+        cell.rect("nwell", (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
+    core = cell.bbox()
+    enc = RULES["hvi.enc"]
+    cell.rect("hvi", (core[0], core[1], core[2], core[3]))
+    cell.rect("hvi", (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
+    return cell
