@@ -101,7 +101,14 @@ class Canvas(ABC):
         """Place child with its origin on placement-grid point mn."""
         if transform not in TRANSFORMS:
             raise ValueError(f"unknown transform '{transform}', expected one of {TRANSFORMS}")
-        name = name or f"I{len(self.placements)}"
+        taken = {placement.name for placement in self.placements}
+        if name is None:
+            index = len(self.placements)
+            while f"I{index}" in taken:
+                index += 1
+            name = f"I{index}"
+        elif name in taken:
+            raise ValueError(f"cell '{self.name}' already has an instance named '{name}'")
         xy = self._place(child, mn, transform, name)
         placement = Placement(child, xy, transform, name)
         self.placements.append(placement)

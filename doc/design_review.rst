@@ -1,0 +1,112 @@
+Design review findings
+======================
+
+The plan of HARLO and hvamp was reviewed once before design work began, and a
+second review of the plan and the specification added two cases. Each row
+below gives the failing case in short, its severity, the fix taken into the
+plan or the design, and the test or run that covers it. A finding whose test
+belongs to a later release names that release, and its row stays in
+``signoff/pending`` until the test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An nfet cascode holding about 8.5 V in the floating mirror's reference
+       makes body current 1.3 to 2.8 times its channel current, and the 1:10
+       output copies it, so IDDHV came out at 31 to 77 µA against 15 µA.
+     - high
+     - No nfet whose current is copied or reaches VSS holds more than about
+       4 V, no pfet more than about 5 V unless its n-well is on its own
+       source. Output and reference branches use the MP1, MP2, MNC2, MNC1,
+       MN16 stack at 7 µA, and IDDHV is budgeted from terminal currents.
+     - Release 0.2: the iddhv row at every corner and at IBIAS ±20 %, a
+       sizing test of the reference current across VOUT, and the SOA check's
+       body-current ratio. Open as ``hvamp:spec:iddhv``.
+   * - 2
+     - With the whole loop inside hvamp and no port between the string and
+       the input, no Tian probe can cut the loop, so neither the pm row nor
+       the Miller fault can be judged.
+     - high
+     - FB and INN are ports. The parent straps them, benches join them with a
+       0 V source, and the loop bench puts its probe between them.
+     - The ports are listed in ``signoff/hvamp.toml``. Release 0.2: the loop
+       bench on the schematic and the extraction. Open as ``hvamp:spec:pm``.
+   * - 3
+     - The body capacitance of each string unit sits across the unit, and the
+       Miller taps at 4/11 and 8/11 add zeros near 11 and 15 kHz, so the
+       phase margin stays between 73° and 85° even with CC halved and the
+       planted fault cannot fail.
+     - high
+     - Phase margin is taken from a simulation of the tapped network. CC is
+       set from a sweep for 60° to 65° at the worst corner (about 2 pF each)
+       and never lowered to make the fault show.
+     - Release 0.2: the loop bench at CC and CC/2 at three corners and the
+       Miller fault entry. Open as ``hvamp:faults:miller_half``.
+   * - 4
+     - laygo2 0.6.9 writes GDS only through gdspy, which drops instance
+       transforms and arrays and port labels, so its GDS cannot match the
+       klayout.db path and carries no labels for LVS.
+     - medium
+     - laygo2 gives the grids, templates and placement; its database is
+       translated to klayout.db, which writes the GDS on both paths.
+     - ``tests/test_backends.py``: every grid cell through both paths, and a
+       cell with R0, MX, MY and R180 instances, with an empty XOR. Runs in CI.
+   * - 5
+     - The kit's Vt mismatch coefficients were read as pair values. With
+       600 µm² input pfets and 200 µm² load nfets the 3σ output offset is
+       34 to 35 mV against 29 mV.
+     - medium
+     - About 1000 µm² per input pfet (50/20) and 500 µm² per load nfet, for
+       about 25 mV at 3σ.
+     - Release 0.2: the offset row over 30 samples and a sizing test that
+       refuses the old sizes. The offset row is a stretch row, which signoff
+       prints as not measured and does not accept as a pending row, so it is
+       named in a comment of ``signoff/pending``.
+   * - 6
+     - A DAC ending at 0.82 V needs a gain of at least 10.976 to reach 9.0 V,
+       and about 16 % of parts would stop short. Corners carry no mismatch,
+       so no corner run shows it.
+     - medium
+     - The dc sweep runs VIN from 0 V to 0.9 V, vout_mc_low and vout_mc_high
+       hold the range in every sample, and the DAC must reach a top code
+       high enough for the slowest passing part (second review, case 1).
+     - Release 0.2: the vout_mc rows. Open as ``hvamp:spec:vout_mc_low`` and
+       ``hvamp:spec:vout_mc_high``.
+   * - 7
+     - A deep n-well ring is an n+ ring and a p+ ring that never touch, and an
+       n+ ring sits in its own pfets' n-well, so a check of "one tap polygon
+       with one hole, no well inside" rejects correct rings.
+     - medium
+     - The ring check judges each implant on its own (tap under psdm, tap
+       under nsdm), each closed with one hole, with the guarded diffusion in
+       the hole.
+     - ``harlo/checks/rings.py`` with ``tests/test_rings.py`` for the tap
+       rings. Release 0.1 (deep n-well ring): the four gap patches as
+       ``[[fault]]`` entries, open as ``harlo:faults:ring_gap_*``.
+   * - 2.1
+     - A part at the low edge of the gain window (10.89) reaches only
+       8.995 V from a DAC top code of 0.826 V, and 8.970 V with a −25 mV
+       offset. The stated 0.82 V gives 8.93 V.
+     - medium
+     - The DAC must reach at least 0.830 V after its own errors, which is
+       9.029 V divided by 10.89. ``doc/hvamp.rst`` states it in the VIN row.
+     - Release 0.2: the dc bench must show vout_max of 9.0 V or more at
+       VIN = 0.830 V in every sample. Open in the ``hvamp:spec:vout_mc_high``
+       row.
+   * - 2.2
+     - Resistors and MIM capacitors vary apart, so high R with low C at
+       −40 °C and IBIAS +20 % raises the crossover to about 0.81 of the
+       inverting-input pole, about 51° of margin, and no listed corner runs
+       the loop bench there.
+     - medium
+     - The loop bench also runs at high res with low cap at −40 °C with IBIAS
+       at +20 %, and CC is chosen so that this case holds 55° too.
+     - Release 0.2: the loop bench at that crossing. Open in the
+       ``hvamp:spec:pm`` row.

@@ -1,0 +1,82 @@
+# HARLO
+
+HARLO (High-voltage Analog Row-Laid Objects) is a Python library of layout
+templates, grids and primitives for the SKY130 5 V devices, and the blocks of
+a MEMS gyroscope interface drawn with it. Every layout and netlist is built
+from source, for the sky130A process under `$PDK_ROOT` only.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| command | effect |
+| --- | --- |
+| `make` | creates `.venv`, installs the Python packages of `requirements.txt`, and builds every GDS and SPICE netlist of the size grid into `build/` |
+| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`) |
+
+`.ci/run` installs what it needs, runs `make` and then `make test`, and
+prints the drawing paths and `signoff/pending`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command (`signoff help`), with
+Magic, netgen, KLayout and ngspice, and the sky130A kit in `$PDK_ROOT`. It
+runs the kit's KLayout deck, Magic's full rules, netgen LVS against the
+netlists that HARLO writes, extraction and the benches. The last line of a
+run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending` with its
+reason. That file is the one list of open items.
+
+Today both configurations end in `SIGNOFF OPEN`. In `signoff/harlo.toml`
+every transistor cell of the size grid passes drc, lvs, pex and the template
+drive bench. The tap rings alone pass drc and pex, but signoff's lvs refuses a
+cell whose schematic holds no device, so their lvs stays open with a `tool:`
+reason and the ring check (`harlo/checks/rings.py`, `tests/test_rings.py`)
+stands in. The passive templates, the resistor-ratio array, the deep n-well
+ring, the matched primitives and the ring faults are listed as not drawn yet.
+Every row of `signoff/hvamp.toml` is open because hvamp is not designed yet.
+
+## Drawing paths
+
+Generators draw through one interface, `harlo.backend`, with two paths
+behind it. The laygo2 path uses laygo2's grids, templates and placement and
+translates its database to klayout.db. The klayout.db path uses HARLO's own
+grid classes. Both write GDS with klayout.db, never with laygo2's gdspy
+exporter. `HARLO_BACKEND=laygo2|klayout` forces a path, and without it laygo2
+is used wherever it imports. Every build writes `build/backend.txt` with the
+path each cell took. In CI every cell takes the laygo2 path, as
+`build/backend.txt` shows, and `tests/test_backends.py` builds every grid cell
+through both paths and requires an empty XOR of the two GDS files.
+
+## Layout of the repository
+
+| path | content |
+| --- | --- |
+| `harlo/tech/` | sky130A layer map, rule values with their rule names, grids |
+| `harlo/backend/` | the drawing interface, the laygo2 path and the klayout.db path |
+| `harlo/templates/` | the nfet_g5v0d10v5 and pfet_g5v0d10v5 templates |
+| `harlo/primitives/` | tap guard rings, a transistor in its own ring |
+| `harlo/netlist.py` | SPICE writer |
+| `harlo/checks/` | the ring check |
+| `harlo/grid.py` | the size grid of release 0.1 |
+| `benches/` | ngspice decks run by signoff |
+| `signoff/` | configurations, the locked limits, `pending` |
+| `tests/` | pytest suites; `tests/cases/` holds inputs written here |
+| `doc/` | the design review table, block descriptions |
+
+## Templates
+
+| template | parameters | pins |
+| --- | --- | --- |
+| `nfet_g5v0d10v5` | w per finger (0.42 µm to 100 µm), l (0.5 µm to 20 µm), nf (1 to 64) | D G S, B on the ring |
+| `pfet_g5v0d10v5` | as above | D G S, B on the ring |
+
+A transistor template places its fingers at one gate pitch with a dummy gate
+at each end, straps sources to a met1 bar below the diffusion and drains to
+one above, and brings its gates to a contacted poly strap with the gate bar on
+met1. It carries thick oxide (hvi), its source and drain implant, the n+ tip
+implant (hvntm) of the nfet and the n-well of the pfet. The size-grid cell
+`harlo_<kind>_w<w>_l<l>_nf<nf>` places it inside a p+ tap ring (nfet) or an
+n+ tap ring in n-well (pfet), which is the B pin. The netlist writer gives
+each cell one line with the kit's model, the per-finger w and l, nf=1 and m
+equal to the finger count, which is what Magic extracts.
