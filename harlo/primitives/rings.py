@@ -43,6 +43,19 @@ def cuts(lo, hi, size, space):
     return [start + k * (size + space) for k in range(count)]
 
 
+def contact_sides(cell, layer, size, space, inner_w, inner_h, width):
+    """A row of contacts along the centre line of each side."""
+    low = -width + width // 2 - size // 2
+    high_x = inner_w + width // 2 - size // 2
+    high_y = inner_h + width // 2 - size // 2
+    for x in cuts(0, inner_w, size, space):
+        for y in (low, high_y):
+            cell.rect(layer, (x, y, x + size, y + size))
+    for y in cuts(0, inner_h, size, space):
+        for x in (low, high_x):
+            cell.rect(layer, (x, y, x + size, y + size))
+
+
 def draw(layout, kind, inner_w, inner_h, name=None):
     """A tap ring around an inner box of inner_w x inner_h nanometres."""
     if kind not in KINDS:
@@ -64,21 +77,8 @@ def draw(layout, kind, inner_w, inner_h, name=None):
     cell.pin("B", "met1", sides_m1[0])
 
     # contacts on the straight parts of each side, none in the corners
-    size, centre = RULES["licon.1"], width // 2
-    mid = -width + centre - size // 2
-    for x in cuts(0, inner_w, size, RULES["licon.2"]):
-        for y in (mid, inner_h + centre - size // 2):
-            cell.rect("licon", (x, y, x + size, y + size))
-    for y in cuts(0, inner_h, size, RULES["licon.2"]):
-        for x in (mid, inner_w + centre - size // 2):
-            cell.rect("licon", (x, y, x + size, y + size))
-    size = RULES["ct.1"]
-    for x in cuts(0, inner_w, size, RULES["ct.2"]):
-        for y in (mid, inner_h + centre - size // 2):
-            cell.rect("mcon", (x, y, x + size, y + size))
-    for y in cuts(0, inner_h, size, RULES["ct.2"]):
-        for x in (mid, inner_w + centre - size // 2):
-            cell.rect("mcon", (x, y, x + size, y + size))
+    contact_sides(cell, "licon", RULES["licon.1"], RULES["licon.2"], inner_w, inner_h, width)
+    contact_sides(cell, "mcon", RULES["ct.1"], RULES["ct.2"], inner_w, inner_h, width)
 
     # implant over the tap, inside and out
     enc = RULES["psd.5a"]
