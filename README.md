@@ -80,3 +80,30 @@ implant (hvntm) of the nfet and the n-well of the pfet. The size-grid cell
 n+ tap ring in n-well (pfet), which is the B pin. The netlist writer gives
 each cell one line with the kit's model, the per-finger w and l, nf=1 and m
 equal to the finger count, which is what Magic extracts.
+
+## Template drive
+
+The bench `benches/harlo_dev.sp` runs every grid transistor, extracted by
+signoff with wiring resistance and capacitance, beside the kit device of the
+same size at |Vgs| = |Vds| = VDD, and prints the ratio of the two drain
+currents. The project's own rows in `signoff/harlo.toml` require every ratio
+to lie between 0.90 and 1.0 at every corner, which catches a template that
+loses contacts along its source or drain columns. The table gives the ratios
+of `signoff sim signoff/harlo.toml dev --corner CORNER` at commit 79f2ee5.
+
+| cell | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| harlo_nfet_w0p42_l0p5_nf1 | 0.979 | 0.979 | 0.979 |
+| harlo_nfet_w2_l1_nf4 | 0.974 | 0.972 | 0.978 |
+| harlo_nfet_w5_l2_nf6 | 0.972 | 0.968 | 0.978 |
+| harlo_nfet_w20_l4_nf4 | 0.941 | 0.928 | 0.956 |
+| harlo_pfet_w0p42_l0p5_nf1 | 0.963 | 0.963 | 0.963 |
+| harlo_pfet_w2_l1_nf4 | 0.970 | 0.969 | 0.972 |
+| harlo_pfet_w5_l2_nf6 | 0.977 | 0.974 | 0.979 |
+| harlo_pfet_w20_l4_nf4 | 0.961 | 0.957 | 0.966 |
+
+The loss is largest in the 20/4 nfet with four fingers. In its extraction the
+two outer source columns reach the source bar through about 89 Ω each, against
+about 8 Ω for the shared inner column. The cause has not been traced yet, and
+widening the source and drain bars to 2 µm moved the ss_cold ratio only from
+0.928 to 0.929.
