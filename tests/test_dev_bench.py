@@ -5,7 +5,8 @@ import subprocess
 
 import pytest
 
-from harlo.build import grid_cells
+from harlo.grid import TRANSISTORS
+from harlo.templates import mos
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -25,8 +26,8 @@ def run_bench(tmp_path, root, built, replaced=None, drop=()):
         with open(os.path.join(CASES, replaced)) as case:
             swapped = set(re.findall(r"^\.subckt (\S+)", case.read(), re.M))
     lines = [title, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".param vdd=3.3"]
-    for name in grid_cells():
-        if "fet_" in name and name not in swapped and name not in drop:
+    for name in (mos.cell_name(*size) for size in TRANSISTORS):
+        if name not in swapped and name not in drop:
             lines.append(f".include {built}/spice/{name}.spice")
     if replaced:
         lines.append(f".include {os.path.join(CASES, replaced)}")
@@ -63,3 +64,9 @@ def test_missing_cell_gives_no_figure(tmp_path, root, built):
     run, figures = run_bench(tmp_path, root, built, drop=("harlo_pfet_w20_l4_nf4",))
     assert run.returncode != 0
     assert "id_ratio_min" not in figures
+
+
+def test_deck_runs_every_grid_transistor(root):
+    with open(os.path.join(root, "benches", "harlo_dev.sp")) as deck:
+        cells = re.findall(r"^x\w+ \S+ \S+ \S+ \S+ (harlo_\S+)$", deck.read(), re.M)
+    assert sorted(cells) == sorted(mos.cell_name(*size) for size in TRANSISTORS)

@@ -79,3 +79,11 @@ def test_finger_geometry(nf):
 def test_cell_names():
     assert mos.cell_name("nfet", 0.42, 0.5, 1) == "harlo_nfet_w0p42_l0p5_nf1"
     assert mos.cell_name("pfet", 20, 4, 4) == "harlo_pfet_w20_l4_nf4"
+
+
+def test_signoff_lists_every_grid_cell(root):
+    import tomllib
+    from harlo.build import grid_cells
+    with open(f"{root}/signoff/harlo.toml", "rb") as config:
+        listed = tomllib.load(config)["library"]["cells"]
+    assert set(grid_cells()) <= set(listed)
