@@ -10,6 +10,8 @@ from ..tech.rules import GENERATOR, RULES
 from ..templates.names import length_name
 
 KINDS = {"p": "psdm", "n": "nsdm"}
+# implant enclosure of a tap, by ring kind
+IMPLANT_RULE = {"p": "psd.5b", "n": "nsd.5b"}
 
 
 def cell_name(kind, inner_w, inner_h):
@@ -81,17 +83,17 @@ def draw(layout, kind, inner_w, inner_h, name=None):
     contact_sides(cell, "mcon", RULES["ct.1"], RULES["ct.2"], inner_w, inner_h, width)
 
     # implant over the tap, inside and out
-    enc = RULES["psd.5a"]
+    enc = RULES[IMPLANT_RULE[kind]]
     for side in sides(enc, enc, inner_w - enc, inner_h - enc, width + 2 * enc):
         cell.rect(KINDS[kind], side)
 
     outer = (-width, -width, inner_w + width, inner_h + width)
     if kind == "n":
-        enc = RULES["difftap.19"]
+        enc = RULES["hvdifftap.19"]
         outer = (outer[0] - enc, outer[1] - enc, outer[2] + enc, outer[3] + enc)
         cell.rect("nwell", outer)
     else:
-        enc = RULES["hvi.enc"]
+        enc = GENERATOR["hvi_enclosure"]
         outer = (outer[0] - enc, outer[1] - enc, outer[2] + enc, outer[3] + enc)
     cell.rect("hvi", outer)
     return cell

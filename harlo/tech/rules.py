@@ -1,8 +1,9 @@
 """Rule values of sky130A used by the HARLO generators, in nanometres.
 
-Each entry is keyed by the rule's name in the SkyWater periphery rules (or,
-for rules that only Magic states, the name Magic prints with the check).
-Values that are a generator's choice and not a rule are in GENERATOR below.
+Each entry of RULES is keyed by the rule's name in the SkyWater SKY130 PDK
+documentation (Periphery rules). The thick-oxide rules carry their hv names
+(hvdifftap, hvnwell, hvpoly), which Magic prints as diff/tap.N, nwell.8 and
+poly.13. Values that are a generator's choice and not a rule are in GENERATOR.
 """
 
 KIT = "sky130A"
@@ -16,18 +17,18 @@ RULES = {
     "poly.5": 55,      # field poly to tap
     "poly.7": 250,     # diffusion extension beyond a gate
     "poly.8": 130,     # poly extension beyond a gate
-    "poly.13": 500,    # thick-oxide gate length
+    "hvpoly.13": 500,  # thick-oxide gate length
     # diffusion and tap
     "difftap.2": 420,  # transistor width
-    "difftap.3": 270,  # thick-oxide diffusion to tap
-    "difftap.14": 290,  # thick-oxide diffusion width
-    "difftap.15a": 300,  # thick-oxide diffusion spacing
-    "difftap.15b": 370,  # thick-oxide n+ diffusion to p+ tap
-    "difftap.19": 330,  # n-well enclosure of a thick-oxide n+ tap
-    "difftap.20": 760,  # thick-oxide diffusion in n-well to p+ tap
-    "difftap.pdiff_nwell": 330,  # n-well enclosure of thick-oxide p+ diffusion
-    "difftap.ndiff_nwell": 340,  # thick-oxide n+ diffusion to n-well
-    "difftap.ptap_nwell": 130,  # thick-oxide p+ tap to n-well
+    "difftap.3": 270,  # diffusion and tap spacing
+    "hvdifftap.14": 290,  # thick-oxide diffusion width
+    "hvdifftap.15a": 300,  # thick-oxide diffusion spacing
+    "hvdifftap.15b": 370,  # thick-oxide n+ diffusion to p+ tap
+    "hvdifftap.17": 330,  # n-well enclosure of thick-oxide p+ diffusion
+    "hvdifftap.18": 430,  # thick-oxide n+ diffusion to n-well
+    "hvdifftap.19": 330,  # n-well enclosure of thick-oxide n+ tap
+    "hvdifftap.20": 430,  # thick-oxide p+ tap to n-well
+    "hvdifftap.22": 180,  # hvi enclosure of thick-oxide diffusion and tap
     # contacts
     "licon.1": 170,    # licon size
     "licon.2": 170,    # licon spacing
@@ -36,7 +37,7 @@ RULES = {
     "licon.7": 120,    # tap enclosure of licon, two opposite sides
     "licon.8": 50,     # poly enclosure of licon
     "licon.8a": 80,    # poly enclosure of licon, two opposite sides
-    "licon.9": 235,    # poly licon to p+ diffusion
+    "licon.9": 110,    # poly licon to psdm
     "licon.11": 55,    # diffusion licon to gate
     "licon.14": 190,   # poly licon to diffusion
     "licon.15": 100,   # npc enclosure of a poly licon
@@ -44,7 +45,7 @@ RULES = {
     "li.1": 170,       # li width
     "li.3": 170,       # li spacing
     "li.5": 80,        # li enclosure of licon, two opposite sides
-    "li.6": 56100,     # li area, nm2 / 1000 (0.0561 um2)
+    "li.6": 56100,     # li area in nm2 (0.0561 um2)
     "ct.1": 170,       # mcon size
     "ct.2": 190,       # mcon spacing
     # metal 1
@@ -52,20 +53,22 @@ RULES = {
     "m1.2": 140,       # met1 spacing
     "m1.4": 30,        # met1 enclosure of mcon
     "m1.5": 60,        # met1 enclosure of mcon, two opposite sides
-    "m1.6": 83000,     # met1 area, nm2 / 1000 (0.083 um2)
+    "m1.6": 83000,     # met1 area in nm2 (0.083 um2)
     # wells and implants
     "nwell.1": 840,    # n-well width
     "nwell.2a": 1270,  # n-well spacing
-    "nwell.mv": 2000,  # spacing of thick-oxide n-wells
+    "hvnwell.8": 2000,  # thick-oxide n-well to an n-well on another net
     "nsd.1": 380,      # nsdm width
     "nsd.2": 380,      # nsdm spacing
     "nsd.5a": 125,     # nsdm enclosure of diffusion
+    "nsd.5b": 125,     # nsdm enclosure of tap
     "psd.1": 380,      # psdm width
     "psd.5a": 125,     # psdm enclosure of diffusion
+    "psd.5b": 125,     # psdm enclosure of tap
     "npc.1": 270,      # npc width
+    "npc.4": 90,       # npc to gate
     "hvi.1": 600,      # hvi width
     "hvi.2a": 700,     # hvi spacing
-    "hvi.enc": 185,    # hvi enclosure of thick-oxide diffusion
     "hvntm.1": 700,    # hvntm width
     "hvntm.2": 700,    # hvntm spacing
     "hvntm.3": 185,    # hvntm enclosure of thick-oxide n+ diffusion
@@ -76,7 +79,7 @@ GENERATOR = {
     # gate to gate across a contacted source or drain; poly.4 plus the end
     # extension below, so that a dummy gate at the same pitch clears the diffusion
     "sd_gap": 370,
-    # diffusion beyond the outer gates: licon.11 + licon.1 + licon.5a rounded up
+    # diffusion beyond the outer gates: licon.11 + licon.1 + licon.5c rounded up
     "sd_end": 290,
     # contacted poly strap height: licon.1 + 2 * licon.8a
     "strap": 330,
@@ -87,6 +90,8 @@ GENERATOR = {
     # metal bar height for the source, drain and gate straps
     "bar": 290,
     "bar_gap": 400,
+    # hvi beyond thick-oxide diffusion: hvdifftap.22 taken up to hvntm.3, as Magic draws it
+    "hvi_enclosure": 185,
 }
 
 # model limits of the thick-oxide devices
