@@ -3,10 +3,12 @@
 The cell origin is the lower-left corner of the diffusion. Gates run vertically.
 Sources and drains alternate from the left (source first), sources strap to a
 met1 bar below the diffusion and drains to one above it. The gates rise past
-the drain bar to a contacted poly strap with the gate bar on met1. One
-unconnected dummy gate sits at the gate pitch beyond each end of the diffusion.
+the drain bar to a contacted poly strap with the gate bar on met1. A dummy gate
+sits at the gate pitch beyond each end of the diffusion and runs down to a poly
+contact under the source bar, so both dummies are tied to the source.
 """
 
+from ..backend.base import union_box
 from ..tech.rules import DEVICE, GENERATOR, RULES, snap, snap_down
 from .names import length_name
 
@@ -36,7 +38,7 @@ def check_params(kind, w, l, nf):
     if w_nm > DEVICE["w_max"]:
         raise ValueError(f"w = {w} um is above the {DEVICE['w_max'] / 1000} um a finger may have")
     if l_nm < DEVICE["l_min"]:
-        raise ValueError(f"l = {l} um is below the {DEVICE['l_min'] / 1000} um thick-oxide minimum (poly.13)")
+        raise ValueError(f"l = {l} um is below the {DEVICE['l_min'] / 1000} um thick-oxide minimum (hvpoly.13)")
     if l_nm > DEVICE["l_max"]:
         raise ValueError(f"l = {l} um is above the {DEVICE['l_max'] / 1000} um that the model bins accept")
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
@@ -69,6 +71,12 @@ class MosGeometry:
         self.dummies = [(end - gap - l_nm, end - gap), (right + gap - end, right + gap - end + l_nm)]
         self.bar_low = (-GENERATOR["bar_gap"] - GENERATOR["bar"], -GENERATOR["bar_gap"])
         self.bar_high = (w_nm + GENERATOR["bar_gap"], w_nm + GENERATOR["bar_gap"] + GENERATOR["bar"])
+        # lower-left x of the poly contact centred on each gate and dummy, on the 5 nm grid
+        size = RULES["licon.1"]
+        self.gate_cuts = [snap_down(left + (right - left - size) / 2) for left, right in self.gates]
+        self.dummy_cuts = [snap_down(left + (right - left - size) / 2) for left, right in self.dummies]
+        # dummy contacts sit mid-height in the source bar
+        self.dummy_cut_y = snap_down(sum(self.bar_low) / 2 - size / 2)
         # gate strap clears the drain bar by more than m1.2 with the gate bar's enclosure
         self.strap_y = w_nm + GENERATOR["bar_gap"] + GENERATOR["bar"] + 110
         self.net = ["S" if j % 2 == 0 else "D" for j in range(nf + 1)]
@@ -98,8 +106,9 @@ def draw(layout, kind, w, l, nf, name=None):
     top = geo.strap_y + GENERATOR["strap"]
     for left, right in geo.gates:
         cell.rect("poly", (left, -RULES["poly.8"], right, top))
+    dummy_low = geo.dummy_cut_y - RULES["licon.8a"]
     for left, right in geo.dummies:
-        cell.rect("poly", (left, -RULES["poly.8"], right, y1 + RULES["poly.8"]))
+        cell.rect("poly", (left, dummy_low, right, y1 + RULES["poly.8"]))
 
     # source and drain columns
     rows = contact_row(y0, y1, size, RULES["licon.2"], RULES["licon.5c"])
@@ -123,40 +132,54 @@ def draw(layout, kind, w, l, nf, name=None):
             m1_hi = geo.bar_high[1]
         cell.rect("met1", (cx - half - RULES["m1.4"], m1_lo, cx + half + RULES["m1.4"], m1_hi))
 
-    # source and drain bars
+    # dummy gate contacts under the source bar
+    for cx in geo.dummy_cuts:
+        poly_contact(cell, cx, geo.dummy_cut_y)
+
+    # source and drain bars; the source bar reaches over both dummy contacts
     for net, (lo, hi) in (("S", geo.bar_low), ("D", geo.bar_high)):
         xs = [cx for cx, n in zip(geo.columns, geo.net) if n == net]
-        left = min(xs) - half - RULES["m1.4"]
-        right = max(xs) + half + RULES["m1.4"]
-        cell.pin(net, "met1", (min(left, x0), lo, max(right, x1), hi))
+        left = min(min(xs) - half - RULES["m1.4"], x0)
+        right = max(max(xs) + half + RULES["m1.4"], x1)
+        if net == "S":
+            left = min(left, geo.dummy_cuts[0] - RULES["m1.4"])
+            right = max(right, geo.dummy_cuts[-1] + size + RULES["m1.4"])
+        cell.pin(net, "met1", (left, lo, right, hi))
 
     # gate strap: poly, licon, li, mcon and the gate bar
     ys = geo.strap_y
     cell.rect("poly", (geo.gates[0][0], ys, geo.gates[-1][1], ys + GENERATOR["strap"]))
     cy = ys + RULES["licon.8a"]
-    centres = [(left + right) // 2 for left, right in geo.gates]
-    for cx in centres:
-        cell.rect("licon", (cx - half, cy, cx + half, cy + size))
-        cell.rect("mcon", (cx - half, cy, cx + half, cy + size))
-    cell.rect("npc", (centres[0] - half - RULES["licon.15"], cy - RULES["licon.15"],
-                      centres[-1] + half + RULES["licon.15"], cy + size + RULES["licon.15"]))
-    cell.rect("li", (centres[0] - half - RULES["li.5"], cy - 40,
-                     centres[-1] + half + RULES["li.5"], cy + size + 40))
-    cell.pin("G", "met1", (min(x0, centres[0] - half - RULES["m1.5"]), cy - RULES["m1.4"],
-                           max(x1, centres[-1] + half + RULES["m1.5"]), cy + size + RULES["m1.4"]))
+    first, last = geo.gate_cuts[0], geo.gate_cuts[-1] + size
+    for cx in geo.gate_cuts:
+        cell.rect("licon", (cx, cy, cx + size, cy + size))
+        cell.rect("mcon", (cx, cy, cx + size, cy + size))
+    cell.rect("npc", (first - RULES["licon.15"], cy - RULES["licon.15"],
+                      last + RULES["licon.15"], cy + size + RULES["licon.15"]))
+    cell.rect("li", (first - RULES["li.5"], cy - 40, last + RULES["li.5"], cy + size + 40))
+    cell.pin("G", "met1", (min(x0, first - RULES["m1.5"]), cy - RULES["m1.4"],
+                           max(x1, last + RULES["m1.5"]), cy + size + RULES["m1.4"]))
 
     # implants, thick oxide and well
-    implant = "nsdm" if kind == "nfet" else "psdm"
-    enc = RULES["nsd.5a"]
+    implant, enc = ("nsdm", RULES["nsd.5a"]) if kind == "nfet" else ("psdm", RULES["psd.5a"])
     cell.rect(implant, (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
     if kind == "nfet":
         enc = RULES["hvntm.3"]
         cell.rect("hvntm", (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
     else:
-        enc = RULES["difftap.pdiff_nwell"]
+        enc = RULES["hvdifftap.17"]
         cell.rect("nwell", (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
-    core = cell.bbox()
-    enc = RULES["hvi.enc"]
-    cell.rect("hvi", (core[0], core[1], core[2], core[3]))
-    cell.rect("hvi", (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
+    enc = GENERATOR["hvi_enclosure"]
+    cell.rect("hvi", union_box([cell.bbox(), (x0 - enc, y0 - enc, x1 + enc, y1 + enc)]))
     return cell
+
+
+def poly_contact(cell, x, y):
+    """A contacted poly landing from poly to met1, licon at (x, y); the poly itself is the caller's."""
+    size = RULES["licon.1"]
+    cell.rect("licon", (x, y, x + size, y + size))
+    enc = RULES["licon.15"]
+    cell.rect("npc", (x - enc, y - enc, x + size + enc, y + size + enc))
+    enc = RULES["li.5"]
+    cell.rect("li", (x - enc, y - enc, x + size + enc, y + size + enc))
+    cell.rect("mcon", (x, y, x + size, y + size))
