@@ -5,8 +5,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
 CONFIGS := signoff/harlo.toml signoff/hvamp.toml
+PENDING := signoff/pending
 
-.PHONY: all setup gds test pytest signoff ring-check clean
+.PHONY: all setup gds test pytest signoff ring-check pending clean
 
 all: gds
 
@@ -32,10 +33,15 @@ signoff: gds
 		signoff run $$config || exit 1; \
 	done
 
-ring-check: gds
+# the ring check on every built GDS; run make first
+ring-check:
 	@status=0; for gds in $(BUILD)/gds/*.gds; do \
 		$(PY) -m harlo.checks.rings $$gds || status=1; \
 	done; exit $$status
+
+# the open items without comments and blank lines; 'none' when the list is empty
+pending:
+	@awk '!/^[[:space:]]*(#|$$)/ { print; count++ } END { if (!count) print "none" }' $(PENDING)
 
 clean:
 	rm -rf $(BUILD)

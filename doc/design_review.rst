@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan of HARLO and hvamp was reviewed once before design work began, and a
-second review of the plan and the specification added two cases. Each row
+second review of the plan and the specification added two cases. Row 8 was
+found in the first sign-off runs of the library. Each row
 below gives the failing case in short, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. A finding whose test
 belongs to a later release names that release, and its row stays in
@@ -110,3 +111,15 @@ belongs to a later release names that release, and its row stays in
        at +20 %, and CC is chosen so that this case holds 55° too.
      - Release 0.2: the loop bench at that crossing. Open in the
        ``hvamp:spec:pm`` row.
+   * - 8
+     - A tap ring signed off alone holds no device, and signoff's LVS refuses
+       a schematic without one, so the eight bare ring cells stood as
+       permanent ``tool:`` rows in ``signoff/pending`` that would block every
+       release.
+     - medium
+     - A ring is signed off around what it guards: the tap rings inside the
+       transistor cells, the deep n-well ring around an nfet. The bare ring
+       cells left the cell list of ``signoff/harlo.toml`` and the build.
+     - The drc, lvs and pex rows of the eight transistor cells, and the ring
+       check on every built GDS (``tests/test_rings.py``, which also requires
+       that no bare ring is built). Runs in CI.

@@ -3,8 +3,9 @@
     python -m harlo.build [--out build] [--backend laygo2|klayout]
 
 Each transistor is drawn in a library of its own and written with only what
-it instantiates, and its ring is written alone as a grid cell too.
-build/backend.txt names the path that each cell took.
+it instantiates, its guard ring included. A ring is signed off around what it
+guards, so no ring is written as a cell of its own. build/backend.txt names
+the path that each cell took.
 """
 
 import argparse
@@ -14,6 +15,7 @@ import sys
 from . import backend, netlist, tech
 from .grid import TRANSISTORS
 from .primitives import guarded
+from .templates import mos
 
 
 def build_transistor(kind, w, l, nf, backend_name=None, kit=None):
@@ -38,20 +40,13 @@ def build_all(out, backend_name=None, kit=None):
     for kind, w, l, nf in TRANSISTORS:
         layout, cell, ring = build_transistor(kind, w, l, nf, backend_name, kit)
         write_cell(layout, cell, netlist.transistor(kind, w, l, nf), out)
-        write_cell(layout, ring, netlist.ring(ring.name), out)
         paths.update(layout.paths)
     return paths
 
 
 def grid_cells():
-    """Names of the signed-off grid cells: each transistor in its ring, then the rings."""
-    names, ring_names = [], []
-    for kind, w, l, nf in TRANSISTORS:
-        _, cell, ring = build_transistor(kind, w, l, nf, "klayout")
-        names.append(cell.name)
-        if ring.name not in ring_names:
-            ring_names.append(ring.name)
-    return names + ring_names
+    """Names of the signed-off grid cells, each transistor in its ring."""
+    return [mos.cell_name(kind, w, l, nf) for kind, w, l, nf in TRANSISTORS]
 
 
 def main(argv=None):

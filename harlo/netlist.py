@@ -48,11 +48,6 @@ def transistor(kind, w, l, nf):
     return sub
 
 
-def ring(name):
-    """A guard ring alone: one port, no devices."""
-    return Subckt(name, ("B",))
-
-
 def write(path, subckts, title=None):
     with open(path, "w") as out:
         out.write(f"* {title or 'HARLO netlist'}\n")

@@ -1,6 +1,8 @@
-import glob
 import io
 import os
+import shutil
+import subprocess
+import tomllib
 
 import klayout.db as kdb
 import pytest
@@ -8,10 +10,8 @@ import pytest
 from harlo import backend
 from harlo.build import grid_cells
 from harlo.checks import rings as ringcheck
-from harlo.primitives import rings
+from harlo.primitives import guarded, rings
 from harlo.tech.layers import DRAWING, LABEL
-
-RING_CELLS = [name for name in grid_cells() if "tapring" in name]
 
 
 def run(path, top=None):
@@ -44,32 +44,30 @@ def cut(layer, box):
     return change
 
 
-# the signed-off rings and the grid transistors in them
+# the rings of the signed-off grid cells
 
 
-@pytest.mark.parametrize("name", RING_CELLS)
-def test_built_ring_closed_with_port_on_met1(name, built):
+@pytest.mark.parametrize("name", grid_cells())
+def test_grid_cell_ring_closed_with_port_on_met1(name, built):
     path = os.path.join(built, "gds", name + ".gds")
     status, lines = run(path)
     assert status == 0, lines
-    assert lines == [f"closed {name} at (0.000, 0.000)"]
+    kind = "p" if "_nfet_" in name else "n"
+    assert len(lines) == 1 and lines[0].startswith(f"closed ring harlo_{kind}tapring_"), lines
     layout = kdb.Layout()
     layout.read(path)
-    top = layout.top_cells()[0]
-    met1 = kdb.Region(top.shapes(layout.layer(*DRAWING["met1"]))).merged()
-    labels = [text for text in top.shapes(layout.layer(*LABEL["met1"])).each() if text.is_text()]
-    assert [shape.text.string for shape in labels] == ["B"]
-    point = labels[0].text.trans.disp
+    top = layout.cell(name)
+    ring = layout.cell(lines[0].split()[2])
+    met1 = kdb.Region(ring.begin_shapes_rec(layout.layer(*DRAWING["met1"]))).merged()
+    labels = [shape.text for shape in top.shapes(layout.layer(*LABEL["met1"])).each() if shape.is_text()]
+    assert sorted(text.string for text in labels) == ["B", "D", "G", "S"]
+    point = next(text.trans.disp for text in labels if text.string == "B")
     assert met1.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count() == 1
 
 
-def test_every_grid_transistor_sits_in_a_closed_ring(built):
-    paths = [p for p in glob.glob(os.path.join(built, "gds", "harlo_*fet_*.gds"))]
-    assert len(paths) == 8
-    for path in paths:
-        status, lines = run(path)
-        assert status == 0, (path, lines)
-        assert len(lines) == 1 and lines[0].startswith("closed harlo_")
+def test_no_bare_ring_is_built(built):
+    names = sorted(os.path.splitext(name)[0] for name in os.listdir(os.path.join(built, "gds")))
+    assert names == sorted(grid_cells())
 
 
 # open rings, one grid step wide
@@ -82,7 +80,7 @@ def test_one_grid_gap_fails(tmp_path, kind, layer):
     edit(path, cut(layer, (2000, -1000, 2005, 0)))
     status, lines = run(path)
     assert status == 1
-    assert lines[0].startswith(f"open   {name}")
+    assert lines[0].startswith(f"open ring {name}")
     assert f"{layer} 0 holes" in lines[0]
 
 
@@ -149,8 +147,8 @@ def test_two_rings_judged_separately(tmp_path, order):
     status, lines = run(path, "pair")
     assert status == 1
     assert len(lines) == 2
-    assert sum(line.startswith("closed harlo_ptapring") for line in lines) == 1
-    assert sum(line.startswith("open   harlo_ntapring") for line in lines) == 1
+    assert sum(line.startswith("closed ring harlo_ptapring") for line in lines) == 1
+    assert sum(line.startswith("open ring harlo_ntapring") for line in lines) == 1
 
 
 # files the check cannot judge
@@ -193,3 +191,61 @@ def test_command_line(tmp_path):
     path, name = ring_gds(tmp_path)
     assert ringcheck.main([str(path)]) == 0
     assert ringcheck.main([]) == 2
+
+
+# the ring faults of signoff/harlo.toml against what the check prints
+
+
+def ring_faults(root):
+    with open(os.path.join(root, "signoff", "harlo.toml"), "rb") as config:
+        faults = tomllib.load(config)["fault"]
+    return [fault for fault in faults if fault["name"].startswith("ring_gap_")]
+
+
+def make_ring_check(root, folder):
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    return subprocess.run(["make", "-s", "ring-check", f"BUILD={folder}"], cwd=root,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_ring_faults_expect_what_the_check_prints(tmp_path, root):
+    faults = ring_faults(root)
+    assert sorted(fault["name"] for fault in faults) == [
+        "ring_gap_dnw_nwell", "ring_gap_dnw_ptap", "ring_gap_ntap", "ring_gap_ptap"]
+    path, name = ring_gds(tmp_path, "p")
+    status, lines = run(path)
+    assert status == 0
+    edit(path, cut("tap", (2000, -1000, 2005, 0)))
+    status, gapped = run(path)
+    assert status == 1
+    for fault in faults:
+        assert fault["command"] == "make ring-check"
+        assert fault["says"] not in lines[0]
+        assert fault["says"] in gapped[0]
+
+
+@pytest.mark.parametrize("gapped", [None, "a_ntap.gds", "b_ptap.gds"])
+def test_make_ring_check_on_a_folder(tmp_path, root, gapped):
+    folder = tmp_path / "build"
+    (folder / "gds").mkdir(parents=True)
+    ring_gds(folder / "gds", "n", name="a_ntap.gds")
+    ring_gds(folder / "gds", "p", name="b_ptap.gds")
+    if gapped:
+        edit(folder / "gds" / gapped, cut("met1", (2000, -1000, 2005, 0)))
+    result = make_ring_check(root, folder)
+    says = ring_faults(root)[0]["says"]
+    if gapped:
+        assert result.returncode != 0
+        assert result.stdout.count(says) == 1, result.stdout
+        assert result.stdout.count("closed ring") == 1, result.stdout
+    else:
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert result.stdout.count("closed ring") == 2 and says not in result.stdout
+
+
+def test_make_ring_check_on_an_empty_folder_fails(tmp_path, root):
+    (tmp_path / "gds").mkdir()
+    result = make_ring_check(root, tmp_path)
+    assert result.returncode != 0
+    assert "error" in result.stdout

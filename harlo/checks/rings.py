@@ -7,8 +7,9 @@ the top cell itself when it is one, is judged on its own. Its p+ or n+ tap
 (tap under the ring's implant), its li and its met1 must each merge into one
 polygon with exactly one hole, and all diffusion of the top cell that lies
 within the ring's outline must lie inside that hole. One line is printed per
-ring. The exit code is 0 when every ring is closed, 1 when one is open, and
-2 when the file cannot be read, the top cell is missing or no ring is found.
+ring, starting with 'closed ring' or 'open ring'. The exit code is 0 when
+every ring is closed, 1 when one is open, and 2 when the file cannot be read,
+the top cell is missing or no ring is found.
 """
 
 import fnmatch
@@ -106,10 +107,10 @@ def judge(layout, top, ring, trans):
         if not stray.is_empty():
             faults.append(f"{stray.count()} diffusion pieces outside the hole")
     where = trans.disp
-    label = f"{ring.name} at ({where.x / 1000:.3f}, {where.y / 1000:.3f})"
+    label = f"{ring.name} at ({where.x * layout.dbu:.3f}, {where.y * layout.dbu:.3f})"
     if faults:
-        return False, f"open   {label}: {', '.join(faults)}"
-    return True, f"closed {label}"
+        return False, f"open ring {label}: {', '.join(faults)}"
+    return True, f"closed ring {label}"
 
 
 def check(path, top=None, out=sys.stdout):
