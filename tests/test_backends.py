@@ -251,11 +251,23 @@ def test_xor_sees_a_5nm_move(tmp_path, small_gds, dx, dy):
     reference, top = small_gds
     moved = tmp_path / "moved.gds"
     moved_copy(reference, moved, top + "_dev", (65, 20), dx, dy)
-    assert gds_differences(reference, reference, top) == []
     for first, second in ((reference, moved), (moved, reference)):
         differences = gds_differences(first, second, top)
         assert any(d.startswith("layer 65/20: xor") for d in differences), differences
         assert len(differences) == 1, differences
+
+
+def test_xor_of_a_flattened_copy_is_empty(tmp_path, small_gds):
+    # the same geometry written as another file, with the hierarchy flattened
+    reference, top = small_gds
+    flat = tmp_path / "flat.gds"
+    layout = kdb.Layout()
+    layout.read(str(reference))
+    layout.cell(top).flatten(True)
+    layout.write(str(flat))
+    assert hierarchy(flat, top) == {top: []}
+    assert gds_differences(reference, flat, top) == []
+    assert gds_differences(flat, reference, top) == []
 
 
 def test_xor_fails_on_missing_file(tmp_path, small_gds):
