@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := signoff/harlo.toml signoff/hvamp.toml
 PENDING := signoff/pending
 
-.PHONY: all setup gds test pytest signoff ring-check pending clean
+.PHONY: all setup gds test pytest signoff ring-check pending study clean
 
 all: gds
 
@@ -38,6 +38,10 @@ ring-check:
 	@status=0; for gds in $(BUILD)/gds/*.gds; do \
 		$(PY) -m harlo.checks.rings $$gds || status=1; \
 	done; exit $$status
+
+# runs kept outside CI: the source-column extraction study of the 20/4 nfet
+study: gds
+	PYTHON=$(PY) sh studies/source_columns/run.sh .
 
 # the open items without comments and blank lines; 'none' when the list is empty
 pending:
