@@ -15,7 +15,10 @@ On a fresh machine, from the repository's root:
 | `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`) |
 
 `.ci/run` installs what it needs, runs `make` and then `make test`, and
-prints the drawing paths and `signoff/pending`.
+prints the drawing paths and `signoff/pending`. After `make`, three more
+targets serve the work. `make ring-check` runs the ring check on every built
+GDS, `make pending` prints the open items (`none` when the list is empty), and
+`make study` runs the studies that are kept outside CI.
 
 ## Sign-off
 
@@ -29,11 +32,13 @@ reason. That file is the one list of open items.
 
 Today both configurations end in `SIGNOFF OPEN`. In `signoff/harlo.toml`
 every transistor cell of the size grid passes drc, lvs, pex and the template
-drive bench. The tap rings alone pass drc and pex, but signoff's lvs refuses a
-cell whose schematic holds no device, so their lvs stays open with a `tool:`
-reason and the ring check (`harlo/checks/rings.py`, `tests/test_rings.py`)
-stands in. The passive templates, the resistor-ratio array, the deep n-well
-ring, the matched primitives and the ring faults are listed as not drawn yet.
+drive bench. A tap ring is signed off inside the transistor cell that it
+guards and never alone, because a ring holds no device and LVS cannot judge
+it. The ring check (`harlo/checks/rings.py`) reads every built GDS with
+`make ring-check` and prints one `closed ring` or `open ring` line per ring.
+The planted ring faults expect the text `open ring`. The passive templates,
+the resistor-ratio array, the deep n-well ring, the matched primitives and the
+four ring gap patches are listed in `signoff/pending` as not written yet.
 Every row of `signoff/hvamp.toml` is open because hvamp is not designed yet.
 
 ## Drawing paths
@@ -60,6 +65,7 @@ through both paths and requires an empty XOR of the two GDS files.
 | `harlo/checks/` | the ring check |
 | `harlo/grid.py` | the size grid of release 0.1 |
 | `benches/` | ngspice decks run by signoff |
+| `studies/` | runs kept outside CI (`make study`) |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `tests/` | pytest suites; `tests/cases/` holds inputs written here |
 | `doc/` | the design review table, block descriptions |
@@ -74,7 +80,9 @@ through both paths and requires an empty XOR of the two GDS files.
 A transistor template places its fingers at one gate pitch with a dummy gate
 at each end, straps sources to a met1 bar below the diffusion and drains to
 one above, and brings its gates to a contacted poly strap with the gate bar on
-met1. It carries thick oxide (hvi), its source and drain implant, the n+ tip
+met1. Each dummy gate runs down to a poly contact under the source bar, so no
+poly floats. Every gate contact is centred on its gate and rounded down to the
+5 nm grid, which keeps odd lengths such as 0.505 µm on the grid. It carries thick oxide (hvi), its source and drain implant, the n+ tip
 implant (hvntm) of the nfet and the n-well of the pfet. The size-grid cell
 `harlo_<kind>_w<w>_l<l>_nf<nf>` places it inside a p+ tap ring (nfet) or an
 n+ tap ring in n-well (pfet), which is the B pin. The netlist writer gives
@@ -89,7 +97,7 @@ same size at |Vgs| = |Vds| = VDD, and prints the ratio of the two drain
 currents. The project's own rows in `signoff/harlo.toml` require every ratio
 to lie between 0.90 and 1.0 at every corner, which catches a template that
 loses contacts along its source or drain columns. The table gives the ratios
-of `signoff sim signoff/harlo.toml dev --corner CORNER` at commit 79f2ee5.
+of `signoff sim signoff/harlo.toml dev --corner CORNER` at commit 188a36b.
 
 | cell | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -102,8 +110,26 @@ of `signoff sim signoff/harlo.toml dev --corner CORNER` at commit 79f2ee5.
 | harlo_pfet_w5_l2_nf6 | 0.977 | 0.974 | 0.979 |
 | harlo_pfet_w20_l4_nf4 | 0.961 | 0.957 | 0.966 |
 
-The loss is largest in the 20/4 nfet with four fingers. In its extraction the
-two outer source columns reach the source bar through about 89 Ω each, against
-about 8 Ω for the shared inner column. The cause has not been traced yet, and
-widening the source and drain bars to 2 µm moved the ss_cold ratio only from
-0.928 to 0.929.
+The loss is largest in the 20/4 nfet with four fingers, and its cause is
+Magic's resistance extraction, not the layout. Magic attaches the source
+terminal of an end column, which no other finger shares, at one point on the
+gate edge and reaches the contact cuts through one licon (185 Ω) and a strip
+of diffusion, instead of along the whole column. A shared inner column is
+attached along its full width. In the extracted cell each outer source
+terminal therefore hangs on the S port through 97.5 Ω and each inner one
+through 7.8 Ω. The kit's extraction values give about 11 Ω for an outer
+column (58 licons of 185 Ω in parallel, 55 mcons of 9.3 Ω, the met1 column
+fed along its length and 8.7 µm of source bar). The kit's own device, drawn by
+the kit's Magic generator at the same size with met1 straps added and
+extracted the same way from GDS, shows the same pattern (101.9 Ω and 94.5 Ω to
+the outer columns, 12.0 Ω to the inner one) and drives 0.932 of the kit
+device. Joining the outer source terminals to an inner one in a copy of the
+extracted netlist lifts the HARLO cell from 0.941 to 0.971 at tt. Extracted
+straight from Magic's drawing, where each column is one contact area and not a
+row of cuts, the kit's device shows no such pattern (10.6 Ω to 18.0 Ω). The
+layout is not changed for this.
+
+`make study` shows it: `studies/source_columns/run.sh` extracts the cell with
+`signoff extract`, draws and extracts the kit's device in Magic, solves each
+source path of both netlists and runs both, and the tied copy, beside the kit
+device at tt. The figures above are from that run at commit 8780508.
