@@ -10,7 +10,7 @@ import pytest
 from harlo import backend
 from harlo.build import grid_cells
 from harlo.checks import rings as ringcheck
-from harlo.primitives import guarded, rings
+from harlo.primitives import rings
 from harlo.tech.layers import DRAWING, LABEL
 
 
