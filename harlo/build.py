@@ -13,9 +13,8 @@ import os
 import sys
 
 from . import backend, netlist, tech
-from .grid import TRANSISTORS
+from . import grid
 from .primitives import guarded
-from .templates import mos
 
 
 def build_transistor(kind, w, l, nf, backend_name=None, kit=None):
@@ -25,7 +24,29 @@ def build_transistor(kind, w, l, nf, backend_name=None, kit=None):
     return layout, cell, ring
 
 
+def transistor_cell(layout, kind, w, l, nf):
+    return guarded.draw(layout, kind, w, l, nf)[0]
+
+
+def families():
+    """(sizes, draw, subckt) of each family of the size grid.
+
+    draw(layout, *size) returns the signed-off cell and subckt(*size) its
+    netlist, under the same name.
+    """
+    return [
+        (grid.TRANSISTORS, transistor_cell, netlist.transistor),
+    ]
+
+
+def build_cell(draw, size, backend_name=None, kit=None):
+    layout = backend.new_layout(backend=backend_name, kit=kit)
+    return layout, draw(layout, *size)
+
+
 def write_cell(layout, cell, subckt, out):
+    if subckt.name != cell.name:
+        raise RuntimeError(f"netlist {subckt.name} written for cell {cell.name}")
     layout.write_gds(os.path.join(out, "gds", cell.name + ".gds"), top=cell.name)
     netlist.write(os.path.join(out, "spice", cell.name + ".spice"), [subckt],
                   title=f"{cell.name}, written by harlo.netlist")
@@ -37,16 +58,17 @@ def build_all(out, backend_name=None, kit=None):
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     os.makedirs(os.path.join(out, "spice"), exist_ok=True)
     paths = {}
-    for kind, w, l, nf in TRANSISTORS:
-        layout, cell, ring = build_transistor(kind, w, l, nf, backend_name, kit)
-        write_cell(layout, cell, netlist.transistor(kind, w, l, nf), out)
-        paths.update(layout.paths)
+    for sizes, draw, subckt in families():
+        for size in sizes:
+            layout, cell = build_cell(draw, size, backend_name, kit)
+            write_cell(layout, cell, subckt(*size), out)
+            paths.update(layout.paths)
     return paths
 
 
 def grid_cells():
-    """Names of the signed-off grid cells, each transistor in its ring."""
-    return [mos.cell_name(kind, w, l, nf) for kind, w, l, nf in TRANSISTORS]
+    """Names of the signed-off grid cells, each in its ring."""
+    return [subckt(*size).name for sizes, draw, subckt in families() for size in sizes]
 
 
 def main(argv=None):

@@ -7,3 +7,10 @@ TRANSISTORS = [
     for kind in ("nfet", "pfet")
     for (w, l, nf) in ((0.42, 0.5, 1), (2, 1, 4), (5, 2, 6), (20, 4, 4))
 ]
+
+# the passive templates and the primitives built from them; each family's
+# module documents the fields of its tuples
+RESISTORS = []
+CAPACITORS = []
+ARRAYS = []
+ISOLATED = []
