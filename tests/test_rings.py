@@ -2,6 +2,7 @@ import io
 import os
 import shutil
 import subprocess
+import sys
 import tomllib
 
 import klayout.db as kdb
@@ -249,3 +250,210 @@ def test_make_ring_check_on_an_empty_folder_fails(tmp_path, root):
     result = make_ring_check(root, tmp_path)
     assert result.returncode != 0
     assert "error" in result.stdout
+
+
+# deep n-well rings, drawn here from the ring sides so the check is tested
+# apart from the generator
+
+
+def dnw_ring(layout, drop=None, inner=6000, name="harlo_dnwring_test"):
+    """An n+ loop on an n-well ring over a deep n-well's edge, and an inner p+ loop.
+
+    drop = (layer, kind) leaves out the left side of that layer of that loop.
+    """
+    cell = layout.cell(name)
+    width = 410
+    loops = {"p+": (0, 0, inner, inner), "n+": (-2410, -2410, inner + 2410, inner + 2410)}
+    for kind, box in loops.items():
+        implant = "psdm" if kind == "p+" else "nsdm"
+        for layer in ("tap", "li", "met1", implant):
+            enclosure = 125 if layer == implant else 0
+            grown = (box[0] + enclosure, box[1] + enclosure, box[2] - enclosure, box[3] - enclosure)
+            for index, side in enumerate(rings.sides(*grown, width + 2 * enclosure)):
+                if drop == (layer, kind) and index == 2:
+                    continue
+                cell.rect(layer, side)
+    outer = (-3150, -3150, inner + 3150, inner + 3150)
+    for index, side in enumerate(rings.sides(-2080, -2080, inner + 2080, inner + 2080, 1070)):
+        if drop == ("nwell", "n+") and index == 2:
+            continue
+        cell.rect("nwell", side)
+    if drop != ("dnwell", "n+"):
+        cell.rect("dnwell", (outer[0] + 400, outer[1] + 400, outer[2] - 400, outer[3] - 400))
+    return cell
+
+
+def dnw_gds(tmp_path, drop=None, device=None):
+    layout = backend.new_layout(backend="klayout")
+    cell = dnw_ring(layout, drop)
+    if device:
+        cell.rect("diff", device)
+    path = tmp_path / "dnw.gds"
+    layout.write_gds(path, top=cell.name)
+    return path
+
+
+def test_clean_deep_nwell_ring_passes(tmp_path):
+    status, lines = run(dnw_gds(tmp_path, device=(1000, 1000, 3000, 2000)))
+    assert status == 0, lines
+    assert lines == ["closed ring harlo_dnwring_test at (0.000, 0.000)"]
+
+
+@pytest.mark.parametrize("drop, words", [
+    (("tap", "p+"), "p+ tap 0 holes"),
+    (("tap", "n+"), "n+ tap 0 holes"),
+    (("li", "p+"), "p+ li 0 holes"),
+    (("met1", "n+"), "n+ met1 0 holes"),
+    (("psdm", "p+"), "p+ tap 0 holes"),
+    (("nwell", "n+"), "deep n-well edge not covered by the n-well"),
+    (("dnwell", "n+"), "deep n-well missing"),
+])
+def test_deep_nwell_ring_side_missing_fails(tmp_path, drop, words):
+    status, lines = run(dnw_gds(tmp_path, drop))
+    assert status == 1, lines
+    assert lines[0].startswith("open ring harlo_dnwring_test") and words in lines[0], lines
+
+
+def test_deep_nwell_ring_nwell_gap_leaves_tap_off_the_well(tmp_path):
+    status, lines = run(dnw_gds(tmp_path, ("nwell", "n+")))
+    assert "n+ tap off the n-well" in lines[0]
+
+
+@pytest.mark.parametrize("device, ok", [
+    ((1000, 1000, 3000, 2000), True),
+    ((-1500, 1000, -800, 2000), False),   # between the p+ and the n+ loop
+    ((5000, 1000, 6300, 2000), False),    # across the p+ loop
+])
+def test_deep_nwell_ring_guards_the_inner_hole(tmp_path, device, ok):
+    status, lines = run(dnw_gds(tmp_path, device=device))
+    assert (status == 0) == ok, lines
+    if not ok:
+        assert "1 diffusion pieces outside the hole" in lines[0]
+
+
+def test_n_ring_off_its_well_fails(tmp_path):
+    path, name = ring_gds(tmp_path, "n")
+    edit(path, cut("nwell", (-2000, -2000, 9000, 9000)))
+    status, lines = run(path)
+    assert status == 1 and "n+ tap off the n-well" in lines[0]
+
+
+# wells inside a p+ ring
+
+
+def well_in_p_ring(tmp_path, tie="own", where=(1500, 1500, 3500, 3500)):
+    """A p ring with an n-well inside; tie is own (n+ tap to its own met1), ring (met1 to the ring) or none."""
+    layout = backend.new_layout(backend="klayout")
+    ring = rings.draw(layout, "p", 8700, 8700)
+    top = layout.cell("wells")
+    top.place(ring, (0, 0), name="RING")
+    top.rect("nwell", where)
+    if tie != "none":
+        x0, y0 = where[0] + 500, where[1] + 500
+        top.rect("tap", (x0, y0, x0 + 600, y0 + 600))
+        top.rect("nsdm", (x0 - 125, y0 - 125, x0 + 725, y0 + 725))
+        top.rect("licon", (x0 + 215, y0 + 215, x0 + 385, y0 + 385))
+        top.rect("li", (x0 + 135, y0 + 135, x0 + 465, y0 + 465))
+        top.rect("mcon", (x0 + 215, y0 + 215, x0 + 385, y0 + 385))
+        top.rect("met1", (x0 + 155, y0 + 155, x0 + 445, y0 + 445))
+        if tie == "ring":
+            top.rect("met1", (x0 + 155, -300, x0 + 445, y0 + 445))
+    path = tmp_path / "wells.gds"
+    layout.write_gds(path, top="wells")
+    return path
+
+
+def test_tied_well_inside_a_p_ring_passes(tmp_path):
+    status, lines = run(well_in_p_ring(tmp_path))
+    assert status == 0, lines
+
+
+def test_well_at_the_rings_potential_fails(tmp_path):
+    status, lines = run(well_in_p_ring(tmp_path, "ring"))
+    assert status == 1 and "1 n-wells at the ring's own potential" in lines[0], lines
+
+
+def test_floating_well_inside_a_p_ring_fails(tmp_path):
+    status, lines = run(well_in_p_ring(tmp_path, "none"))
+    assert status == 1 and "1 n-wells without an n+ tap" in lines[0], lines
+
+
+def test_well_over_the_p_tap_fails(tmp_path):
+    status, lines = run(well_in_p_ring(tmp_path, where=(1500, -600, 3500, 3500)))
+    assert status == 1 and "n-well over the p+ tap" in lines[0], lines
+
+
+# a device that its ring misses
+
+
+def device_beside_ring(tmp_path, rings_count):
+    layout = backend.new_layout(backend="klayout")
+    ring = rings.draw(layout, "p", 4350, 4350)
+    top = layout.cell("beside")
+    for slot in range(rings_count):
+        top.place(ring, (slot * 10, 0), name=f"RING{slot}")
+    top.rect("diff", (1000, 8000, 2000, 9000))
+    path = tmp_path / "beside.gds"
+    layout.write_gds(path, top="beside")
+    return path
+
+
+@pytest.mark.parametrize("rings_count", [1, 2])
+def test_device_outside_every_ring_fails(tmp_path, rings_count):
+    status, lines = run(device_beside_ring(tmp_path, rings_count))
+    assert status == 1
+    assert len(lines) == rings_count
+    assert all("1 diffusion pieces outside the hole" in line for line in lines), lines
+
+
+# the planted gap patches, applied to a copy of the generators
+
+
+PATCH_RINGS = {
+    "ring_gap_ptap": "from harlo.primitives import rings\ncell = rings.draw(layout, 'p', 4350, 4350)",
+    "ring_gap_ntap": "from harlo.primitives import rings\ncell = rings.draw(layout, 'n', 4350, 4350)",
+}
+
+DRAW_AND_CHECK = """
+import sys
+from harlo import backend
+from harlo.checks import rings as ringcheck
+layout = backend.new_layout(backend="klayout")
+{draw}
+layout.write_gds(sys.argv[1], top=cell.name)
+sys.exit(ringcheck.check(sys.argv[1]))
+"""
+
+
+def patched_copy(root, tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(os.path.join(root, "harlo"), copy / "harlo")
+    if patch:
+        subprocess.run(["git", "apply", os.path.join(root, "tests", "faults", patch + ".patch")],
+                       cwd=copy, check=True, capture_output=True)
+    return copy
+
+
+@pytest.mark.parametrize("patch", [None, "ring_gap_ptap", "ring_gap_ntap"])
+@pytest.mark.parametrize("ring", sorted(PATCH_RINGS))
+def test_gap_patch_opens_only_its_own_kind(tmp_path, root, patch, ring):
+    copy = patched_copy(root, tmp_path, patch)
+    script = DRAW_AND_CHECK.format(draw=PATCH_RINGS[ring])
+    result = subprocess.run([sys.executable, "-c", script, str(tmp_path / "ring.gds")], cwd=copy,
+                            env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True, text=True,
+                            timeout=120)
+    if patch == ring:
+        assert result.returncode == 1 and result.stdout.startswith("open ring"), result.stdout + result.stderr
+        assert "tap 0 holes" in result.stdout
+    else:
+        assert result.returncode == 0 and result.stdout.startswith("closed ring"), result.stdout + result.stderr
+
+
+def test_every_gap_patch_says_it_is_a_deliberate_bug(root):
+    folder = os.path.join(root, "tests", "faults")
+    patches = sorted(name for name in os.listdir(folder) if name.startswith("ring_gap_"))
+    assert patches
+    for name in patches:
+        with open(os.path.join(folder, name)) as patch:
+            first = patch.readline()
+        assert first.startswith("# Deliberate test bug"), name
