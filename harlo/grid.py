@@ -13,4 +13,6 @@ TRANSISTORS = [
 RESISTORS = []
 CAPACITORS = []
 ARRAYS = []
-ISOLATED = []
+# (w per finger um, l um, fingers) of an nfet in a deep n-well ring: the
+# smallest legal device, a mid size and a large one
+ISOLATED = [(0.42, 0.5, 1), (5, 2, 6), (20, 4, 4)]

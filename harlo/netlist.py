@@ -6,6 +6,7 @@ the fingers of a template, each a separate device in the extraction, are
 written as m parallel copies.
 """
 
+from .primitives import dnwring
 from .templates import mos
 
 
@@ -45,6 +46,13 @@ def transistor(kind, w, l, nf):
     """The ringed transistor cell: ports D G S B."""
     sub = Subckt(mos.cell_name(kind, w, l, nf), ("D", "G", "S", "B"))
     sub.mos(kind, "D", "G", "S", "B", w, l, nf)
+    return sub
+
+
+def isolated(w, l, nf):
+    """The nfet in its deep n-well ring: ports D G S B W, the body on B."""
+    sub = Subckt(dnwring.isolated_name(w, l, nf), ("D", "G", "S", "B", "W"))
+    sub.mos("nfet", "D", "G", "S", "B", w, l, nf)
     return sub
 
 

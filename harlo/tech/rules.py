@@ -72,6 +72,11 @@ RULES = {
     "hvntm.1": 700,    # hvntm width
     "hvntm.2": 700,    # hvntm spacing
     "hvntm.3": 185,    # hvntm enclosure of thick-oxide n+ diffusion
+    # deep n-well
+    "dnwell.2": 3000,  # deep n-well width
+    "dnwell.3": 6300,  # deep n-well spacing
+    "nwell.5": 400,    # n-well enclosure of deep n-well, outside its edge (Magic: nwell.5a)
+    "nwell.6": 1030,   # deep n-well enclosure of the n-well hole
 }
 
 # generator choices built on the rules above
@@ -92,6 +97,9 @@ GENERATOR = {
     "bar_gap": 400,
     # hvi beyond thick-oxide diffusion: hvdifftap.22 taken up to hvntm.3, as Magic draws it
     "hvi_enclosure": 185,
+    # deep n-well ring
+    # n-diffusion in a deep n-well to the nearest p+ tap contact, Magic's LU.2.1
+    "dnw_tap_reach": 15000,
 }
 
 # model limits of the thick-oxide devices

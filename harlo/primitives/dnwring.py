@@ -1,0 +1,148 @@
+"""Deep n-well guard ring, and an nfet isolated in the p-well that it encloses.
+
+The ring's origin is the lower-left corner of its inner box, the isolated
+region that the guarded devices use.
+"""
+
+from ..tech.rules import GENERATOR, RULES, snap_down
+from ..templates import mos
+from ..templates.names import length_name
+from . import guarded, rings
+
+
+def cell_name(inner_w, inner_h):
+    return f"harlo_dnwring_{length_name(inner_w / 1000)}x{length_name(inner_h / 1000)}"
+
+
+def isolated_name(w, l, nf):
+    return "harlo_dnw_" + mos.cell_name("nfet", w, l, nf)[len("harlo_"):]
+
+
+def grow(box, amount):
+    x0, y0, x1, y1 = box
+    return (x0 - amount, y0 - amount, x1 + amount, y1 + amount)
+
+
+def min_inner():
+    """Smallest inner side that still takes one mcon on each side of the p+ ring."""
+    return 2 * RULES["ct.2"] + RULES["ct.1"]
+
+
+def check_inner(inner_w, inner_h):
+    for what, value in (("inner width", inner_w), ("inner height", inner_h)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise ValueError(f"ring {what} must be whole nanometres, got {value!r}")
+        if value % 5:
+            raise ValueError(f"ring {what} {value} nm is off the 5 nm grid")
+        if value < min_inner():
+            raise ValueError(f"ring {what} {value} nm is below the {min_inner()} nm "
+                             "that one contact per side needs")
+
+
+class DnwGeometry:
+    """Boxes of the deep n-well ring, in nanometres from the inner box's corner."""
+
+    def __init__(self, inner_w, inner_h):
+        check_inner(inner_w, inner_h)
+        width = GENERATOR["ring_width"]
+        self.width = width
+        self.inner = (0, 0, inner_w, inner_h)
+        self.ptap = grow(self.inner, width)
+        self.well_hole = grow(self.ptap, RULES["hvdifftap.20"])
+        self.dnwell = grow(self.well_hole, RULES["nwell.6"])
+        self.well = grow(self.dnwell, RULES["nwell.5"])
+        self.well_width = RULES["nwell.5"] + RULES["nwell.6"]
+
+        # n+ tap centred across the n-well band
+        margin = snap_down((self.well_width - width) / 2)
+        self.ntap_hole = grow(self.well_hole, margin)
+        self.ntap = grow(self.ntap_hole, width)
+        self.ntap_enclosure = min(margin, self.well_width - width - margin)
+        if self.ntap_enclosure < RULES["hvdifftap.19"]:
+            raise ValueError("the n-well band is too narrow for the n+ tap ring")
+
+
+def contact_ring(cell, layer, size, space, hole, width):
+    """A row of contacts along the centre line of each side of a ring around hole."""
+    x0, y0, x1, y1 = hole
+    offset = (width - size) // 2
+    for x in rings.cuts(x0, x1, size, space):
+        for y in (y0 - width + offset, y1 + offset):
+            cell.rect(layer, (x, y, x + size, y + size))
+    for y in rings.cuts(y0, y1, size, space):
+        for x in (x0 - width + offset, x1 + offset):
+            cell.rect(layer, (x, y, x + size, y + size))
+
+
+def ring_wiring(cell, hole, width, kind, net):
+    """li, met1, contacts and implant of one tap ring; the pin on its lower met1 side."""
+    for side in rings.sides(*hole, width):
+        cell.rect("li", side)
+    met1 = rings.sides(*hole, width)
+    for side in met1[1:]:
+        cell.rect("met1", side)
+    cell.pin(net, "met1", met1[0])
+    contact_ring(cell, "licon", RULES["licon.1"], RULES["licon.2"], hole, width)
+    contact_ring(cell, "mcon", RULES["ct.1"], RULES["ct.2"], hole, width)
+    enc = RULES[rings.IMPLANT_RULE[kind]]
+    for side in rings.sides(*grow(hole, -enc), width + 2 * enc):
+        cell.rect(rings.KINDS[kind], side)
+
+
+def draw(layout, inner_w, inner_h, name=None):
+    """The deep n-well ring around an inner box of inner_w x inner_h nanometres."""
+    geo = DnwGeometry(inner_w, inner_h)
+    cell = layout.cell(name or cell_name(inner_w, inner_h))
+
+    # inner p+ ring on the isolated p-well
+    for side in rings.sides(*geo.inner, geo.width):
+        cell.rect("tap", side)
+    ring_wiring(cell, geo.inner, geo.width, "p", "B")
+
+    # deep n-well and the n-well ring over its edge
+    cell.rect("dnwell", geo.dnwell)
+    for side in rings.sides(*geo.well_hole, geo.well_width):
+        cell.rect("nwell", side)
+
+    # outer n+ ring on the n-well
+    for side in rings.sides(*geo.ntap_hole, geo.width):
+        cell.rect("tap", side)
+    ring_wiring(cell, geo.ntap_hole, geo.width, "n", "W")
+
+    cell.rect("hvi", geo.well)
+    return cell
+
+
+def tap_reach(inner_w, inner_h, diff):
+    """Longest distance from a point of diff to the nearest inner edge of the ring."""
+    x0, y0, x1, y1 = diff
+    x = min(max(inner_w // 2, x0), x1)
+    y = min(max(inner_h // 2, y0), y1)
+    return min(x, inner_w - x, y, inner_h - y)
+
+
+def draw_isolated(layout, w, l, nf):
+    """An nfet in the isolated p-well of its deep n-well ring: pins D G S, B and W."""
+    name = isolated_name(w, l, nf)
+    device = layout.get(mos.cell_name("nfet", w, l, nf) + "_dev") or mos.draw(layout, "nfet", w, l, nf)
+    mn, inner_w, inner_h = guarded.fit_ring(layout, device)
+
+    # The nearest contact centre can sit up to one contact pitch along the
+    # side, so the limit counts one pitch on top of the way to the row.
+    px, py = layout.placement_grid.pitch
+    x0, y0, x1, y1 = device.bbox(("diff",))
+    diff = (mn[0] * px + x0, mn[1] * py + y0, mn[0] * px + x1, mn[1] * py + y1)
+    reach = tap_reach(inner_w, inner_h, diff) + GENERATOR["ring_width"] // 2 \
+        + RULES["licon.1"] + RULES["licon.2"]
+    if reach > GENERATOR["dnw_tap_reach"]:
+        raise ValueError(f"nfet w={w} l={l} nf={nf}: diffusion lies {reach} nm from the p+ ring's "
+                         f"contacts, above the {GENERATOR['dnw_tap_reach']} nm latch-up limit")
+
+    ring_name = cell_name(inner_w, inner_h)
+    ring = layout.get(ring_name) or draw(layout, inner_w, inner_h)
+    cell = layout.cell(name)
+    ring_at = cell.place(ring, (0, 0), name="RING")
+    device_at = cell.place(device, mn, name="M0")
+    cell.export_pins(device_at, ("D", "G", "S"))
+    cell.export_pins(ring_at, ("B", "W"))
+    return cell
