@@ -24,8 +24,8 @@ def grow(box, amount):
 
 
 def min_inner():
-    """Smallest inner side that still takes one mcon on each side of the p+ ring."""
-    return 2 * RULES["ct.2"] + RULES["ct.1"]
+    """Smallest inner side: an mcon on each side of the p+ ring, and a psdm hole of psd.2."""
+    return max(2 * RULES["ct.2"] + RULES["ct.1"], RULES["psd.2"] + 2 * RULES["psd.5b"])
 
 
 def check_inner(inner_w, inner_h):
@@ -36,7 +36,7 @@ def check_inner(inner_w, inner_h):
             raise ValueError(f"ring {what} {value} nm is off the 5 nm grid")
         if value < min_inner():
             raise ValueError(f"ring {what} {value} nm is below the {min_inner()} nm "
-                             "that one contact per side needs")
+                             "that the p+ ring's contacts and psdm hole need")
 
 
 class DnwGeometry:

@@ -72,7 +72,8 @@ RULES = {
     "hvntm.1": 700,    # hvntm width
     "hvntm.2": 700,    # hvntm spacing
     "hvntm.3": 185,    # hvntm enclosure of thick-oxide n+ diffusion
-    # deep n-well
+    # deep n-well ring
+    "psd.2": 380,      # psdm spacing
     "dnwell.2": 3000,  # deep n-well width
     "dnwell.3": 6300,  # deep n-well spacing
     "nwell.5": 400,    # n-well enclosure of deep n-well, outside its edge (Magic: nwell.5a)

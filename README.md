@@ -32,13 +32,17 @@ reason. That file is the one list of open items.
 
 Today both configurations end in `SIGNOFF OPEN`. In `signoff/harlo.toml`
 every transistor cell of the size grid passes drc, lvs, pex and the template
-drive bench. A tap ring is signed off inside the transistor cell that it
+drive bench, and the three nfets in a deep n-well ring pass drc, lvs and
+pex. A tap ring is signed off inside the transistor cell that it
 guards and never alone, because a ring holds no device and LVS cannot judge
 it. The ring check (`harlo/checks/rings.py`) reads every built GDS with
 `make ring-check` and prints one `closed ring` or `open ring` line per ring.
-The planted ring faults expect the text `open ring`. The passive templates,
-the resistor-ratio array, the deep n-well ring, the matched primitives and the
-four ring gap patches are listed in `signoff/pending` as not written yet.
+The planted ring faults expect the text `open ring`. The ring check does not
+judge the deep n-well ring (`harlo_dnwring_*`) yet, so `make ring-check`
+fails on the deep n-well cells and none of the four ring faults can be
+judged; `signoff/pending` lists them. The passive templates, the
+resistor-ratio array, the matched primitives and the two tap ring gap patches
+are listed there as not written yet.
 Every row of `signoff/hvamp.toml` is open because hvamp is not designed yet.
 
 ## Drawing paths
@@ -60,7 +64,7 @@ through both paths and requires an empty XOR of the two GDS files.
 | `harlo/tech/` | sky130A layer map, rule values with their rule names, grids |
 | `harlo/backend/` | the drawing interface, the laygo2 path and the klayout.db path |
 | `harlo/templates/` | the nfet_g5v0d10v5 and pfet_g5v0d10v5 templates |
-| `harlo/primitives/` | tap guard rings, a transistor in its own ring |
+| `harlo/primitives/` | tap guard rings, a transistor in its own ring, the deep n-well ring |
 | `harlo/netlist.py` | SPICE writer |
 | `harlo/checks/` | the ring check |
 | `harlo/grid.py` | the size grid of release 0.1 |
@@ -88,6 +92,54 @@ implant (hvntm) of the nfet and the n-well of the pfet. The size-grid cell
 n+ tap ring in n-well (pfet), which is the B pin. The netlist writer gives
 each cell one line with the kit's model, the per-finger w and l, nf=1 and m
 equal to the finger count, which is what Magic extracts.
+
+## Deep n-well ring
+
+The deep n-well ring isolates a p-well from the substrate. It is drawn as one
+cell, `harlo_dnwring_<inner w>x<inner h>`, whose origin is the lower-left
+corner of the inner box that the guarded devices use. From the inner box
+outwards it holds a p+ tap ring on the isolated p-well, an n-well ring over
+the edge of the deep n-well, and an n+ tap ring on that n-well. Each tap ring
+is one closed loop of tap, li and met1, contacted through licon and mcon
+along all four sides, and the two rings never touch. Thick oxide covers the
+whole ring and what it guards.
+
+| from the inner box outwards | width or distance | rule |
+| --- | --- | --- |
+| p+ tap ring | 0.41 µm | licon.1 and licon.7 |
+| p+ tap to the n-well hole | 0.43 µm | hvdifftap.20 |
+| n-well hole to the deep n-well edge | 1.03 µm | nwell.6 |
+| n-well beyond the deep n-well edge | 0.40 µm | nwell.5 (Magic: nwell.5a) |
+| n+ tap ring, centred in the 1.43 µm n-well band | 0.41 µm, 0.51 µm of n-well each side | hvdifftap.19 (0.33 µm) |
+
+The inner box is at least 0.63 µm on each side, so that each side of the p+
+ring takes one mcon and the psdm hole is as wide as the psdm spacing.
+
+The size-grid cell `harlo_dnw_nfet_w<w>_l<l>_nf<nf>` places the nfet
+template in the ring, fitted as in a tap ring, with these ports:
+
+| port | net |
+| --- | --- |
+| D, G, S | drain, gate and source bars of the nfet, on met1 |
+| B | the inner p+ ring: the isolated p-well and the nfet's body |
+| W | the n+ ring: the n-well ring and the deep n-well |
+
+Magic extracts the isolated p-well as the nfet's body on B, the n-well ring
+and the deep n-well as W, and the substrate outside the ring as
+`untied_substrate`, since the cell has no substrate tap. It extracts no
+diode: the two junctions appear only as capacitance, between B and W and
+between W and the substrate. The netlist is therefore one nfet line with its
+body on B, and W, a port, reaches no device. The generator refuses a device
+whose diffusion would lie more than 15 µm from the p+ ring's contacts (the
+latch-up rule that Magic prints as LU.2.1), counting one contact pitch along
+the side as margin. A 30/0.5 nfet is accepted up to 29 fingers; Magic
+passes 30 fingers and first reports LU.2.1 at 31.
+
+signoff's KLayout deck has no thick-oxide rules. The front-end block of the
+kit's full KLayout deck, which is off by default, was run once on the three
+grid cells by hand: it reported no well or thick-oxide violation, and one
+licon.12 marker (diffusion wider than 5.7 µm) on the 20 µm fingers of the
+20/4 nfet, which the plain `harlo_nfet_w20_l4_nf4` shows as well.
 
 ## Template drive
 
