@@ -49,21 +49,37 @@ def cut(layer, box):
 
 
 @pytest.mark.parametrize("name", grid_cells())
-def test_grid_cell_ring_closed_with_port_on_met1(name, built):
+def test_grid_cell_rings_closed(name, built):
+    status, lines = run(os.path.join(built, "gds", name + ".gds"))
+    assert status == 0, lines
+    assert lines and all(line.startswith("closed ring harlo_") for line in lines), lines
+
+
+# the ring's port lands on the ring's own met1, by cell kind: (ring kind, port, ports)
+RING_PORTS = {
+    "_nfet_": ("ptapring", "B", ["B", "D", "G", "S"]),
+    "_pfet_": ("ntapring", "B", ["B", "D", "G", "S"]),
+    "harlo_dnw_nfet_": ("dnwring", "W", ["B", "D", "G", "S", "W"]),
+}
+
+
+@pytest.mark.parametrize("name", [name for name in grid_cells() if "_nfet_" in name or "_pfet_" in name])
+def test_transistor_ring_port_on_met1(name, built):
     path = os.path.join(built, "gds", name + ".gds")
     status, lines = run(path)
-    assert status == 0, lines
-    kind = "p" if "_nfet_" in name else "n"
-    assert len(lines) == 1 and lines[0].startswith(f"closed ring harlo_{kind}tapring_"), lines
+    kind, port, ports = next(value for key, value in reversed(list(RING_PORTS.items())) if key in name)
+    assert len(lines) == 1 and lines[0].startswith(f"closed ring harlo_{kind}_"), lines
     layout = kdb.Layout()
     layout.read(path)
     top = layout.cell(name)
     ring = layout.cell(lines[0].split()[2])
     met1 = kdb.Region(ring.begin_shapes_rec(layout.layer(*DRAWING["met1"]))).merged()
     labels = [shape.text for shape in top.shapes(layout.layer(*LABEL["met1"])).each() if shape.is_text()]
-    assert sorted(text.string for text in labels) == ["B", "D", "G", "S"]
-    point = next(text.trans.disp for text in labels if text.string == "B")
-    assert met1.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count() == 1
+    assert sorted(text.string for text in labels) == ports
+    for net in ("B", port):
+        point = next(text.trans.disp for text in labels if text.string == net)
+        probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert met1.interacting(probe).count() == 1, net
 
 
 def test_no_bare_ring_is_built(built):
@@ -410,9 +426,19 @@ def test_device_outside_every_ring_fails(tmp_path, rings_count):
 
 
 PATCH_RINGS = {
-    "ring_gap_ptap": "from harlo.primitives import rings\ncell = rings.draw(layout, 'p', 4350, 4350)",
-    "ring_gap_ntap": "from harlo.primitives import rings\ncell = rings.draw(layout, 'n', 4350, 4350)",
+    "p": "from harlo.primitives import rings\ncell = rings.draw(layout, 'p', 4350, 4350)",
+    "n": "from harlo.primitives import rings\ncell = rings.draw(layout, 'n', 4350, 4350)",
+    "dnw": "from harlo.primitives import dnwring\ncell = dnwring.draw(layout, 4350, 4350)",
 }
+
+# each patch: the ring kind it opens and what the check says of it
+PATCHES = {
+    "ring_gap_ptap": ("p", "p+ tap 0 holes"),
+    "ring_gap_ntap": ("n", "n+ tap 0 holes"),
+    "ring_gap_dnw_nwell": ("dnw", "deep n-well edge not covered by the n-well"),
+    "ring_gap_dnw_ptap": ("dnw", "p+ tap 0 holes"),
+}
+
 
 DRAW_AND_CHECK = """
 import sys
@@ -434,7 +460,7 @@ def patched_copy(root, tmp_path, patch):
     return copy
 
 
-@pytest.mark.parametrize("patch", [None, "ring_gap_ptap", "ring_gap_ntap"])
+@pytest.mark.parametrize("patch", [None] + sorted(PATCHES))
 @pytest.mark.parametrize("ring", sorted(PATCH_RINGS))
 def test_gap_patch_opens_only_its_own_kind(tmp_path, root, patch, ring):
     copy = patched_copy(root, tmp_path, patch)
@@ -442,11 +468,18 @@ def test_gap_patch_opens_only_its_own_kind(tmp_path, root, patch, ring):
     result = subprocess.run([sys.executable, "-c", script, str(tmp_path / "ring.gds")], cwd=copy,
                             env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True, text=True,
                             timeout=120)
-    if patch == ring:
+    if patch and PATCHES[patch][0] == ring:
         assert result.returncode == 1 and result.stdout.startswith("open ring"), result.stdout + result.stderr
-        assert "tap 0 holes" in result.stdout
+        assert PATCHES[patch][1] in result.stdout
     else:
         assert result.returncode == 0 and result.stdout.startswith("closed ring"), result.stdout + result.stderr
+
+
+def test_every_fault_patch_is_tested(root):
+    folder = os.path.join(root, "tests", "faults")
+    names = sorted(name[:-len(".patch")] for name in os.listdir(folder) if name.startswith("ring_gap_"))
+    assert names == sorted(PATCHES)
+    assert sorted(fault["name"] for fault in ring_faults(root)) == sorted(PATCHES)
 
 
 def test_every_gap_patch_says_it_is_a_deliberate_bug(root):
