@@ -2,7 +2,7 @@
 
     python -m harlo.build [--out build] [--backend laygo2|klayout]
 
-Each transistor is drawn in a library of its own and written with only what
+Each grid cell is drawn in a library of its own and written with only what
 it instantiates, its guard ring included. A ring is signed off around what it
 guards, so no ring is written as a cell of its own. build/backend.txt names
 the path that each cell took.
@@ -14,7 +14,7 @@ import sys
 
 from . import backend, netlist, tech
 from . import grid
-from .primitives import guarded
+from .primitives import guarded, mimcap
 
 
 def build_transistor(kind, w, l, nf, backend_name=None, kit=None):
@@ -36,6 +36,7 @@ def families():
     """
     return [
         (grid.TRANSISTORS, transistor_cell, netlist.transistor),
+        (grid.CAPACITORS, mimcap.draw_capacitor, netlist.capacitor),
     ]
 
 

@@ -11,6 +11,9 @@ TRANSISTORS = [
 # the passive templates and the primitives built from them; each family's
 # module documents the fields of its tuples
 RESISTORS = []
-CAPACITORS = []
+# (w um, l um, plates) of sky130_fd_pr__cap_mim_m3_1: the smallest legal
+# plate; the 2 pF of hvamp, 2 fF/um2 x (w + 0.15)(l + 0.15) on each of two
+# plates; a row of unequal sides; the largest plates four times
+CAPACITORS = [(2, 2, 1), (22.2, 22.2, 2), (5, 12.5, 3), (30, 30, 4)]
 ARRAYS = []
 ISOLATED = []

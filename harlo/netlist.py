@@ -6,7 +6,7 @@ the fingers of a template, each a separate device in the extraction, are
 written as m parallel copies.
 """
 
-from .templates import mos
+from .templates import mim, mos
 
 
 def fmt(value):
@@ -34,6 +34,12 @@ class Subckt:
             f"{name} {d} {g} {s} {b} {mos.MODELS[kind]} w={fmt(w)} l={fmt(l)} nf=1 m={nf}")
         return name
 
+    def mim(self, c0, c1, w, l, plates=1, name=None):
+        mim.check_params(w, l, plates)
+        name = name or self._next("XC")
+        self.lines.append(f"{name} {c0} {c1} {mim.MODEL} w={fmt(w)} l={fmt(l)} m={plates}")
+        return name
+
     def text(self):
         body = "\n".join(self.lines)
         ports = " ".join(self.ports)
@@ -45,6 +51,13 @@ def transistor(kind, w, l, nf):
     """The ringed transistor cell: ports D G S B."""
     sub = Subckt(mos.cell_name(kind, w, l, nf), ("D", "G", "S", "B"))
     sub.mos(kind, "D", "G", "S", "B", w, l, nf)
+    return sub
+
+
+def capacitor(w, l, plates):
+    """The ringed capacitor cell: ports C0 C1 B."""
+    sub = Subckt(mim.cell_name(w, l, plates), ("C0", "C1", "B"))
+    sub.mim("C0", "C1", w, l, plates)
     return sub
 
 

@@ -72,6 +72,26 @@ RULES = {
     "hvntm.1": 700,    # hvntm width
     "hvntm.2": 700,    # hvntm spacing
     "hvntm.3": 185,    # hvntm enclosure of thick-oxide n+ diffusion
+    # mim capacitor and its metals
+    "capm.1": 1000,    # capm width
+    "capm.2a": 840,    # capm spacing
+    "capm.2b": 1200,   # bottom plate to bottom plate
+    "capm.3": 140,     # met3 enclosure of capm
+    "capm.4": 140,     # capm enclosure of via3
+    "capm.5": 140,     # capm to via3 outside it
+    "capm.8": 140,     # capm to via2
+    "capm.11": 500,    # capm to met3 that does not lie under it
+    "m3.1": 300,       # met3 width
+    "m3.2": 300,       # met3 spacing
+    "m3.6": 240000,    # met3 area in nm2 (0.24 um2)
+    "via3.1": 200,     # via3 size
+    "via3.2": 200,     # via3 spacing
+    "via3.4": 60,      # met3 enclosure of via3
+    "via3.5": 90,      # met3 enclosure of via3, one of two adjacent sides
+    "m4.1": 300,       # met4 width
+    "m4.2": 300,       # met4 spacing
+    "m4.3": 65,        # met4 enclosure of via3
+    "m4.4a": 240000,   # met4 area in nm2 (0.24 um2)
 }
 
 # generator choices built on the rules above
@@ -92,6 +112,13 @@ GENERATOR = {
     "bar_gap": 400,
     # hvi beyond thick-oxide diffusion: hvdifftap.22 taken up to hvntm.3, as Magic draws it
     "hvi_enclosure": 185,
+    # mim capacitor
+    # plates of one capacitor share a bottom plate, so capm.2a alone sets their gap
+    "mim_gap": 840,
+    # met4 inside the capm edge: capm.4 less m4.3, so met4 still encloses the outer via3
+    "mim_met4_inset": 75,
+    # met3 bar below the bottom plate for the C1 pin, with room for a via2 and its met3 enclosure
+    "mim_strap": 500,
 }
 
 # model limits of the thick-oxide devices
