@@ -32,13 +32,14 @@ reason. That file is the one list of open items.
 
 Today both configurations end in `SIGNOFF OPEN`. In `signoff/harlo.toml`
 every transistor cell of the size grid passes drc, lvs, pex and the template
-drive bench. A tap ring is signed off inside the transistor cell that it
-guards and never alone, because a ring holds no device and LVS cannot judge
-it. The ring check (`harlo/checks/rings.py`) reads every built GDS with
-`make ring-check` and prints one `closed ring` or `open ring` line per ring.
-The planted ring faults expect the text `open ring`. The passive templates,
-the resistor-ratio array, the deep n-well ring, the matched primitives and the
-four ring gap patches are listed in `signoff/pending` as not written yet.
+drive bench, and every capacitor cell passes drc, lvs and pex. A tap ring is
+signed off inside the cell that it guards and never alone, because a ring
+holds no device and LVS cannot judge it. The ring check
+(`harlo/checks/rings.py`) reads every built GDS with `make ring-check` and
+prints one `closed ring` or `open ring` line per ring. The planted ring faults
+expect the text `open ring`. The resistor template, the resistor-ratio array,
+the deep n-well ring, the matched primitives and the four ring gap patches are
+listed in `signoff/pending` as not written yet.
 Every row of `signoff/hvamp.toml` is open because hvamp is not designed yet.
 
 ## Drawing paths
@@ -59,10 +60,10 @@ through both paths and requires an empty XOR of the two GDS files.
 | --- | --- |
 | `harlo/tech/` | sky130A layer map, rule values with their rule names, grids |
 | `harlo/backend/` | the drawing interface, the laygo2 path and the klayout.db path |
-| `harlo/templates/` | the nfet_g5v0d10v5 and pfet_g5v0d10v5 templates |
-| `harlo/primitives/` | tap guard rings, a transistor in its own ring |
+| `harlo/templates/` | the nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 templates |
+| `harlo/primitives/` | tap guard rings, a transistor or a capacitor in its own ring |
 | `harlo/netlist.py` | SPICE writer |
-| `harlo/checks/` | the ring check |
+| `harlo/checks/` | the ring check, the MiM capacitance run |
 | `harlo/grid.py` | the size grid of release 0.1 |
 | `benches/` | ngspice decks run by signoff |
 | `studies/` | runs kept outside CI (`make study`) |
@@ -76,6 +77,7 @@ through both paths and requires an empty XOR of the two GDS files.
 | --- | --- | --- |
 | `nfet_g5v0d10v5` | w per finger (0.42 µm to 100 µm), l (0.5 µm to 20 µm), nf (1 to 64) | D G S, B on the ring |
 | `pfet_g5v0d10v5` | as above | D G S, B on the ring |
+| `cap_mim_m3_1` | w and l of one plate (2 µm to 30 µm), plates (1 to 16) | C0 on met4, C1 on met3, B on the ring |
 
 A transistor template places its fingers at one gate pitch with a dummy gate
 at each end, straps sources to a met1 bar below the diffusion and drains to
@@ -88,6 +90,21 @@ implant (hvntm) of the nfet and the n-well of the pfet. The size-grid cell
 n+ tap ring in n-well (pfet), which is the B pin. The netlist writer gives
 each cell one line with the kit's model, the per-finger w and l, nf=1 and m
 equal to the finger count, which is what Magic extracts.
+
+A capacitor template lays its equal capm plates of w across by l up in a row,
+capm.2a (0.84 µm) apart, over one met3 bottom plate that encloses every plate
+by capm.3 (0.14 µm) and runs on below them as a 0.5 µm bar for the C1 pin.
+Because the plates share one bottom plate, no two bottom plates face each
+other and capm.2b does not arise. Each plate is filled with via3 at the rule
+size and spacing, kept capm.4 (0.14 µm) inside its edge, and one met4 sheet
+over the row joins the top plates as C0. The 2 µm and 30 µm limits are the
+plate sizes of the kit's own device generator. The size-grid cell
+`harlo_mim_w<w>_l<l>_n<plates>` places it inside a p+ tap ring, which is the
+B pin. Magic extracts one device per plate with the plate's w and l, and the
+netlist writer gives one line with m equal to the plate count, which netgen
+matches. The 2 pF capacitor of hvamp is two plates of 22.2 µm by 22.2 µm:
+the kit's model gives 2 fF/µm² × (w + 0.15 µm)(l + 0.15 µm) for each plate,
+1.998 pF in all.
 
 ## Template drive
 
@@ -133,3 +150,28 @@ layout is not changed for this.
 `signoff extract`, draws and extracts the kit's device in Magic, solves each
 source path of both netlists and runs both, and the tied copy, beside the kit
 device at tt. The figures above are from that run at commit 8780508.
+
+## MiM capacitance
+
+The bench `benches/harlo_mim.sp` drives C0 of the 2 pF cell
+`harlo_mim_w22p2_l22p2_n2`, and of the kit device of the same size, with 1 V
+at 1 kHz, holds each C1 at 0 V through its own sense source, and prints both
+capacitances and their ratio. No configuration runs it yet.
+`python -m harlo.checks.capacitance NETLIST` runs it with the kit's model
+sections tt, hh and ll, whose capacitor corners are nominal, high and low.
+The table gives its figures on the netlist of `signoff extract
+signoff/harlo.toml harlo_mim_w22p2_l22p2_n2`, which carries wiring resistance
+and capacitance, at commit 9f0a593.
+
+| section | capacitor corner | cell (pF) | kit device (pF) | ratio |
+| --- | --- | --- | --- | --- |
+| tt | nominal | 2.0848 | 1.9981 | 1.043 |
+| hh | high | 2.3336 | 2.2468 | 1.039 |
+| ll | low | 1.8499 | 1.7632 | 1.049 |
+
+The extracted cell holds the two kit devices and 86.7 fF of wiring
+capacitance from C0 to C1, which is the whole excess. Magic's extraction rules
+put 84.03 aF/µm² between overlapping met4 and met3, and the met4 sheet lies
+over 976 µm² of met3 inside the two plates, which alone gives 82 fF. The capm
+top plate lies between the two metals at the potential of met4, so most of
+this coupling is an effect of the extraction and is not expected on silicon.
