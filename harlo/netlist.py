@@ -7,7 +7,7 @@ written as m parallel copies.
 """
 
 from .primitives import dnwring
-from .templates import mos
+from .templates import mim, mos
 
 
 def fmt(value):
@@ -35,6 +35,12 @@ class Subckt:
             f"{name} {d} {g} {s} {b} {mos.MODELS[kind]} w={fmt(w)} l={fmt(l)} nf=1 m={nf}")
         return name
 
+    def mim(self, c0, c1, w, l, plates=1, name=None):
+        mim.check_params(w, l, plates)
+        name = name or self._next("XC")
+        self.lines.append(f"{name} {c0} {c1} {mim.MODEL} w={fmt(w)} l={fmt(l)} m={plates}")
+        return name
+
     def text(self):
         body = "\n".join(self.lines)
         ports = " ".join(self.ports)
@@ -53,6 +59,13 @@ def isolated(w, l, nf):
     """The nfet in its deep n-well ring: ports D G S B W, the body on B."""
     sub = Subckt(dnwring.isolated_name(w, l, nf), ("D", "G", "S", "B", "W"))
     sub.mos("nfet", "D", "G", "S", "B", w, l, nf)
+    return sub
+
+
+def capacitor(w, l, plates):
+    """The ringed capacitor cell: ports C0 C1 B."""
+    sub = Subckt(mim.cell_name(w, l, plates), ("C0", "C1", "B"))
+    sub.mim("C0", "C1", w, l, plates)
     return sub
 
 

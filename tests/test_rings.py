@@ -11,8 +11,10 @@ import pytest
 from harlo import backend
 from harlo.build import grid_cells
 from harlo.checks import rings as ringcheck
+from harlo.grid import TRANSISTORS
 from harlo.primitives import rings
 from harlo.tech.layers import DRAWING, LABEL
+from harlo.templates import mos
 
 
 def run(path, top=None):
@@ -45,7 +47,7 @@ def cut(layer, box):
     return change
 
 
-# the rings of the signed-off grid cells
+# the rings of the signed-off grid transistors; the capacitors have theirs judged with their template
 
 
 @pytest.mark.parametrize("name", grid_cells())
