@@ -492,3 +492,14 @@ def test_every_gap_patch_says_it_is_a_deliberate_bug(root):
         with open(os.path.join(folder, name)) as patch:
             first = patch.readline()
         assert first.startswith("# Deliberate test bug"), name
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_smallest_ring_keeps_the_implant_hole(kind):
+    layout = backend.new_layout(backend="klayout")
+    assert rings.min_inner(kind) == 630
+    rings.draw(layout, kind, 630, 630)
+    with pytest.raises(ValueError, match="below the 630 nm"):
+        rings.draw(layout, kind, 625, 630)
+    with pytest.raises(ValueError, match="below the 630 nm"):
+        rings.draw(layout, kind, 630, 625)

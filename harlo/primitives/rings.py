@@ -20,6 +20,12 @@ def cell_name(kind, inner_w, inner_h):
     return f"harlo_{kind}tapring_{length_name(inner_w / 1000)}x{length_name(inner_h / 1000)}"
 
 
+def min_inner(kind):
+    """Smallest inner side: room to contact, and an implant hole of at least the implant spacing."""
+    implant = {"p": "psd", "n": "nsd"}[kind]
+    return max(2 * RULES["licon.1"], RULES[f"{implant}.2"] + 2 * RULES[IMPLANT_RULE[kind]])
+
+
 def sides(x0, y0, x1, y1, width):
     """The four sides of a ring whose inner box is (x0, y0, x1, y1)."""
     return [
@@ -62,8 +68,9 @@ def draw(layout, kind, inner_w, inner_h, name=None):
     """A tap ring around an inner box of inner_w x inner_h nanometres."""
     if kind not in KINDS:
         raise ValueError(f"unknown ring kind '{kind}', expected p or n")
-    if inner_w < 2 * RULES["licon.1"] or inner_h < 2 * RULES["licon.1"]:
-        raise ValueError(f"ring inner box {inner_w} x {inner_h} nm is too small to contact")
+    if min(inner_w, inner_h) < min_inner(kind):
+        raise ValueError(f"ring inner box {inner_w} x {inner_h} nm is below the {min_inner(kind)} nm "
+                         "that the ring's contacts and its implant hole need")
     if inner_w % 5 or inner_h % 5:
         raise ValueError("ring inner box is off the 5 nm grid")
     cell = layout.cell(name or cell_name(kind, inner_w, inner_h))
