@@ -14,7 +14,7 @@ import sys
 
 from . import backend, netlist, tech
 from . import grid
-from .primitives import guarded
+from .primitives import guarded, passive, rrarray
 
 
 def build_transistor(kind, w, l, nf, backend_name=None, kit=None):
@@ -36,6 +36,8 @@ def families():
     """
     return [
         (grid.TRANSISTORS, transistor_cell, netlist.transistor),
+        (grid.RESISTORS, passive.draw_resistor, netlist.resistor),
+        (grid.ARRAYS, rrarray.draw, netlist.array),
     ]
 
 

@@ -10,7 +10,20 @@ TRANSISTORS = [
 
 # the passive templates and the primitives built from them; each family's
 # module documents the fields of its tuples
-RESISTORS = []
+# (w um, l um, segments, own n-well): the smallest legal unit, hvamp's unit
+# in its own n-well and in the substrate, and a wide long unit
+RESISTORS = [
+    (0.35, 0.51, 1, False),
+    (1.41, 406, 7, True),
+    (1.41, 406, 7, False),
+    (5.73, 240, 4, True),
+]
 CAPACITORS = []
-ARRAYS = []
+# (w um, l um, segments, pattern, per-unit n-wells): the smallest legal
+# array, hvamp's feedback string, and a wide three-leg array in wells
+ARRAYS = [
+    (0.35, 0.51, 1, "D A B D", False),
+    (1.41, 406, 7, "D A A A A A B A A A A A D", True),
+    (2.85, 60, 3, "D A B C A B C A B C D", True),
+]
 ISOLATED = []

@@ -3,10 +3,13 @@
 Device lines carry the kit's model name and the sizes that Magic extracts
 from the drawn layout: w is the width of one finger, l the gate length, and
 the fingers of a template, each a separate device in the extraction, are
-written as m parallel copies.
+written as m parallel copies. A res_xhigh_po unit is written one line per
+straight segment, with the model of its width and the length of its resistor
+marker as l, which is also what Magic extracts.
 """
 
-from .templates import mos
+from .primitives import passive, rrarray
+from .templates import mos, res
 
 
 def fmt(value):
@@ -34,6 +37,21 @@ class Subckt:
             f"{name} {d} {g} {s} {b} {mos.MODELS[kind]} w={fmt(w)} l={fmt(l)} nf=1 m={nf}")
         return name
 
+    def res_xhigh(self, r0, r1, sub, w, l, name=None):
+        """One straight res_xhigh_po body as Magic extracts it: l is the marker length, w picks the model."""
+        model = res.model(w)
+        if isinstance(l, bool) or not isinstance(l, (int, float)) or l <= 0:
+            raise ValueError(f"l must be a positive length in um, got {l!r}")
+        name = name or self._next("XR")
+        self.lines.append(f"{name} {r0} {r1} {sub} {model} l={fmt(l)}")
+        return name
+
+    def res_unit(self, r0, r1, sub, w, l, segments, prefix=""):
+        """A serpentine unit: one device per segment, joined by internal nodes."""
+        segment = res.check_params(w, l, segments)[3]
+        nodes = [r0] + [f"{prefix}mid{k}" for k in range(1, segments)] + [r1]
+        return [self.res_xhigh(a, b, sub, w, segment / 1000) for a, b in zip(nodes, nodes[1:])]
+
     def text(self):
         body = "\n".join(self.lines)
         ports = " ".join(self.ports)
@@ -45,6 +63,24 @@ def transistor(kind, w, l, nf):
     """The ringed transistor cell: ports D G S B."""
     sub = Subckt(mos.cell_name(kind, w, l, nf), ("D", "G", "S", "B"))
     sub.mos(kind, "D", "G", "S", "B", w, l, nf)
+    return sub
+
+
+def resistor(w, l, segments, well=False):
+    """The ringed res_xhigh_po unit: ports R0 R1 B."""
+    sub = Subckt(passive.resistor_name(w, l, segments, well), ("R0", "R1", "B"))
+    sub.res_unit("R0", "R1", "B", w, l, segments)
+    return sub
+
+
+def array(w, l, segments, pattern, wells=False):
+    """The resistor-ratio array: every unit and dummy, each segment a device."""
+    tokens = rrarray.parse_pattern(pattern)
+    sub = Subckt(rrarray.cell_name(w, l, segments, pattern, wells), rrarray.ports(tokens))
+    for k, (r0, r1) in enumerate(rrarray.unit_nets(tokens)):
+        # a unit's own n-well is tied to its R0, a dummy's to DUM
+        well = r0 if wells else "B"
+        sub.res_unit(r0, r1, well, w, l, segments, prefix=f"u{k}_")
     return sub
 
 

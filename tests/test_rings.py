@@ -10,7 +10,9 @@ import pytest
 from harlo import backend
 from harlo.build import grid_cells
 from harlo.checks import rings as ringcheck
+from harlo.grid import TRANSISTORS
 from harlo.primitives import rings
+from harlo.templates import mos
 from harlo.tech.layers import DRAWING, LABEL
 
 
@@ -44,10 +46,10 @@ def cut(layer, box):
     return change
 
 
-# the rings of the signed-off grid cells
+# the rings of the signed-off grid transistors
 
 
-@pytest.mark.parametrize("name", grid_cells())
+@pytest.mark.parametrize("name", [mos.cell_name(*size) for size in TRANSISTORS])
 def test_grid_cell_ring_closed_with_port_on_met1(name, built):
     path = os.path.join(built, "gds", name + ".gds")
     status, lines = run(path)

@@ -72,6 +72,23 @@ RULES = {
     "hvntm.1": 700,    # hvntm width
     "hvntm.2": 700,    # hvntm spacing
     "hvntm.3": 185,    # hvntm enclosure of thick-oxide n+ diffusion
+    # precision poly resistor and via
+    "poly.9": 480,     # poly resistor to poly, diffusion or tap
+    "urpm.1a": 1270,   # urpm width
+    "urpm.2": 840,     # urpm spacing
+    "rpm.3": 200,      # rpm or urpm enclosure of a precision resistor
+    "rpm.4": 110,      # psdm enclosure of a precision resistor
+    "rpm.5": 95,       # npc enclosure of a precision resistor
+    "rpm.6": 200,      # rpm or urpm to nsdm
+    "psd.2": 380,      # psdm spacing
+    "licon.1b": 190,   # resistor head licon slot width
+    "licon.1c": 2000,  # resistor head licon slot length
+    "licon.2c": 510,   # slot spacing across their long edges
+    "via.1a": 150,     # via size
+    "via.5a": 85,      # met1 enclosure of via, two adjacent sides
+    "m2.2": 140,       # met2 spacing
+    "m2.5": 85,        # met2 enclosure of via, two adjacent sides
+    "m2.6": 67600,     # met2 area in nm2 (0.0676 um2)
 }
 
 # generator choices built on the rules above
@@ -92,6 +109,20 @@ GENERATOR = {
     "bar_gap": 400,
     # hvi beyond thick-oxide diffusion: hvdifftap.22 taken up to hvntm.3, as Magic draws it
     "hvi_enclosure": 185,
+    # precision resistor and its array
+    # poly beyond the resistor marker at each end: licon.1c plus licon.8a, with
+    # the slots starting at the marker's edge, as Magic writes the xpc terminal
+    "res_head": 2080,
+    # slot pitch across a head: licon.1b plus licon.2c rounded up to 520, so the
+    # slot count per head is the one that rpm.1g to rpm.1k allow for each width
+    "res_slot_pitch": 710,
+    # strip to strip inside a unit: poly.9
+    "res_strip_space": 480,
+    # met1 and met2 landing of a via: via.1a plus twice via.5a
+    "via_landing": 320,
+    # routing tracks of the array, met1 across and met2 up
+    "track_width": 320,
+    "track_space": 200,
 }
 
 # model limits of the thick-oxide devices

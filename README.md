@@ -32,13 +32,14 @@ reason. That file is the one list of open items.
 
 Today both configurations end in `SIGNOFF OPEN`. In `signoff/harlo.toml`
 every transistor cell of the size grid passes drc, lvs, pex and the template
-drive bench. A tap ring is signed off inside the transistor cell that it
+drive bench, and every res_xhigh_po unit and resistor-ratio array of the size
+grid passes drc, lvs and pex. A tap ring is signed off inside the cell that it
 guards and never alone, because a ring holds no device and LVS cannot judge
 it. The ring check (`harlo/checks/rings.py`) reads every built GDS with
 `make ring-check` and prints one `closed ring` or `open ring` line per ring.
-The planted ring faults expect the text `open ring`. The passive templates,
-the resistor-ratio array, the deep n-well ring, the matched primitives and the
-four ring gap patches are listed in `signoff/pending` as not written yet.
+The planted ring faults expect the text `open ring`. The MIM capacitor
+template, the deep n-well ring, the matched primitives and the four ring gap
+patches are listed in `signoff/pending` as not written yet.
 Every row of `signoff/hvamp.toml` is open because hvamp is not designed yet.
 
 ## Drawing paths
@@ -59,10 +60,10 @@ through both paths and requires an empty XOR of the two GDS files.
 | --- | --- |
 | `harlo/tech/` | sky130A layer map, rule values with their rule names, grids |
 | `harlo/backend/` | the drawing interface, the laygo2 path and the klayout.db path |
-| `harlo/templates/` | the nfet_g5v0d10v5 and pfet_g5v0d10v5 templates |
-| `harlo/primitives/` | tap guard rings, a transistor in its own ring |
+| `harlo/templates/` | the nfet_g5v0d10v5, pfet_g5v0d10v5 and res_xhigh_po templates |
+| `harlo/primitives/` | tap guard rings, a transistor or a resistor in its own ring, the resistor-ratio array |
 | `harlo/netlist.py` | SPICE writer |
-| `harlo/checks/` | the ring check |
+| `harlo/checks/` | the ring check, the array pattern read-back |
 | `harlo/grid.py` | the size grid of release 0.1 |
 | `benches/` | ngspice decks run by signoff |
 | `studies/` | runs kept outside CI (`make study`) |
@@ -76,6 +77,7 @@ through both paths and requires an empty XOR of the two GDS files.
 | --- | --- | --- |
 | `nfet_g5v0d10v5` | w per finger (0.42 µm to 100 µm), l (0.5 µm to 20 µm), nf (1 to 64) | D G S, B on the ring |
 | `pfet_g5v0d10v5` | as above | D G S, B on the ring |
+| `res_xhigh_po` | w (0.35, 0.69, 1.41, 2.85 or 5.73 µm), l, segments (1 to 64, each 0.51 µm to 500 µm on the 5 nm grid) | R0 R1, B on the ring |
 
 A transistor template places its fingers at one gate pitch with a dummy gate
 at each end, straps sources to a met1 bar below the diffusion and drains to
@@ -88,6 +90,56 @@ implant (hvntm) of the nfet and the n-well of the pfet. The size-grid cell
 n+ tap ring in n-well (pfet), which is the B pin. The netlist writer gives
 each cell one line with the kit's model, the per-finger w and l, nf=1 and m
 equal to the finger count, which is what Magic extracts.
+
+## Precision resistor
+
+The `res_xhigh_po` unit (2000 Ω/sq poly under urpm) is a serpentine of
+`segments` vertical strips of width w, each l / segments long under the poly
+resistor marker, with a slotted licon head at both ends. The heads are joined
+in li, alternately at the top and the bottom. The first strip's bottom head is
+R0 and the last strip's free head is R1, each brought to met1. A head has
+2.08 µm of poly beyond the marker and slots 0.19 µm by 2.0 µm from the
+marker's edge, as Magic writes the xpc terminal, so each head of a 0.35, 0.69,
+1.41, 2.85 and 5.73 µm strip holds 1, 1, 2, 4 and 8 slots (rpm.1g to rpm.1k).
+Magic reads 80 nm of each head as terminal and checks the rest of the body
+against the 0.35 µm width rule in both directions, so the shortest segment is
+0.51 µm and not the kit generator's lmin of 0.5 µm. The unit keeps poly.9
+from its ring's tap, rpm.6 from an n+ ring's implant and psd.2 from a p+
+ring's implant, in either ring.
+
+`harlo_resxhigh_w<w>_l<l>_s<segments>` places the unit in a p+ tap ring, with
+B the substrate; the `_nw` cell places it in an n+ tap ring, which brings the
+unit's own n-well, with B that well. The netlist writer gives one line per
+segment with the model of the width, the terminals r0 r1 sub and the marker
+length as l, as Magic extracts it.
+
+## Resistor-ratio array
+
+`harlo.primitives.rrarray.draw(layout, w, l, segments, pattern, wells)` lays
+identical units in one row at one pitch, left to right in pattern order.
+The pattern is single capital letters separated by single spaces, with a
+dummy D at each end, for example `D A A A A A B A A A A A D`. The units of leg
+X are in series in pattern order, and unit j runs from port X(j-1) at its R0
+to Xj at its R1, so that pattern gives the ports A0 to A10, B0 and B1. Every
+dummy's R0, R1 and well go to the port DUM, and the outer p+ tap ring is B.
+
+| port | net |
+| --- | --- |
+| X0 to Xk | the ends and joints of leg X, k its unit count, on met2 at the bottom edge |
+| DUM | every dummy's terminals and well, on met2 at the bottom edge |
+| B | the outer p+ tap ring (substrate), on met1 |
+
+Every terminal drops on met2 to the met1 track of its net in a channel below
+the units, inside the outer ring; a net with one terminal has no track. One
+met2 line per net leaves through the bottom of the ring to the port pin. With wells, each unit sits in its own
+n+ tap ring and n-well, 2.0 µm from its neighbours' wells (hvnwell.8), and its
+R0 line is tied to that ring on the way down. `python -m harlo.checks.arrays
+FILE.gds` follows the wiring from each unit's R0 and R1 to the ports and
+prints the pattern it finds.
+
+The LVS of `signoff` reduces each resistor to two terminals and leaves its
+body net out, so the tests compare the body net of every unit against Magic's
+extraction themselves.
 
 ## Template drive
 
