@@ -14,7 +14,7 @@ import sys
 
 from . import backend, netlist, tech
 from . import grid
-from .primitives import dnwring, guarded, mimcap
+from .primitives import dnwring, guarded, mimcap, passive, rrarray
 
 
 def build_transistor(kind, w, l, nf, backend_name=None, kit=None):
@@ -38,6 +38,8 @@ def families():
         (grid.TRANSISTORS, transistor_cell, netlist.transistor),
         (grid.ISOLATED, dnwring.draw_isolated, netlist.isolated),
         (grid.CAPACITORS, mimcap.draw_capacitor, netlist.capacitor),
+        (grid.RESISTORS, passive.draw_resistor, netlist.resistor),
+        (grid.ARRAYS, rrarray.draw, netlist.array),
     ]
 
 

@@ -8,14 +8,29 @@ TRANSISTORS = [
     for (w, l, nf) in ((0.42, 0.5, 1), (2, 1, 4), (5, 2, 6), (20, 4, 4))
 ]
 
-# the passive templates and the primitives built from them; each family's
-# module documents the fields of its tuples
-RESISTORS = []
+# (w um, l um, segments, own n-well): the smallest legal unit, hvamp's unit
+# in its own n-well and in the substrate, and a wide long unit
+RESISTORS = [
+    (0.35, 0.51, 1, False),
+    (1.41, 406, 7, True),
+    (1.41, 406, 7, False),
+    (5.73, 240, 4, True),
+
+]
+
 # (w um, l um, plates) of sky130_fd_pr__cap_mim_m3_1: the smallest legal
 # plate; the 2 pF of hvamp, 2 fF/um2 x (w + 0.15)(l + 0.15) on each of two
 # plates; a row of unequal sides; the largest plates four times
 CAPACITORS = [(2, 2, 1), (22.2, 22.2, 2), (5, 12.5, 3), (30, 30, 4)]
-ARRAYS = []
+
+# (w um, l um, segments, pattern, per-unit n-wells): the smallest legal
+# array, hvamp's feedback string, and a wide three-leg array in wells
+ARRAYS = [
+    (0.35, 0.51, 1, "D A B D", False),
+    (1.41, 406, 7, "D A A A A A B A A A A A D", True),
+    (2.85, 60, 3, "D A B C A B C A B C D", True),
+]
+
 # (w per finger um, l um, fingers) of an nfet in a deep n-well ring: the
 # smallest legal device, a mid size and a large one
 ISOLATED = [(0.42, 0.5, 1), (5, 2, 6), (20, 4, 4)]
