@@ -87,10 +87,12 @@ belongs to a later release names that release, and its row stays in
      - medium
      - The ring check judges each implant on its own (tap under psdm, tap
        under nsdm), each closed with one hole, with the guarded diffusion in
-       the hole.
-     - ``harlo/checks/rings.py`` with ``tests/test_rings.py`` for the tap
-       rings. Release 0.1 (deep n-well ring): the four gap patches as
-       ``[[fault]]`` entries, open as ``harlo:faults:ring_gap_*``.
+       the innermost hole, the n+ tap on n-well, the deep n-well's edge under
+       the n-well, and inside a p+ ring only n-wells tied to another net.
+     - ``harlo/checks/rings.py`` with ``tests/test_rings.py``, and the four
+       gap patches (p+ tap ring, n+ tap ring, deep n-well n-well ring, deep
+       n-well inner p+ ring) as ``[[fault]]`` entries of
+       ``signoff/harlo.toml``, each caught by ``make ring-check``.
    * - 2.1
      - A part at the low edge of the gain window (10.89) reaches only
        8.995 V from a DAC top code of 0.826 V, and 8.970 V with a −25 mV

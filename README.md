@@ -31,14 +31,43 @@ means that everything that failed is listed in `signoff/pending` with its
 reason. That file is the one list of open items.
 
 Today both configurations end in `SIGNOFF OPEN`. In `signoff/harlo.toml`
-every transistor cell of the size grid passes drc, lvs, pex and the template
-drive bench, and every other cell of the size grid passes drc, lvs and pex.
+every cell of the size grid that is drawn passes drc, lvs and pex, the
+transistors pass the template drive bench, the passive cells pass the passive
+bench, and the four planted ring gap patches are each caught. The cells still
+open are the mirror, the common-centroid pair and the cascode stack, which are
+not drawn yet. Every row of `signoff/hvamp.toml` is open because hvamp is not
+designed yet.
+
+signoff's LVS reduces a resistor to its two ends and does not compare its
+body terminal (`signoff help drawn`), so a resistor unit whose well is tied to
+the wrong net would still match. `tests/test_passives.py` and
+`tests/test_rrarray.py` stand in for that part: they compare the body net of
+every resistor segment that HARLO writes with Magic's extraction of the built
+cell.
+
+## Ring check
+
 A ring is signed off inside the cell that it guards and never alone, because
-a ring holds no device and LVS cannot judge it. The ring check
-(`harlo/checks/rings.py`) reads every built GDS with `make ring-check` and
-prints one `closed ring` or `open ring` line per ring, and the four planted
-ring gap patches each make it print `open ring`.
-Every row of `signoff/hvamp.toml` is open because hvamp is not designed yet.
+a ring holds no device and LVS cannot judge it. Extraction cannot see
+substrate coupling, so `harlo/checks/rings.py` reads a GDS, finds every ring
+by its cell name (`harlo_ptapring_*`, `harlo_ntapring_*`, `harlo_dnwring_*`)
+and judges each one.
+
+| rule | applies to |
+| --- | --- |
+| the tap under each implant, the li over it and the met1 over that li are each one polygon with exactly one hole | every tap loop, p+ and n+ judged apart |
+| all diffusion of the cell that places the ring lies in the innermost hole, and diffusion inside no ring counts against every ring of its cell | every ring |
+| the n+ tap lies on n-well | n+ tap rings, the deep n-well ring's n+ loop |
+| the n-well covers the whole edge of the deep n-well | deep n-well rings |
+| no n-well over the p+ tap, and every n-well inside the hole is tied through an n+ tap to a net other than the ring's | p+ loops |
+
+It prints one line per ring, starting with `closed ring` or `open ring`, and
+exits with 1 on an open ring and 2 when the file cannot be read or holds no
+ring. `make ring-check` runs it on every built GDS. The four planted faults in
+`tests/faults/` each remove one side of one kind of ring in its generator (p+
+tap ring, n+ tap ring, the deep n-well ring's n-well, its inner p+ tap), and
+signoff builds each patched copy and requires `open ring` from
+`make ring-check`.
 
 ## Drawing paths
 
@@ -83,8 +112,9 @@ at each end, straps sources to a met1 bar below the diffusion and drains to
 one above, and brings its gates to a contacted poly strap with the gate bar on
 met1. Each dummy gate runs down to a poly contact under the source bar, so no
 poly floats. Every gate contact is centred on its gate and rounded down to the
-5 nm grid, which keeps odd lengths such as 0.505 µm on the grid. It carries thick oxide (hvi), its source and drain implant, the n+ tip
-implant (hvntm) of the nfet and the n-well of the pfet. The size-grid cell
+5 nm grid, which keeps odd lengths such as 0.505 µm on the grid. It carries
+thick oxide (hvi), its source and drain implant, the n+ tip implant (hvntm)
+of the nfet and the n-well of the pfet. The size-grid cell
 `harlo_<kind>_w<w>_l<l>_nf<nf>` places it inside a p+ tap ring (nfet) or an
 n+ tap ring in n-well (pfet), which is the B pin. The netlist writer gives
 each cell one line with the kit's model, the per-finger w and l, nf=1 and m
@@ -129,16 +159,13 @@ dummy's R0, R1 and well go to the port DUM, and the outer p+ tap ring is B.
 | B | the outer p+ tap ring (substrate), on met1 |
 
 Every terminal drops on met2 to the met1 track of its net in a channel below
-the units, inside the outer ring; a net with one terminal has no track. One
-met2 line per net leaves through the bottom of the ring to the port pin. With wells, each unit sits in its own
-n+ tap ring and n-well, 2.0 µm from its neighbours' wells (hvnwell.8), and its
-R0 line is tied to that ring on the way down. `python -m harlo.checks.arrays
+the units, inside the outer ring, and a net with one terminal has no track.
+One met2 line per net leaves through the bottom of the ring to the port pin.
+With wells, each unit sits in its own n+ tap ring and n-well, 2.0 µm from its
+neighbours' wells (hvnwell.8), and its R0 line is tied to that ring on the way
+down. `python -m harlo.checks.arrays
 FILE.gds` follows the wiring from each unit's R0 and R1 to the ports and
 prints the pattern it finds.
-
-The LVS of `signoff` reduces each resistor to two terminals and leaves its
-body net out, so the tests compare the body net of every unit against Magic's
-extraction themselves.
 
 ## Deep n-well ring
 
