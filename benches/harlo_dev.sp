@@ -22,6 +22,14 @@ xn4 dn4 vdd 0 0 harlo_nfet_w20_l4_nf4
 vr4 vdd dr4 0
 xr4 dr4 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=1 m=4
 
+* nfets in a deep n-well ring: isolated p-well on ground, deep n-well on vdd
+vi1 vdd di1 0
+xi1 di1 vdd 0 0 vdd harlo_dnw_nfet_w0p42_l0p5_nf1
+vi2 vdd di2 0
+xi2 di2 vdd 0 0 vdd harlo_dnw_nfet_w5_l2_nf6
+vi3 vdd di3 0
+xi3 di3 vdd 0 0 vdd harlo_dnw_nfet_w20_l4_nf4
+
 * pfet cells: source and n-well on vdd, gate and drain pulled to ground
 vp1 dp1 0 0
 xp1 dp1 0 vdd vdd harlo_pfet_w0p42_l0p5_nf1
@@ -43,7 +51,7 @@ xq4 dq4 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 m=4
 .control
 set num_threads=1
 op
-let ratio = vector(8)
+let ratio = vector(11)
 let ratio[0] = i(vn1) / i(vr1)
 let ratio[1] = i(vn2) / i(vr2)
 let ratio[2] = i(vn3) / i(vr3)
@@ -52,6 +60,9 @@ let ratio[4] = i(vp1) / i(vq1)
 let ratio[5] = i(vp2) / i(vq2)
 let ratio[6] = i(vp3) / i(vq3)
 let ratio[7] = i(vp4) / i(vq4)
+let ratio[8] = i(vi1) / i(vr1)
+let ratio[9] = i(vi2) / i(vr3)
+let ratio[10] = i(vi3) / i(vr4)
 let id_nfet_min_ua = 1e6 * i(vn1)
 let id_pfet_min_ua = 1e6 * i(vp1)
 let id_ratio_min = vecmin(ratio)

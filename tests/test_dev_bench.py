@@ -5,10 +5,15 @@ import subprocess
 
 import pytest
 
-from harlo.grid import TRANSISTORS
+from harlo.grid import ISOLATED, TRANSISTORS
+from harlo.primitives import dnwring
 from harlo.templates import mos
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def bench_cells():
+    return [mos.cell_name(*size) for size in TRANSISTORS] + [dnwring.isolated_name(*size) for size in ISOLATED]
 
 
 def run_bench(tmp_path, root, built, replaced=None, drop=()):
@@ -26,7 +31,7 @@ def run_bench(tmp_path, root, built, replaced=None, drop=()):
         with open(os.path.join(CASES, replaced)) as case:
             swapped = set(re.findall(r"^\.subckt (\S+)", case.read(), re.M))
     lines = [title, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".param vdd=3.3"]
-    for name in (mos.cell_name(*size) for size in TRANSISTORS):
+    for name in bench_cells():
         if name not in swapped and name not in drop:
             lines.append(f".include {built}/spice/{name}.spice")
     if replaced:
@@ -68,5 +73,5 @@ def test_missing_cell_gives_no_figure(tmp_path, root, built):
 
 def test_deck_runs_every_grid_transistor(root):
     with open(os.path.join(root, "benches", "harlo_dev.sp")) as deck:
-        cells = re.findall(r"^x\w+ \S+ \S+ \S+ \S+ (harlo_\S+)$", deck.read(), re.M)
-    assert sorted(cells) == sorted(mos.cell_name(*size) for size in TRANSISTORS)
+        cells = re.findall(r"^x\w+ (?:\S+ )+(harlo_\S+)$", deck.read(), re.M)
+    assert sorted(cells) == sorted(bench_cells())
