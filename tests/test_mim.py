@@ -3,13 +3,13 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 
 import klayout.db as kdb
 import pytest
 
 from harlo import backend, netlist
 from harlo.build import build_cell
-from harlo.checks import capacitance
 from harlo.checks import rings as ringcheck
 from harlo.grid import CAPACITORS
 from harlo.primitives import mimcap
@@ -29,18 +29,24 @@ def kit_file(*parts):
     return os.path.join(pdk, "sky130A", "libs.tech", *parts)
 
 
-def nominal(name):
-    """The nominal value of a MiM parameter in the kit's parameters_cap_nom.spice."""
-    with open(kit_file("combined", "continuous", "parameters_cap_nom.spice")) as text:
-        match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([-+0-9.e]+)\+corner_factor\*0\.0\}}", text.read(), re.M)
-    assert match, f"no nominal {name} in the kit"
-    return float(match[1])
+# the capacitor corners of the kit's model sections tt, hh and ll, whose
+# corner_factor is 1
+CORNERS = ("nom", "high", "low")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def hand_pf(w, l, plates):
+def parameter(name, corner="nom"):
+    """A MiM parameter of the kit's parameters_cap_CORNER.spice, at corner_factor 1."""
+    with open(kit_file("combined", "continuous", f"parameters_cap_{corner}.spice")) as text:
+        match = re.search(rf"^\.param\s+{name}\s*=\s*\{{({NUMBER})\+corner_factor\*({NUMBER})\}}", text.read(), re.M)
+    assert match, f"no {name} in the kit's {corner} capacitor corner"
+    return float(match[1]) + float(match[2])
+
+
+def hand_pf(w, l, plates, corner="nom"):
     """C = ca (w + dw)(l + dw) for each plate, with ca in F/um2 and dw in um."""
-    ca = nominal("sw_cap_mim_ca")
-    dw = nominal("sw_cap_mim_dw") * 1e6
+    ca = parameter("sw_cap_mim_ca", corner)
+    dw = parameter("sw_cap_mim_dw", corner) * 1e6
     return 1e12 * ca * (w + dw) * (l + dw) * plates
 
 
@@ -126,15 +132,35 @@ def test_geometry_keeps_the_rules(w, l, plates):
     assert (capm - met3).is_empty()
     assert met3.enclosing_check(capm, RULES["capm.3"]).is_empty()
 
-    # via3 of the rule size, inside capm by capm.4 and under met4 by m4.3
-    assert via3.count() > 0
+    # one row of via3 of the rule size along the top edge of each plate, inside capm by capm.4
+    geo = mim.MimGeometry(*mim.check_params(w, l, plates))
+    assert via3.count() == plates * mim.via_count(round(w * 1000), round(l * 1000))
     assert all(box.bbox().width() == box.bbox().height() == RULES["via3.1"] for box in via3.each())
     assert via3.space_check(RULES["via3.2"]).is_empty()
     assert (via3 - capm).is_empty()
     assert capm.enclosing_check(via3, RULES["capm.4"]).is_empty()
+    for polygon in plates_drawn:
+        row = via3 & kdb.Region(polygon)
+        assert row.count() == mim.via_count(round(w * 1000), round(l * 1000))
+        assert {box.bbox().top for box in row.each()} == {polygon.bbox().top - RULES["capm.4"]}
+        assert min(box.bbox().left for box in row.each()) == polygon.bbox().left + RULES["capm.4"]
+
+    # met4 covers each row by m4.3 and leaves the plate through its top edge only
     assert met4.enclosing_check(via3, RULES["m4.3"]).is_empty()
     assert met3.enclosing_check(via3, RULES["via3.5"]).is_empty()
     assert met4.count() == 1 and met4.width_check(RULES["m4.1"]).is_empty()
+    assert met4.area() >= RULES["m4.4a"]
+    origin = kdb.Vector(plates_drawn[0].bbox().left, plates_drawn[0].bbox().bottom)
+    drawn = kdb.Region()
+    for box in geo.strips + geo.tabs + ([geo.bar] if geo.bar else []):
+        drawn.insert(kdb.Box(*box).moved(origin))
+    assert (met4 ^ drawn.merged()).is_empty()
+    band = RULES["capm.4"] + RULES["via3.1"] + RULES["m4.3"]
+    for polygon in plates_drawn:
+        over = met4 & kdb.Region(polygon)
+        assert over.bbox().bottom == polygon.bbox().top - band
+    tab = RULES["via3.1"] + 2 * RULES["m4.3"]
+    assert ((met4 & met3) - capm).area() == plates * tab * RULES["capm.3"]
 
     # no via2 to keep clear of capm (capm.8)
     assert out.find_layer(*DRAWING["via2"]) is None or merged(out, top, "via2").is_empty()
@@ -142,20 +168,51 @@ def test_geometry_keeps_the_rules(w, l, plates):
 
 def test_generator_values_follow_their_rules():
     assert GENERATOR["mim_gap"] >= RULES["capm.2a"]
-    assert GENERATOR["mim_met4_inset"] == RULES["capm.4"] - RULES["m4.3"]
     assert GENERATOR["mim_strap"] >= RULES["m3.1"]
+    assert GENERATOR["mim_bar"] >= RULES["m4.1"]
+    assert GENERATOR["mim_bar_gap"] >= RULES["m4.2"]
     assert RULES["capm.4"] >= RULES["via3.4"] and RULES["capm.3"] >= 0
     assert mim.LIMITS["side_min"] >= RULES["capm.1"]
     # the longest plate against the shortest stays within capm.6, an aspect ratio of 20
     assert mim.LIMITS["side_max"] <= 20 * mim.LIMITS["side_min"]
 
 
-def test_via_row_keeps_capm4_at_both_ends():
-    for length in range(2000, 3000, 5):
-        row = mim.via_row(0, length)
-        assert row[0] >= RULES["capm.4"]
-        assert length - (row[-1] + RULES["via3.1"]) >= RULES["capm.4"]
-        assert all(x % 5 == 0 for x in row)
+def lone_met4_area(stub):
+    """met4 of a lone plate with one via3: the pad over the via3 and the tab out to the stub's end."""
+    width = RULES["via3.1"] + 2 * RULES["m4.3"]
+    reach = RULES["m4.3"] + RULES["via3.1"] + RULES["capm.4"] + RULES["capm.3"] + stub
+    return width * reach
+
+
+def test_stub_is_the_shortest_for_m4_area():
+    assert lone_met4_area(GENERATOR["mim_stub"]) >= RULES["m4.4a"]
+    assert lone_met4_area(GENERATOR["mim_stub"] - 5) < RULES["m4.4a"]
+
+
+@pytest.mark.parametrize("w, l, count", [
+    (2, 2, 1),           # the smallest plate takes one via3
+    (2, 3.995, 1),       # just under two via3 worth of area
+    (2, 4, 2),
+    (2, 8, 4),           # a full row of four across 2 um
+    (2, 10, 4),
+    (2.075, 30, 4),      # one 5 nm step short of room for a fifth via3
+    (2.08, 30, 5),
+    (5, 12.5, 12),
+    (22.2, 22.2, 55),
+    (30, 30, 74),
+])
+def test_via_count(w, l, count):
+    assert mim.via_count(round(w * 1000), round(l * 1000)) == count
+
+
+def test_via_row_fits_every_width():
+    for w_nm in range(2000, 3500, 5):
+        geo = mim.MimGeometry(w_nm, 30000, 1)
+        row = geo.via_x[0]
+        assert row[0] == RULES["capm.4"]
+        assert w_nm - (row[-1] + RULES["via3.1"]) >= RULES["capm.4"]
+        # a full row: one more via3 would break capm.4 at the right end
+        assert w_nm - (row[-1] + 2 * RULES["via3.1"] + RULES["via3.2"]) < RULES["capm.4"]
 
 
 # every vertex on the 5 nm grid, on both drawing paths
@@ -216,7 +273,7 @@ def test_grid_cell_in_a_closed_p_ring(w, l, plates, built):
             labels[shape.text.string] = (layer, shape.text.trans.disp)
     assert {net: layer for net, (layer, _) in labels.items()} == {"B": "met1", "C1": "met3", "C0": "met4"}
 
-    # C1 lies on the bottom plate outside every capm, C0 on the met4 sheet, B on the ring
+    # C1 lies on the bottom plate outside every capm, C0 on met4 beyond it, B on the ring
     capm = merged(layout, top, "capm")
     for net, (layer, point) in labels.items():
         probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
@@ -224,6 +281,8 @@ def test_grid_cell_in_a_closed_p_ring(w, l, plates, built):
         assert merged(layout, top, layer, PIN).interacting(probe).count() == 1, net
     c1 = labels["C1"][1]
     assert capm.interacting(kdb.Region(kdb.Box(c1.x - 1, c1.y - 1, c1.x + 1, c1.y + 1))).is_empty()
+    c0 = labels["C0"][1]
+    assert merged(layout, top, "met3").interacting(kdb.Region(kdb.Box(c0.x - 1, c0.y - 1, c0.x + 1, c0.y + 1))).is_empty()
 
     # the capacitor's metal clears the ring's hole by the ring clearance
     ring = merged(layout, top, "tap")
@@ -290,23 +349,72 @@ def extracted_devices(text):
     return found
 
 
+def coupling_ff(text, first, second):
+    """Wiring capacitance in fF between the pieces of two nets in an extracted netlist."""
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0].upper() != "C":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"capacitor line without a value: {line!r}")
+        nets = {re.sub(r"__.*$", "", node) for node in words[1:3]}
+        if nets == {first, second}:
+            total += float(words[3]) * 1e15
+    return total
+
+
+def test_coupling_counts_only_the_two_nets():
+    text = "Cw0 B C0__a 1e-15\nCw1 C0__a C1__b 2e-17\nCw2 C1 C0 3e-17\nRw0 C0 C0__a 0.1\nX0 C0__a C1__b m\n"
+    assert coupling_ff(text, "C0", "C1") == pytest.approx(0.05)
+    assert coupling_ff(text, "C0", "B") == pytest.approx(1.0)
+    assert coupling_ff("", "C0", "C1") == 0.0
+
+
+def test_coupling_of_a_garbled_line_fails():
+    with pytest.raises(ValueError):
+        coupling_ff("Cw1 C0 C1 2e-17\nCw2 C0 C1 twenty\n", "C0", "C1")
+    with pytest.raises(ValueError, match="without a value"):
+        coupling_ff("Cw1 C0 C1\n", "C0", "C1")
+
+
+EXTRACTED = {}
+
+
+def extract(root, name):
+    """Magic's extraction of a built cell, with wiring resistance and capacitance, run once per cell."""
+    if name not in EXTRACTED:
+        if shutil.which("signoff") is None:
+            pytest.fail("signoff is not on PATH")
+        run = subprocess.run(["signoff", "extract", "signoff/harlo.toml", name], cwd=root,
+                             capture_output=True, text=True, timeout=300)
+        assert run.returncode == 0, run.stdout + run.stderr
+        with open(os.path.join(root, "build", "extracted", name + ".spice")) as extracted:
+            EXTRACTED[name] = extracted.read()
+    return EXTRACTED[name]
+
+
 # the writer against Magic's extraction of the built cell: one extracted
 # device per plate, with the w across and the l up that the writer gives
 @pytest.mark.parametrize("w, l, plates", CAPACITORS)
 def test_writer_matches_magic_extraction(w, l, plates, root, built):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    name = mim.cell_name(w, l, plates)
-    run = subprocess.run(["signoff", "extract", "signoff/harlo.toml", name], cwd=root,
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    with open(os.path.join(root, "build", "extracted", name + ".spice")) as extracted:
-        text = extracted.read()
+    text = extract(root, mim.cell_name(w, l, plates))
     assert floating_nodes(text, ("C0", "C1", "B")) == set()
     magic = extracted_devices(text)
     [written] = extracted_devices(netlist.capacitor(w, l, plates).text())
     assert written == (mim.MODEL, w, l, plates, "C0", "C1")
     assert magic == [(mim.MODEL, w, l, 1, "C0", "C1")] * plates
+
+
+# Magic adds the met4 to met3 coupling of the contacts to the kit devices it
+# extracts; it must stay within 1% of the kit device at every capacitor corner
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("w, l, plates", CAPACITORS)
+def test_extracted_coupling_within_one_percent(w, l, plates, corner, root, built):
+    text = extract(root, mim.cell_name(w, l, plates))
+    wiring = coupling_ff(text, "C0", "C1")
+    assert wiring > 0
+    assert wiring <= 0.01 * 1000 * hand_pf(w, l, plates, corner)
 
 
 # the 2 pF of hvamp, by hand and in ngspice with the kit's model
@@ -322,7 +430,19 @@ def test_hvamp_capacitor_by_hand():
         assert hand_pf(side, side, 2) != pytest.approx(2.0, rel=0.01)
 
 
+def test_kit_corners_by_hand():
+    # ca and dw of the kit's high and low capacitor corners
+    assert parameter("sw_cap_mim_ca", "high") == pytest.approx(2.23e-15)
+    assert parameter("sw_cap_mim_dw", "low") == pytest.approx(0.055e-6)
+    assert hand_pf(2, 2, 1, "low") == pytest.approx(1.78e-3 * 2.055 ** 2)
+    with pytest.raises(FileNotFoundError):
+        parameter("sw_cap_mim_ca", "typical")
+    with pytest.raises(AssertionError, match="no sw_cap_mim_cb"):
+        parameter("sw_cap_mim_cb")
+
+
 KIT_DECK = """MiM capacitor of hvamp, kit model alone
+.lib {library} tt
 vdrive c0 0 dc 0 ac 1
 vkit c1 0 0
 xkit c0 c1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
@@ -337,42 +457,15 @@ echo "c_kit_pf = $&c_kit_pf"
 
 
 def test_hvamp_capacitor_in_the_kit_model():
-    found = capacitance.simulate(KIT_DECK, "tt", names=("c_kit_pf",))
-    assert found["c_kit_pf"] == pytest.approx(hand_pf(*HVAMP), rel=0.01)
-    assert found["c_kit_pf"] == pytest.approx(2.0, rel=0.01)
-
-
-# the capacitance measurement itself
-
-
-def test_figures_read_only_named_numbers():
-    text = "c_ratio = 1.0434\nc_kit_pf = 1.99809\nnote = n/a\nc_cell_pf = 2.0848e+00 pF\nNote: done\n"
-    assert capacitance.figures(text) == {"c_ratio": 1.0434, "c_kit_pf": 1.99809}
-
-
-def test_unknown_section_fails():
-    with pytest.raises(ValueError, match="unknown model section 'hl_mm'"):
-        capacitance.deck(KIT_DECK, "hl_mm")
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        capacitance.deck(KIT_DECK, "tt", (str(tmp_path / "absent.spice"),))
-    assert capacitance.main([str(tmp_path / "absent.spice"), "tt"]) == 1
-
-
-def test_deck_without_title_fails():
-    with pytest.raises(ValueError, match="title"):
-        capacitance.deck("", "tt")
-
-
-def test_missing_figure_fails():
-    quiet = KIT_DECK.replace('echo "c_kit_pf = $&c_kit_pf"\n', "")
-    with pytest.raises(RuntimeError, match="no c_kit_pf"):
-        capacitance.simulate(quiet, "tt", names=("c_kit_pf",))
-
-
-def test_garbled_deck_fails():
-    garbled = KIT_DECK.replace("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_9")
-    with pytest.raises(RuntimeError):
-        capacitance.simulate(garbled, "tt", names=("c_kit_pf",))
+    deck = KIT_DECK.format(library=kit_file("combined", "sky130.lib.spice"))
+    with tempfile.TemporaryDirectory(prefix="harlo_mim_") as work:
+        with open(os.path.join(work, ".spiceinit"), "w") as init:
+            init.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        with open(os.path.join(work, "deck.sp"), "w") as out:
+            out.write(deck)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    match = re.search(rf"^c_kit_pf = ({NUMBER})\s*$", run.stdout, re.M)
+    assert match, run.stdout[-2000:]
+    assert float(match[1]) == pytest.approx(hand_pf(*HVAMP), rel=0.01)
+    assert float(match[1]) == pytest.approx(2.0, rel=0.01)

@@ -124,10 +124,19 @@ GENERATOR = {
     # mim capacitor
     # plates of one capacitor share a bottom plate, so capm.2a alone sets their gap
     "mim_gap": 840,
-    # met4 inside the capm edge: capm.4 less m4.3, so met4 still encloses the outer via3
-    "mim_met4_inset": 75,
     # met3 bar below the bottom plate for the C1 pin, with room for a via2 and its met3 enclosure
     "mim_strap": 500,
+    # plate area per via3 of the top row, in nm2. Magic counts met4 over met3 as
+    # wiring capacitance from C0 to C1, although the top plate lies between
+    # them; each via3 of the row adds about 44 aF, 0.55% of 4 um2 of plate.
+    "mim_via_area": 4000000,
+    # met4 tab of a lone plate beyond the bottom plate: the shortest that meets
+    # m4.4a, because Magic's fringe from the edge of met3 reaches 8 um
+    "mim_stub": 185,
+    # met4 bar joining the tabs of a row, kept clear of the bottom plate so that
+    # little of Magic's fringe coupling to met3 falls on it; gap and height
+    "mim_bar_gap": 2000,
+    "mim_bar": 1000,
 }
 
 # model limits of the thick-oxide devices

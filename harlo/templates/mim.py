@@ -3,13 +3,14 @@
 The cell origin is the lower-left corner of the first capm plate. Equal plates
 of w (across) by l (up) lie in a row along x, one capm.2a gap apart, over a
 single met3 bottom plate that encloses them all by capm.3 and runs on below
-them as a bar for the C1 pin. Each plate is filled with via3 up to capm.4 from
-its edge, and one met4 sheet over the row joins the top plates as C0.
+them as a bar for the C1 pin. Each plate is contacted by one row of via3 along
+its top edge, under a met4 strip whose tab crosses the top edge; a bar above
+the bottom plate joins the tabs as C0, and a lone plate carries C0 on its tab.
 """
 
 import math
 
-from ..tech.rules import GENERATOR, RULES, snap_down
+from ..tech.rules import GENERATOR, RULES
 from .mos import to_nm
 from .names import length_name
 
@@ -50,13 +51,11 @@ def cell_name(w, l, plates):
     return f"harlo_mim_w{length_name(w)}_l{length_name(l)}_n{plates}"
 
 
-def via_row(lo, hi):
-    """Lower edges of the via3 that fit in [lo, hi] at capm.4 from each end, centred."""
+def via_count(w_nm, l_nm):
+    """via3 in the top row of one plate: one per mim_via_area of plate, at least one, at most a full row."""
     size, space, margin = RULES["via3.1"], RULES["via3.2"], RULES["capm.4"]
-    count = (hi - lo - 2 * margin - size) // (size + space) + 1
-    span = count * size + (count - 1) * space
-    start = lo + snap_down((hi - lo - span) / 2)
-    return [start + k * (size + space) for k in range(count)]
+    full = (w_nm - 2 * margin - size) // (size + space) + 1
+    return max(1, min(full, w_nm * l_nm // GENERATOR["mim_via_area"]))
 
 
 class MimGeometry:
@@ -70,10 +69,26 @@ class MimGeometry:
         enclosure = RULES["capm.3"]
         self.bottom = (-enclosure, -enclosure, right + enclosure, l_nm + enclosure)
         self.strap = (self.bottom[0], self.bottom[1] - GENERATOR["mim_strap"], self.bottom[2], self.bottom[1])
-        inset = GENERATOR["mim_met4_inset"]
-        self.top = (inset, inset, right - inset, l_nm - inset)
-        self.via_x = [via_row(x0, x1) for x0, _, x1, _ in self.plates]
-        self.via_y = via_row(0, l_nm)
+
+        # via3 row along the top edge of each plate, from its left corner
+        size, space, margin = RULES["via3.1"], RULES["via3.2"], RULES["capm.4"]
+        cover = RULES["m4.3"]
+        self.vias = via_count(w_nm, l_nm)
+        self.via_y = l_nm - margin - size
+        self.via_x = [[x0 + margin + k * (size + space) for k in range(self.vias)] for x0, _, _, _ in self.plates]
+        self.strips = [(row[0] - cover, self.via_y - cover, row[-1] + size + cover, self.via_y + size + cover)
+                       for row in self.via_x]
+
+        # met4 tabs out over the top edge, and the bar that joins them
+        lone = plates == 1
+        reach = self.bottom[3] + GENERATOR["mim_stub" if lone else "mim_bar_gap"]
+        self.tabs = [(x0, y1, x0 + size + 2 * cover, reach) for x0, _, _, y1 in self.strips]
+        if lone:
+            self.bar = None
+            self.pin = (self.tabs[0][0], self.bottom[3], self.tabs[0][2], reach)
+        else:
+            self.bar = (self.tabs[0][0], reach, self.tabs[-1][2], reach + GENERATOR["mim_bar"])
+            self.pin = self.bar
 
 
 def draw(layout, w, l, plates, name=None):
@@ -88,12 +103,13 @@ def draw(layout, w, l, plates, name=None):
     cell.rect("met3", geo.bottom)
     cell.pin("C1", "met3", geo.strap)
 
-    # top plates and their via3
-    for plate, columns in zip(geo.plates, geo.via_x):
+    # top plates, their via3 row and met4
+    for plate, row, strip, tab in zip(geo.plates, geo.via_x, geo.strips, geo.tabs):
         cell.rect("capm", plate)
-        for x in columns:
-            for y in geo.via_y:
-                cell.rect("via3", (x, y, x + size, y + size))
+        for x in row:
+            cell.rect("via3", (x, geo.via_y, x + size, geo.via_y + size))
+        cell.rect("met4", strip)
+        cell.rect("met4", tab)
 
-    cell.pin("C0", "met4", geo.top)
+    cell.pin("C0", "met4", geo.pin)
     return cell
