@@ -61,7 +61,7 @@ through both paths and requires an empty XOR of the two GDS files.
 | `harlo/templates/` | the nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 templates |
 | `harlo/primitives/` | tap guard rings, the deep n-well ring, a transistor or a capacitor in its own ring |
 | `harlo/netlist.py` | SPICE writer |
-| `harlo/checks/` | the ring check, the MiM capacitance run |
+| `harlo/checks/` | the ring check |
 | `harlo/grid.py` | the size grid of release 0.1 |
 | `benches/` | ngspice decks run by signoff |
 | `studies/` | runs kept outside CI (`make study`) |
@@ -88,6 +88,33 @@ implant (hvntm) of the nfet and the n-well of the pfet. The size-grid cell
 n+ tap ring in n-well (pfet), which is the B pin. The netlist writer gives
 each cell one line with the kit's model, the per-finger w and l, nf=1 and m
 equal to the finger count, which is what Magic extracts.
+
+A capacitor template lays its equal capm plates of w across by l up in a row,
+capm.2a (0.84 µm) apart, over one met3 bottom plate that encloses every plate
+by capm.3 (0.14 µm) and runs on below them as a 0.5 µm bar for the C1 pin.
+Because the plates share one bottom plate, no two bottom plates face each
+other and capm.2b does not arise. Each top plate is contacted by one row of
+via3 along its top edge, starting capm.4 (0.14 µm) from the top-left corner,
+with one via3 for every 4 µm² of plate up to a full row. A met4 strip covers
+the row by m4.3 (0.065 µm), and a tab of the same width runs from its left end
+out across the top edge. With several plates a met4 bar 1 µm high, 2 µm above
+the bottom plate, joins the tabs and carries C0; a lone plate carries C0 on
+its tab, which ends 0.185 µm beyond the bottom plate, the shortest that meets
+m4.4a. The 2 µm and 30 µm limits are the plate sizes of the kit's own device
+generator. The size-grid cell `harlo_mim_w<w>_l<l>_n<plates>` places it inside
+a p+ tap ring, which is the B pin. Magic extracts one device per plate with the
+plate's w and l, and the netlist writer gives one line with m equal to the
+plate count, which netgen matches. The 2 pF capacitor of hvamp is two plates
+of 22.2 µm by 22.2 µm: the kit's model gives 2 fF/µm² × (w + 0.15 µm)(l +
+0.15 µm) for each plate, 1.998 pF in all.
+
+met4 covers only the via3 row because Magic counts met4 over met3 as wiring
+capacitance from C0 to C1, 84.03 aF/µm² of overlap and up to 70.52 aF/µm of
+met4 edge, although on silicon the top plate lies between the two metals at
+the potential of met4. A met4 sheet over the whole plate added 4.3% to 4.8% to
+every grid cell at tt. In the extraction each via3 of a row along the plate's
+edge adds about 44 aF, and each via3 of a column down the middle of the plate
+about 65 aF, since an edge row faces met3 on one side only.
 
 ## Deep n-well ring
 
@@ -137,21 +164,6 @@ grid cells by hand: it reported no well or thick-oxide violation, and one
 licon.12 marker (diffusion wider than 5.7 µm) on the 20 µm fingers of the
 20/4 nfet, which the plain `harlo_nfet_w20_l4_nf4` shows as well.
 
-A capacitor template lays its equal capm plates of w across by l up in a row,
-capm.2a (0.84 µm) apart, over one met3 bottom plate that encloses every plate
-by capm.3 (0.14 µm) and runs on below them as a 0.5 µm bar for the C1 pin.
-Because the plates share one bottom plate, no two bottom plates face each
-other and capm.2b does not arise. Each plate is filled with via3 at the rule
-size and spacing, kept capm.4 (0.14 µm) inside its edge, and one met4 sheet
-over the row joins the top plates as C0. The 2 µm and 30 µm limits are the
-plate sizes of the kit's own device generator. The size-grid cell
-`harlo_mim_w<w>_l<l>_n<plates>` places it inside a p+ tap ring, which is the
-B pin. Magic extracts one device per plate with the plate's w and l, and the
-netlist writer gives one line with m equal to the plate count, which netgen
-matches. The 2 pF capacitor of hvamp is two plates of 22.2 µm by 22.2 µm:
-the kit's model gives 2 fF/µm² × (w + 0.15 µm)(l + 0.15 µm) for each plate,
-1.998 pF in all.
-
 ## Template drive
 
 The bench `benches/harlo_dev.sp` runs every grid transistor, extracted by
@@ -199,25 +211,44 @@ device at tt. The figures above are from that run at commit 8780508.
 
 ## MiM capacitance
 
-The bench `benches/harlo_mim.sp` drives C0 of the 2 pF cell
-`harlo_mim_w22p2_l22p2_n2`, and of the kit device of the same size, with 1 V
-at 1 kHz, holds each C1 at 0 V through its own sense source, and prints both
-capacitances and their ratio. No configuration runs it yet.
-`python -m harlo.checks.capacitance NETLIST` runs it with the kit's model
-sections tt, hh and ll, whose capacitor corners are nominal, high and low.
-The table gives its figures on the netlist of `signoff extract
-signoff/harlo.toml harlo_mim_w22p2_l22p2_n2`, which carries wiring resistance
-and capacitance, at commit 9f0a593.
+The capacitance from C0 to C1 of each grid capacitor was compared by hand with
+the kit device of the same size. ngspice drove C0 of the netlist of `signoff
+extract signoff/harlo.toml CELL`, which carries wiring resistance and
+capacitance, and C0 of the kit device with 1 V at 1 kHz, held each C1 at 0 V
+through its own sense source and compared the two currents. The kit's model
+sections tt, hh and ll set the capacitor corner to nominal, high and low. No
+configuration runs this comparison. The table gives its figures at commit
+53e4101.
 
-| section | capacitor corner | cell (pF) | kit device (pF) | ratio |
-| --- | --- | --- | --- | --- |
-| tt | nominal | 2.0848 | 1.9981 | 1.043 |
-| hh | high | 2.3336 | 2.2468 | 1.039 |
-| ll | low | 1.8499 | 1.7632 | 1.049 |
+| cell | via3 per plate | section | cell (pF) | kit device (pF) | ratio |
+| --- | --- | --- | --- | --- | --- |
+| `harlo_mim_w2_l2_n1` | 1 | tt | 0.0093211 | 0.0092450 | 1.0082 |
+| | | hh | 0.011315 | 0.011239 | 1.0068 |
+| | | ll | 0.0075930 | 0.0075170 | 1.0101 |
+| `harlo_mim_w22p2_l22p2_n2` | 55 | tt | 2.0032 | 1.9981 | 1.0025 |
+| | | hh | 2.2519 | 2.2469 | 1.0023 |
+| | | ll | 1.7683 | 1.7632 | 1.0029 |
+| `harlo_mim_w5_l12p5_n3` | 12 | tt | 0.39270 | 0.39089 | 1.0047 |
+| | | hh | 0.44903 | 0.44721 | 1.0041 |
+| | | ll | 0.34072 | 0.33891 | 1.0054 |
+| `harlo_mim_w30_l30_n4` | 74 | tt | 7.2859 | 7.2722 | 1.0019 |
+| | | hh | 8.1734 | 8.1597 | 1.0017 |
+| | | ll | 6.4452 | 6.4315 | 1.0021 |
 
-The extracted cell holds the two kit devices and 86.7 fF of wiring
-capacitance from C0 to C1, which is the whole excess. Magic's extraction rules
-put 84.03 aF/µm² between overlapping met4 and met3, and the met4 sheet lies
-over 976 µm² of met3 inside the two plates, which alone gives 82 fF. The capm
-top plate lies between the two metals at the potential of met4, so most of
-this coupling is an effect of the extraction and is not expected on silicon.
+`harlo_mim_w2_l2_n1` misses the 1% bound at the low corner. Its single via3
+with the met4 over it adds 76.1 aF, and 1% of the kit's 7.517 fF at that
+corner is 75.2 aF. The test `test_extracted_coupling_within_one_percent` fails
+for this cell at the low corner and is kept. Of the other contacts extracted
+for the 2 µm plate, a tab at the middle of the top edge, a met4 pad over the
+corner of the bottom plate and longer tabs all added more. Only two came under
+the bound: the same tab without the C1 bar below the plate (75.0 aF), and a
+tab ending 0.1 µm beyond the bottom plate, which breaks m4.4a (74.8 aF).
+
+Magic gives the capm layer no resistance, so the top plate's series
+resistance in the extraction is that of the via3, 4.5 Ω each, and of the met4.
+The real part of each cell's impedance from C0 to C1 at 1 MHz, from the same
+netlists, is 4.64 Ω for `harlo_mim_w2_l2_n1`, 1.25 Ω for
+`harlo_mim_w22p2_l22p2_n2`, 0.40 Ω for `harlo_mim_w5_l12p5_n3` and 1.18 Ω for
+`harlo_mim_w30_l30_n4`, the same within 0.02 Ω at the three sections. The
+kit's model has no resistance, so the spread of current across a plate is not
+modelled by either.
