@@ -132,6 +132,10 @@ def test_geometry_keeps_the_rules(w, l, plates):
     assert (capm - met3).is_empty()
     assert met3.enclosing_check(capm, RULES["capm.3"]).is_empty()
 
+    # no met3 beyond the enclosure ring: the bottom plate is the row of plates grown by capm.3
+    assert met3.count() == 1 and next(met3.each()).is_box()
+    assert met3.bbox() == capm.bbox().enlarged(RULES["capm.3"], RULES["capm.3"])
+
     # one row of via3 of the rule size along the top edge of each plate, inside capm by capm.4
     geo = mim.MimGeometry(*mim.check_params(w, l, plates))
     assert via3.count() == plates * mim.via_count(round(w * 1000), round(l * 1000))
@@ -168,7 +172,6 @@ def test_geometry_keeps_the_rules(w, l, plates):
 
 def test_generator_values_follow_their_rules():
     assert GENERATOR["mim_gap"] >= RULES["capm.2a"]
-    assert GENERATOR["mim_strap"] >= RULES["m3.1"]
     assert GENERATOR["mim_bar"] >= RULES["m4.1"]
     assert GENERATOR["mim_bar_gap"] >= RULES["m4.2"]
     assert RULES["capm.4"] >= RULES["via3.4"] and RULES["capm.3"] >= 0
@@ -281,6 +284,10 @@ def test_grid_cell_in_a_closed_p_ring(w, l, plates, built):
         assert merged(layout, top, layer, PIN).interacting(probe).count() == 1, net
     c1 = labels["C1"][1]
     assert capm.interacting(kdb.Region(kdb.Box(c1.x - 1, c1.y - 1, c1.x + 1, c1.y + 1))).is_empty()
+
+    # the C1 pin is the lower side of the bottom plate's enclosure ring
+    plate = merged(layout, top, "met3").bbox()
+    assert merged(layout, top, "met3", PIN).bbox() == kdb.Box(plate.left, plate.bottom, plate.right, capm.bbox().bottom)
     c0 = labels["C0"][1]
     assert merged(layout, top, "met3").interacting(kdb.Region(kdb.Box(c0.x - 1, c0.y - 1, c0.x + 1, c0.y + 1))).is_empty()
 

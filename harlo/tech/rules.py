@@ -124,8 +124,6 @@ GENERATOR = {
     # mim capacitor
     # plates of one capacitor share a bottom plate, so capm.2a alone sets their gap
     "mim_gap": 840,
-    # met3 bar below the bottom plate for the C1 pin, with room for a via2 and its met3 enclosure
-    "mim_strap": 500,
     # plate area per via3 of the top row, in nm2. Magic counts met4 over met3 as
     # wiring capacitance from C0 to C1, although the top plate lies between
     # them; each via3 of the row adds about 44 aF, 0.55% of 4 um2 of plate.

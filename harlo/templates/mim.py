@@ -2,10 +2,12 @@
 
 The cell origin is the lower-left corner of the first capm plate. Equal plates
 of w (across) by l (up) lie in a row along x, one capm.2a gap apart, over a
-single met3 bottom plate that encloses them all by capm.3 and runs on below
-them as a bar for the C1 pin. Each plate is contacted by one row of via3 along
-its top edge, under a met4 strip whose tab crosses the top edge; a bar above
-the bottom plate joins the tabs as C0, and a lone plate carries C0 on its tab.
+single met3 bottom plate that encloses them all by capm.3. The C1 pin lies on
+the lower side of that enclosure ring, because any met3 drawn beyond the
+bottom plate adds to Magic's fringe coupling from the met4 above. Each plate
+is contacted by one row of via3 along its top edge, under a met4 strip whose
+tab crosses the top edge; a bar above the bottom plate joins the tabs as C0,
+and a lone plate carries C0 on its tab.
 """
 
 import math
@@ -68,7 +70,7 @@ class MimGeometry:
         right = self.plates[-1][2]
         enclosure = RULES["capm.3"]
         self.bottom = (-enclosure, -enclosure, right + enclosure, l_nm + enclosure)
-        self.strap = (self.bottom[0], self.bottom[1] - GENERATOR["mim_strap"], self.bottom[2], self.bottom[1])
+        self.ring_pin = (self.bottom[0], self.bottom[1], self.bottom[2], self.bottom[1] + enclosure)
 
         # via3 row along the top edge of each plate, from its left corner
         size, space, margin = RULES["via3.1"], RULES["via3.2"], RULES["capm.4"]
@@ -99,9 +101,9 @@ def draw(layout, w, l, plates, name=None):
     cell = layout.cell(name)
     size = RULES["via3.1"]
 
-    # bottom plate and the C1 bar
+    # bottom plate, C1 on its enclosure ring below the plates
     cell.rect("met3", geo.bottom)
-    cell.pin("C1", "met3", geo.strap)
+    cell.pin("C1", "met3", geo.ring_pin)
 
     # top plates, their via3 row and met4
     for plate, row, strip, tab in zip(geo.plates, geo.via_x, geo.strips, geo.tabs):
