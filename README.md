@@ -91,22 +91,23 @@ equal to the finger count, which is what Magic extracts.
 
 A capacitor template lays its equal capm plates of w across by l up in a row,
 capm.2a (0.84 µm) apart, over one met3 bottom plate that encloses every plate
-by capm.3 (0.14 µm) and runs on below them as a 0.5 µm bar for the C1 pin.
-Because the plates share one bottom plate, no two bottom plates face each
-other and capm.2b does not arise. Each top plate is contacted by one row of
-via3 along its top edge, starting capm.4 (0.14 µm) from the top-left corner,
-with one via3 for every 4 µm² of plate up to a full row. A met4 strip covers
-the row by m4.3 (0.065 µm), and a tab of the same width runs from its left end
-out across the top edge. With several plates a met4 bar 1 µm high, 2 µm above
-the bottom plate, joins the tabs and carries C0; a lone plate carries C0 on
-its tab, which ends 0.185 µm beyond the bottom plate, the shortest that meets
-m4.4a. The 2 µm and 30 µm limits are the plate sizes of the kit's own device
-generator. The size-grid cell `harlo_mim_w<w>_l<l>_n<plates>` places it inside
-a p+ tap ring, which is the B pin. Magic extracts one device per plate with the
-plate's w and l, and the netlist writer gives one line with m equal to the
-plate count, which netgen matches. The 2 pF capacitor of hvamp is two plates
-of 22.2 µm by 22.2 µm: the kit's model gives 2 fF/µm² × (w + 0.15 µm)(l +
-0.15 µm) for each plate, 1.998 pF in all.
+by capm.3 (0.14 µm). The C1 pin is the lower side of that enclosure ring, and
+no met3 is drawn beyond it. Because the plates share one bottom plate, no two
+bottom plates face each other and capm.2b does not arise. Each top plate is
+contacted by one row of via3 along its top edge, starting capm.4 (0.14 µm)
+from the top-left corner, with one via3 for every 4 µm² of plate up to a full
+row. A met4 strip covers the row by m4.3 (0.065 µm), and a tab of the same
+width runs from its left end out across the top edge. With several plates a
+met4 bar 1 µm high, 2 µm above the bottom plate, joins the tabs and carries
+C0; a lone plate carries C0 on its tab, which ends 0.185 µm beyond the bottom
+plate, the shortest that meets m4.4a. The 2 µm and 30 µm limits are the plate
+sizes of the kit's own device generator. The size-grid cell
+`harlo_mim_w<w>_l<l>_n<plates>` places it inside a p+ tap ring, which is the B
+pin. Magic extracts one device per plate with the plate's w and l, and the
+netlist writer gives one line with m equal to the plate count, which netgen
+matches. The 2 pF capacitor of hvamp is two plates of 22.2 µm by 22.2 µm: the
+kit's model gives 2 fF/µm² × (w + 0.15 µm)(l + 0.15 µm) for each plate, 1.998
+pF in all.
 
 met4 covers only the via3 row because Magic counts met4 over met3 as wiring
 capacitance from C0 to C1, 84.03 aF/µm² of overlap and up to 70.52 aF/µm of
@@ -114,7 +115,12 @@ met4 edge, although on silicon the top plate lies between the two metals at
 the potential of met4. A met4 sheet over the whole plate added 4.3% to 4.8% to
 every grid cell at tt. In the extraction each via3 of a row along the plate's
 edge adds about 44 aF, and each via3 of a column down the middle of the plate
-about 65 aF, since an edge row faces met3 on one side only.
+about 65 aF, since an edge row faces met3 on one side only. Magic's fringe
+from a met4 edge reaches 8 µm over met3, so met3 drawn beyond the bottom plate
+adds coupling as well: a 0.5 µm met3 bar below the plates for the C1 pin added
+1.04 aF to `harlo_mim_w2_l2_n1` and nothing to the larger cells, whose plates
+are longer than 8 µm. A parent that joins C1 in met3 adds such coupling in its
+own extraction, as the bar did.
 
 ## Deep n-well ring
 
@@ -212,42 +218,62 @@ device at tt. The figures above are from that run at commit 8780508.
 ## MiM capacitance
 
 The capacitance from C0 to C1 of each grid capacitor was compared by hand with
-the kit device of the same size. ngspice drove C0 of the netlist of `signoff
-extract signoff/harlo.toml CELL`, which carries wiring resistance and
-capacitance, and C0 of the kit device with 1 V at 1 kHz, held each C1 at 0 V
-through its own sense source and compared the two currents. The kit's model
-sections tt, hh and ll set the capacitor corner to nominal, high and low. No
-configuration runs this comparison. The table gives its figures at commit
-53e4101.
+the kit device of the same size, at commit b292c90. ngspice drove C0 of the
+netlist of `signoff extract signoff/harlo.toml CELL`, which carries wiring
+resistance and capacitance, and C0 of the kit device with 1 V at 1 kHz, held
+each C1 at 0 V through its own sense source and compared the two currents. The
+model sections tt, hh and ll of the kit's combined library set the capacitor
+corner to nominal, high and low; the model has no temperature term, so these
+are also the capacitor corners of signoff's tt, ss_cold (capacitance high) and
+ff_hot (capacitance low). The wiring capacitance that Magic adds is the same
+at every corner, so the ratio is highest at the low corner.
 
 | cell | via3 per plate | section | cell (pF) | kit device (pF) | ratio |
 | --- | --- | --- | --- | --- | --- |
-| `harlo_mim_w2_l2_n1` | 1 | tt | 0.0093211 | 0.0092450 | 1.0082 |
-| | | hh | 0.011315 | 0.011239 | 1.0068 |
-| | | ll | 0.0075930 | 0.0075170 | 1.0101 |
-| `harlo_mim_w22p2_l22p2_n2` | 55 | tt | 2.0032 | 1.9981 | 1.0025 |
-| | | hh | 2.2519 | 2.2469 | 1.0023 |
-| | | ll | 1.7683 | 1.7632 | 1.0029 |
-| `harlo_mim_w5_l12p5_n3` | 12 | tt | 0.39270 | 0.39089 | 1.0047 |
-| | | hh | 0.44903 | 0.44721 | 1.0041 |
-| | | ll | 0.34072 | 0.33891 | 1.0054 |
-| `harlo_mim_w30_l30_n4` | 74 | tt | 7.2859 | 7.2722 | 1.0019 |
-| | | hh | 8.1734 | 8.1597 | 1.0017 |
-| | | ll | 6.4452 | 6.4315 | 1.0021 |
+| `harlo_mim_w2_l2_n1` | 1 | tt | 0.0093200 | 0.0092450 | 1.00811 |
+| | | hh | 0.011314 | 0.011239 | 1.00667 |
+| | | ll | 0.0075920 | 0.0075170 | 1.00998 |
+| `harlo_mim_w22p2_l22p2_n2` | 55 | tt | 2.0031 | 1.9981 | 1.00253 |
+| | | hh | 2.2519 | 2.2469 | 1.00225 |
+| | | ll | 1.7683 | 1.7632 | 1.00287 |
+| `harlo_mim_w5_l12p5_n3` | 12 | tt | 0.39270 | 0.39089 | 1.00465 |
+| | | hh | 0.44903 | 0.44721 | 1.00406 |
+| | | ll | 0.34072 | 0.33891 | 1.00536 |
+| `harlo_mim_w30_l30_n4` | 74 | tt | 7.2859 | 7.2722 | 1.00188 |
+| | | hh | 8.1734 | 8.1597 | 1.00168 |
+| | | ll | 6.4452 | 6.4315 | 1.00213 |
 
-`harlo_mim_w2_l2_n1` misses the 1% bound at the low corner. Its single via3
-with the met4 over it adds 76.1 aF, and 1% of the kit's 7.517 fF at that
-corner is 75.2 aF. The test `test_extracted_coupling_within_one_percent` fails
-for this cell at the low corner and is kept. Of the other contacts extracted
-for the 2 µm plate, a tab at the middle of the top edge, a met4 pad over the
-corner of the bottom plate and longer tabs all added more. Only two came under
-the bound: the same tab without the C1 bar below the plate (75.0 aF), and a
-tab ending 0.1 µm beyond the bottom plate, which breaks m4.4a (74.8 aF).
+Every cell is within 1% of the kit device at the three corners.
+`harlo_mim_w2_l2_n1` has the least room: its via3 and met4 add 75.02 aF, and
+1% of the kit's 7.517 fF at the low corner is 75.17 aF. The contacts extracted
+for the 2 µm plate are listed below with the C1 pin on the enclosure ring
+unless stated, and each was checked in both DRC decks. The via3 sits capm.4
+from the plate's top-left corner and met4 covers it by m4.3, a 0.33 µm pad.
+
+| met4 of the 2 µm plate | C0 to C1 wiring (aF) | ratio at ll | DRC |
+| --- | --- | --- | --- |
+| pad with a 0.33 µm tab out across the top edge, 0.185 µm beyond the bottom plate (the template) | 75.02 | 1.00998 | clean |
+| the same, with a 0.5 µm C1 bar below the bottom plate (commit 53e4101) | 76.06 | 1.01012 | clean |
+| the pad alone | 56.18 | 1.00747 | m4.4a, 0.109 µm² |
+| the pad and the tab up to the edge of the bottom plate | 72.32 | 1.00962 | m4.4a, 0.180 µm² |
+| a 0.33 µm by 0.73 µm strip inside capm, no tab | 94.45 | 1.01256 | clean |
+| a 0.49 µm square inside capm, no tab | 88.65 | 1.01179 | clean |
+| a strip over a full row of four via3, no tab | 167.43 | 1.02227 | clean |
+| a 0.30 µm tab, 0.225 µm beyond the bottom plate | 75.24 | 1.01001 | clean |
+| the 0.33 µm tab, 0.30 µm beyond the bottom plate | 76.50 | 1.01018 | clean |
+| a 0.30 µm tab up to an arm 1 µm above the bottom plate, running left past its corner | 85.67 | 1.01140 | clean |
+
+m4.4a asks for 0.24 µm² of met4. Kept inside capm, all of it is overlap and
+each of its edges fringes onto the plate. The tab puts a quarter of that area
+beyond the bottom plate, where only the fringe from the plate's own edge
+reaches it. Any met4 beyond the top edge and over its length adds coupling,
+whether it lies close to the edge or 1 µm away, so the tab is as short as
+m4.4a allows.
 
 Magic gives the capm layer no resistance, so the top plate's series
 resistance in the extraction is that of the via3, 4.5 Ω each, and of the met4.
 The real part of each cell's impedance from C0 to C1 at 1 MHz, from the same
-netlists, is 4.64 Ω for `harlo_mim_w2_l2_n1`, 1.25 Ω for
+netlists, is 4.63 Ω for `harlo_mim_w2_l2_n1`, 1.25 Ω for
 `harlo_mim_w22p2_l22p2_n2`, 0.40 Ω for `harlo_mim_w5_l12p5_n3` and 1.18 Ω for
 `harlo_mim_w30_l30_n4`, the same within 0.02 Ω at the three sections. The
 kit's model has no resistance, so the spread of current across a plate is not
