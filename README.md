@@ -92,10 +92,10 @@ through both paths and requires an empty XOR of the two GDS files.
 | `harlo/netlist.py` | SPICE writer |
 | `harlo/checks/` | the ring check, the array pattern read-back |
 | `harlo/grid.py` | the size grid of release 0.1 |
-| `benches/` | ngspice decks run by signoff |
+| `benches/` | ngspice decks run by signoff, and `pas_deck.py`, which writes the passive deck from the size grid |
 | `studies/` | runs kept outside CI (`make study`) |
 | `signoff/` | configurations, the locked limits, `pending` |
-| `tests/` | pytest suites; `tests/cases/` holds inputs written here |
+| `tests/` | pytest suites; `tests/cases/` holds inputs written here, `tests/faults/` the planted ring gap patches |
 | `doc/` | the design review table, block descriptions |
 
 ## Templates
@@ -268,6 +268,11 @@ of `signoff sim signoff/harlo.toml dev --corner CORNER` at commit 188a36b.
 | harlo_pfet_w5_l2_nf6 | 0.977 | 0.974 | 0.979 |
 | harlo_pfet_w20_l4_nf4 | 0.961 | 0.957 | 0.966 |
 
+The three nfets in a deep n-well ring (`harlo_dnw_nfet_*`) run in the same
+bench with the isolated p-well on ground and the deep n-well on VDD. They read
+as the plain nfets of their size, 0.979, 0.968 and 0.928 at ss_cold
+(`signoff sim signoff/harlo.toml dev --corner ss_cold` at commit 35ffb7c).
+
 The loss is largest in the 20/4 nfet with four fingers, and its cause is
 Magic's resistance extraction, not the layout. Magic attaches the source
 terminal of an end column, which no other finger shares, at one point on the
@@ -292,40 +297,63 @@ layout is not changed for this.
 source path of both netlists and runs both, and the tied copy, beside the kit
 device at tt. The figures above are from that run at commit 8780508.
 
-## MiM capacitance
+## Passive bench
 
-The capacitance from C0 to C1 of each grid capacitor was compared by hand with
-the kit device of the same size, at commit b292c90. ngspice drove C0 of the
-netlist of `signoff extract signoff/harlo.toml CELL`, which carries wiring
-resistance and capacitance, and C0 of the kit device with 1 V at 1 kHz, held
-each C1 at 0 V through its own sense source and compared the two currents. The
-model sections tt, hh and ll of the kit's combined library set the capacitor
-corner to nominal, high and low; the model has no temperature term, so these
-are also the capacitor corners of signoff's tt, ss_cold (capacitance high) and
-ff_hot (capacitance low). The wiring capacitance that Magic adds is the same
-at every corner, so the ratio is highest at the low corner.
+The bench `benches/harlo_pas.sp`, written from the size grid by
+`benches/pas_deck.py`, runs every grid resistor and capacitor, extracted by
+signoff with wiring resistance and capacitance, beside kit devices of the same
+size. A resistor unit gets 1 V from R0 to R1 with R1 and its body on ground,
+and the bench prints the ratio of the two currents. A capacitor's C0 is driven
+at 1 kHz with each C1 held at 0 V through its own sense source, so that only
+the C0 to C1 capacitance is compared. hvamp's feedback string
+(`harlo_rrarray_w1p41_l406_s7_daaaaabaaaaad_nw`) is run as a divider, 9 V on
+A10 with A0 and B1 joined, beside the same string of kit devices with each
+unit's body on its lower end. The project's own rows in `signoff/harlo.toml`
+hold each resistor between 0.98 and 1.0 of its kit devices, each capacitor
+between 0.99 and 1.01, the divider within 0.02% of the kit string (the budget
+for resistor heads and contacts in the plan's gain-error table) at every
+corner, and every one of 30 mismatch samples of the divider inside hvamp's
+gain window of 10.89 to 11.11. The table gives the ratios of
+`signoff run signoff/harlo.toml` at commit e540c1c.
 
-| cell | via3 per plate | section | cell (pF) | kit device (pF) | ratio |
-| --- | --- | --- | --- | --- | --- |
-| `harlo_mim_w2_l2_n1` | 1 | tt | 0.0093200 | 0.0092450 | 1.00811 |
-| | | hh | 0.011314 | 0.011239 | 1.00667 |
-| | | ll | 0.0075920 | 0.0075170 | 1.00998 |
-| `harlo_mim_w22p2_l22p2_n2` | 55 | tt | 2.0031 | 1.9981 | 1.00253 |
-| | | hh | 2.2519 | 2.2469 | 1.00225 |
-| | | ll | 1.7683 | 1.7632 | 1.00287 |
-| `harlo_mim_w5_l12p5_n3` | 12 | tt | 0.39270 | 0.39089 | 1.00465 |
-| | | hh | 0.44903 | 0.44721 | 1.00406 |
-| | | ll | 0.34072 | 0.33891 | 1.00536 |
-| `harlo_mim_w30_l30_n4` | 74 | tt | 7.2859 | 7.2722 | 1.00188 |
-| | | hh | 8.1734 | 8.1597 | 1.00168 |
-| | | ll | 6.4452 | 6.4315 | 1.00213 |
+| cell | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| harlo_resxhigh_w0p35_l0p51_s1 | 0.9909 | 0.9921 | 0.9891 |
+| harlo_resxhigh_w1p41_l406_s7_nw | 0.9994 | 0.9995 | 0.9993 |
+| harlo_resxhigh_w1p41_l406_s7 | 0.9994 | 0.9995 | 0.9993 |
+| harlo_resxhigh_w5p73_l240_s4_nw | 0.9983 | 0.9985 | 0.9979 |
+| harlo_mim_w2_l2_n1 | 1.0081 | 1.0067 | 1.0100 |
+| harlo_mim_w22p2_l22p2_n2 | 1.0025 | 1.0023 | 1.0029 |
+| harlo_mim_w5_l12p5_n3 | 1.0046 | 1.0041 | 1.0054 |
+| harlo_mim_w30_l30_n4 | 1.0019 | 1.0017 | 1.0021 |
+| divider error of the feedback string | +0.0013% | +0.0011% | +0.0015% |
 
-Every cell is within 1% of the kit device at the three corners.
-`harlo_mim_w2_l2_n1` has the least room: its via3 and met4 add 75.02 aF, and
-1% of the kit's 7.517 fF at the low corner is 75.17 aF. The contacts extracted
-for the 2 µm plate are listed below with the C1 pin on the enclosure ring
-unless stated, and each was checked in both DRC decks. The via3 sits capm.4
-from the plate's top-left corner and met4 covers it by m4.3, a 0.33 µm pad.
+The resistors read low because Magic adds the resistance of the head
+contacts, li and mcon to the kit model, whose head resistance holds part of
+the same path. That is about 30 Ω, which is 1.1% of the shortest unit (about
+3.3 kΩ at ff_hot) and 0.06% of hvamp's 576 kΩ unit. The row's floor of 0.98
+leaves room for it and still fails a unit that loses a segment or takes the
+model of another width.
+
+Over mismatch the divider's spread agrees with a hand calculation from the
+kit's coefficient. Each 58 µm segment of a 1.41 µm unit has σ(ΔR/R) =
+4.64%·µm / √(1.41 µm × 58 µm) = 0.513%, a unit of seven 0.194%, and the
+divider (1 + R3/R4) therefore (10/11) × 0.194% × √(1/10 + 1) = 0.185%.
+`signoff sim signoff/harlo.toml pas --corner tt --samples 300` at commit
+aa713a6 gave σ/mean = 0.183% and samples from 10.928 to 11.058. The 30 samples
+of signoff's run give 0.135% and 10.956 to 11.026, a low draw of the spread.
+
+The capacitors read high because Magic counts met4 over met3 as wiring
+capacitance from C0 to C1 (84.03 aF/µm² of overlap and up to 70.52 aF/µm of
+met4 edge), although on silicon the top plate lies between the two metals at
+the potential of met4. A met4 sheet over the whole plate added 4.3% to 4.8%
+to every grid cell at tt, so met4 now covers only the via3 row along one edge.
+The wiring that Magic adds is the same at every corner, so the ratio is
+highest at ff_hot, where the kit's capacitance is low. `harlo_mim_w2_l2_n1`
+has the least room: its via3 and met4 add 75.02 aF against 1% of 7.517 fF,
+75.17 aF. These contacts of the 2 µm plate were extracted with
+`signoff extract` and run by hand with the kit's ll section (the capacitance
+of ff_hot) at commit b292c90, each checked in both DRC decks:
 
 | met4 of the 2 µm plate | C0 to C1 wiring (aF) | ratio at ll | DRC |
 | --- | --- | --- | --- |
