@@ -360,8 +360,9 @@ def test_n_ring_off_its_well_fails(tmp_path):
 # wells inside a p+ ring
 
 
-def well_in_p_ring(tmp_path, tie="own", where=(1500, 1500, 3500, 3500)):
-    """A p ring with an n-well inside; tie is own (n+ tap to its own met1), ring (met1 to the ring) or none."""
+def well_in_p_ring(tmp_path, tie="port", where=(1500, 1500, 3500, 3500)):
+    """A p ring with an n-well inside and an n+ tap to met1; tie is port (a port label on that
+    met1), loose (no label), ring (met1 to the ring) or none (no tap at all)."""
     layout = backend.new_layout(backend="klayout")
     ring = rings.draw(layout, "p", 8700, 8700)
     top = layout.cell("wells")
@@ -377,6 +378,8 @@ def well_in_p_ring(tmp_path, tie="own", where=(1500, 1500, 3500, 3500)):
         top.rect("met1", (x0 + 155, y0 + 155, x0 + 445, y0 + 445))
         if tie == "ring":
             top.rect("met1", (x0 + 155, -300, x0 + 445, y0 + 445))
+        if tie == "port":
+            top.label("VW", "met1", x0 + 300, y0 + 300)
     path = tmp_path / "wells.gds"
     layout.write_gds(path, top="wells")
     return path
@@ -392,9 +395,24 @@ def test_well_at_the_rings_potential_fails(tmp_path):
     assert status == 1 and "1 n-wells at the ring's own potential" in lines[0], lines
 
 
-def test_floating_well_inside_a_p_ring_fails(tmp_path):
-    status, lines = run(well_in_p_ring(tmp_path, "none"))
-    assert status == 1 and "1 n-wells without an n+ tap" in lines[0], lines
+@pytest.mark.parametrize("tie", ["none", "loose"])
+def test_floating_well_inside_a_p_ring_fails(tmp_path, tie):
+    status, lines = run(well_in_p_ring(tmp_path, tie))
+    assert status == 1 and "1 n-wells tied to no port or device" in lines[0], lines
+
+
+def test_label_of_a_child_does_not_tie_a_well(tmp_path):
+    layout = backend.new_layout(backend="klayout")
+    ring = rings.draw(layout, "p", 8700, 8700)
+    tied = rings.draw(layout, "n", 2000, 2000)
+    top = layout.cell("wells")
+    top.place(ring, (0, 0), name="RING")
+    top.place(tied, (3, 3), name="WELL")
+    path = tmp_path / "wells.gds"
+    layout.write_gds(path, top="wells")
+    status, lines = run(path)
+    # the n ring's own B label names its met1 inside the child, but no port of the top reaches it
+    assert status == 1 and "1 n-wells tied to no port or device" in lines[0], lines
 
 
 def test_well_over_the_p_tap_fails(tmp_path):
@@ -504,3 +522,29 @@ def test_smallest_ring_keeps_the_implant_hole(kind):
         rings.draw(layout, kind, 625, 630)
     with pytest.raises(ValueError, match="below the 630 nm"):
         rings.draw(layout, kind, 630, 625)
+
+
+# a unit of hvamp's feedback string whose well lost its tie to R0
+
+
+def test_string_unit_with_a_loose_well_fails(tmp_path, built):
+    name = "harlo_rrarray_w1p41_l406_s7_daaaaabaaaaad_nw"
+    path = tmp_path / f"{name}.gds"
+    shutil.copy(os.path.join(built, "gds", name + ".gds"), path)
+    assert run(path)[0] == 0
+
+    def loosen(layout, top):
+        # the leftmost unit is a dummy; cut the vias from R0 to the next unit's n+ ring
+        units = sorted((ring for ring in ringcheck.find_rings(layout, top)
+                        if ring.cell.name.startswith("harlo_ntapring_")), key=lambda ring: ring.trans.disp.x)
+        ring_met1 = ringcheck.region(layout, units[1].cell, "met1", units[1].trans)
+        shapes = top.shapes(layout.layer(*DRAWING["via"]))
+        cut = [shape for shape in shapes.each() if ring_met1.interacting(kdb.Region(shape.polygon)).count()]
+        assert cut
+        for shape in cut:
+            shapes.erase(shape)
+    edit(path, loosen)
+    status, lines = run(path)
+    assert status == 1
+    assert any(line.startswith("open ring harlo_ptapring_") and "1 n-wells tied to no port or device" in line
+               for line in lines), lines

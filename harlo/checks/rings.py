@@ -12,7 +12,8 @@ have all their diffusion inside the innermost hole; a device that lies inside
 no ring is counted against every ring of the cell that places it. An n+ loop must sit on
 n-well, and a deep n-well ring's n-well must cover the whole edge of its deep
 n-well. Inside a p+ loop the only wells allowed are n-wells that lie wholly in
-the hole and are tied through an n+ tap to a net other than the loop's own.
+the hole and are tied through an n+ tap to a net other than the loop's own,
+one that reaches a port of the top cell or a device terminal.
 
 One line is printed per ring, starting with 'closed ring' or 'open ring'.
 The exit code is 0 when every ring is closed, 1 when one is open, and 2 when
@@ -24,7 +25,7 @@ import sys
 
 import klayout.db as kdb
 
-from ..tech.layers import DRAWING
+from ..tech.layers import DRAWING, LABEL
 
 # the tap loops of each kind of ring cell, outermost first
 RING_CELLS = {
@@ -34,10 +35,13 @@ RING_CELLS = {
 }
 IMPLANT = {"p+": "psdm", "n+": "nsdm"}
 
-# layers and contacts that carry a net, for the well potentials
-CONDUCTORS = ("nwell", "dnwell", "tap", "diff", "poly", "licon", "li", "mcon", "met1",
-              "via", "met2", "via2", "met3", "via3", "met4", "nsdm", "psdm")
-STACK = (("ntap", "licon"), ("ptap", "licon"), ("poly", "licon"), ("diff", "licon"),
+# layers that carry a net, for the well potentials; poly under the resistor
+# marker is a resistor body and joins nothing
+LAYERS = ("nwell", "dnwell", "tap", "diff", "poly", "polyres", "licon", "li", "mcon", "met1",
+          "via", "met2", "via2", "met3", "via3", "met4", "nsdm", "psdm")
+WIRES = ("nwell", "dnwell", "ntap", "ptap", "diff", "wire_poly", "licon", "li", "mcon", "met1",
+         "via", "met2", "via2", "met3", "via3", "met4")
+STACK = (("ntap", "licon"), ("ptap", "licon"), ("wire_poly", "licon"), ("diff", "licon"),
          ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
          ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"),
          ("nwell", "ntap"), ("nwell", "dnwell"))
@@ -128,23 +132,35 @@ def inner_point(piece):
 
 
 class Nets:
-    """Connectivity of the whole top cell, flattened, for the well potentials."""
+    """Connectivity of the whole top cell, flattened, for the well potentials.
+
+    The labels of the top cell's own ports are kept apart from those of its
+    children before flattening, so that a net is named only by a port.
+    """
 
     def __init__(self, layout, top):
         self.flat = layout.dup()
         cell = self.flat.cell(top.name)
+        ports = {}
+        for name, pair in LABEL.items():
+            source = self.flat.find_layer(*pair)
+            ports[name] = self.flat.layer(kdb.LayerInfo(f"harlo_port_{name}"))
+            if source is not None:
+                cell.shapes(ports[name]).insert(cell.shapes(source))
         cell.flatten(True)
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.flat, cell, []))
-        layers = {name: self.l2n.make_layer(self.flat.layer(*DRAWING[name]), name) for name in CONDUCTORS}
+        layers = {name: self.l2n.make_layer(self.flat.layer(*DRAWING[name]), name) for name in LAYERS}
         layers["ntap"] = layers["tap"] & layers["nsdm"]
         layers["ptap"] = layers["tap"] & layers["psdm"]
-        self.l2n.register(layers["ntap"], "ntap")
-        self.l2n.register(layers["ptap"], "ptap")
-        for name in CONDUCTORS + ("ntap", "ptap"):
-            if name not in ("tap", "nsdm", "psdm"):
-                self.l2n.connect(layers[name])
+        layers["wire_poly"] = layers["poly"] - layers["polyres"]
+        for name in ("ntap", "ptap", "wire_poly"):
+            self.l2n.register(layers[name], name)
+        for name in WIRES:
+            self.l2n.connect(layers[name])
         for lower, upper in STACK:
             self.l2n.connect(layers[lower], layers[upper])
+        for name, index in ports.items():
+            self.l2n.connect(layers[name], self.l2n.make_text_layer(index, f"port_{name}"))
         self.l2n.extract_netlist()
         self.layers = layers
 
@@ -155,7 +171,13 @@ class Nets:
         return net
 
     def tied(self, net):
-        return not self.l2n.shapes_of_net(net, self.layers["ntap"], True).is_empty()
+        """An n+ tap joins the net to a port of the top cell or to a device terminal."""
+        if self.l2n.shapes_of_net(net, self.layers["ntap"], True).is_empty():
+            return False
+        if net.name:
+            return True
+        return any(not self.l2n.shapes_of_net(net, self.layers[name], True).is_empty()
+                   for name in ("diff", "wire_poly"))
 
 
 def judge(layout, top, ring, rings, nets):
@@ -243,7 +265,7 @@ def wells_in_p_loop(loop, nwell, nets):
     if shorted:
         faults.append(f"{shorted} n-wells at the ring's own potential")
     if floating:
-        faults.append(f"{floating} n-wells without an n+ tap")
+        faults.append(f"{floating} n-wells tied to no port or device")
     return faults
 
 

@@ -43,7 +43,9 @@ body terminal (`signoff help drawn`), so a resistor unit whose well is tied to
 the wrong net would still match. `tests/test_passives.py` and
 `tests/test_rrarray.py` stand in for that part: they compare the body net of
 every resistor segment that HARLO writes with Magic's extraction of the built
-cell.
+cell. The ring check also fails a unit's well inside the array's p+ ring that
+is tied to no port, which `tests/test_rings.py` shows on a copy of hvamp's
+feedback string with one unit's tie cut.
 
 ## Ring check
 
@@ -59,7 +61,7 @@ and judges each one.
 | all diffusion of the cell that places the ring lies in the innermost hole, and diffusion inside no ring counts against every ring of its cell | every ring |
 | the n+ tap lies on n-well | n+ tap rings, the deep n-well ring's n+ loop |
 | the n-well covers the whole edge of the deep n-well | deep n-well rings |
-| no n-well over the p+ tap, and every n-well inside the hole is tied through an n+ tap to a net other than the ring's | p+ loops |
+| no n-well over the p+ tap, and every n-well inside the hole is tied through an n+ tap to a net other than the ring's, one that reaches a port of the top cell or a device terminal | p+ loops |
 
 It prints one line per ring, starting with `closed ring` or `open ring`, and
 exits with 1 on an open ring and 2 when the file cannot be read or holds no
