@@ -11,8 +11,7 @@ from laygo2.util.transform import Mt
 from harlo import backend
 from harlo.backend import base
 from harlo.backend.klayout_path import KDB_TRANS
-from harlo.build import build_transistor
-from harlo.grid import TRANSISTORS
+from harlo.build import build_cell, build_transistor, families
 from harlo.primitives import guarded, rings
 from harlo.tech.grids import PLACEMENT
 from harlo.templates import mos
@@ -119,13 +118,13 @@ def write_both(tmp_path, build, top):
 
 # size grid
 
-@pytest.mark.parametrize("kind, w, l, nf", TRANSISTORS, ids=lambda value: str(value))
-def test_transistor_paths_match(tmp_path, kind, w, l, nf):
-    top = mos.cell_name(kind, w, l, nf)
+GRID = [(draw, size, subckt(*size).name) for sizes, draw, subckt in families() for size in sizes]
 
+
+@pytest.mark.parametrize("draw, size, top", GRID, ids=[top for draw, size, top in GRID])
+def test_grid_cell_paths_match(tmp_path, draw, size, top):
     def build(name):
-        # build_transistor returns the layout and the cell first, then the ring
-        layout, cell = build_transistor(kind, w, l, nf, name)[:2]
+        layout, cell = build_cell(draw, size, name)
         assert cell.name == top
         return layout
 

@@ -1,15 +1,12 @@
 import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from harlo.grid import ISOLATED, TRANSISTORS
 from harlo.primitives import dnwring
 from harlo.templates import mos
-
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+from tools import run_deck
 
 
 def bench_cells():
@@ -17,29 +14,8 @@ def bench_cells():
 
 
 def run_bench(tmp_path, root, built, replaced=None, drop=()):
-    """Run benches/harlo_dev.sp at tt on the written netlists, some cells replaced; returns figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        pytest.fail("PDK_ROOT is not set")
-    shutil.copy(os.path.join(pdk, "sky130A", "libs.tech", "combined", "spinit"), tmp_path / ".spiceinit")
-    with open(os.path.join(root, "benches", "harlo_dev.sp")) as deck:
-        title, body = deck.read().split("\n", 1)
-    swapped = set()
-    if replaced:
-        with open(os.path.join(CASES, replaced)) as case:
-            swapped = set(re.findall(r"^\.subckt (\S+)", case.read(), re.M))
-    lines = [title, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".param vdd=3.3"]
-    for name in bench_cells():
-        if name not in swapped and name not in drop:
-            lines.append(f".include {built}/spice/{name}.spice")
-    if replaced:
-        lines.append(f".include {os.path.join(CASES, replaced)}")
-    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n" + body)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
-    return run, {name: float(value) for name, value in figures.items()}
+    return run_deck(tmp_path, root, built, "benches/harlo_dev.sp", bench_cells(), (("vdd", 3.3),),
+                    replaced, drop)
 
 
 def test_schematic_cells_match_the_kit_device(tmp_path, root, built):

@@ -15,9 +15,9 @@ from harlo.tech.layers import DRAWING, LABEL
 from harlo.tech.rules import GENERATOR, RULES
 from harlo.templates import mos
 
-from test_backends import assert_same_gds, write_both
-from test_netlist import devices, floating_nodes
+from test_netlist import devices
 from test_templates import off_grid
+from tools import extract, floating_nodes
 
 PATCHES = {
     "ring_gap_dnw_nwell": "tests/faults/ring_gap_dnw_nwell.patch",
@@ -164,13 +164,17 @@ def test_names():
 # the checks above see a broken ring
 
 
+def cut(out, ring, layer, box):
+    index = out.layer(*DRAWING[layer])
+    kept = kdb.Region(ring.shapes(index)) - kdb.Region(kdb.Box(*box))
+    ring.shapes(index).clear()
+    ring.shapes(index).insert(kept)
+
+
 def test_gap_in_ring_is_seen():
     layout, cell, out = isolated_gds(0.42, 0.5, 1)
     ring = ring_of(out, cell)
-    index = out.layer(*DRAWING["tap"])
-    kept = kdb.Region(ring.shapes(index)) - kdb.Region(kdb.Box(1000, -500, 1005, 100))
-    ring.shapes(index).clear()
-    ring.shapes(index).insert(kept)
+    cut(out, ring, "tap", (1000, -500, 1005, 100))
     parts = ring_parts(out, ring)
     assert closed(parts[("p", "tap")]) == "0 holes"
     assert closed(parts[("n", "tap")]) is None
@@ -179,10 +183,7 @@ def test_gap_in_ring_is_seen():
 def test_uncovered_deep_nwell_edge_is_seen():
     layout, cell, out = isolated_gds(0.42, 0.5, 1)
     ring = ring_of(out, cell)
-    index = out.layer(*DRAWING["nwell"])
-    kept = kdb.Region(ring.shapes(index)) - kdb.Region(kdb.Box(1000, -5000, 1005, 0))
-    ring.shapes(index).clear()
-    ring.shapes(index).insert(kept)
+    cut(out, ring, "nwell", (1000, -5000, 1005, 0))
     gap = uncovered_edge(out, ring)
     assert gap.count() == 1 and gap.bbox().width() == 5
 
@@ -272,37 +273,13 @@ def test_every_vertex_on_the_grid(path, w, l, nf):
     assert off_grid(out, out.cell(cell.name)) == {}
 
 
-@pytest.mark.parametrize("w, l, nf", ISOLATED)
-def test_paths_match(tmp_path, w, l, nf):
-    top = dnwring.isolated_name(w, l, nf)
-
-    def build(name):
-        layout = backend.new_layout(backend=name)
-        assert dnwring.draw_isolated(layout, w, l, nf).name == top
-        return layout
-
-    files, layouts = write_both(tmp_path, build, top)
-    assert set(layouts["laygo2"].paths.values()) == {"laygo2"}
-    assert set(layouts["klayout"].paths.values()) == {"klayout"}
-    assert_same_gds(files["laygo2"], files["klayout"], top)
-    for name in layouts["klayout"].cells:
-        assert layouts["laygo2"].get(name).bbox() == layouts["klayout"].get(name).bbox()
-        assert layouts["laygo2"].get(name).pins() == layouts["klayout"].get(name).pins()
-
-
 # the netlist against Magic's extraction of a built cell
 
 
 def test_netlist_matches_magic_extraction(root, built):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
     w, l, nf = 5, 2, 6
     name = dnwring.isolated_name(w, l, nf)
-    run = subprocess.run(["signoff", "extract", "signoff/harlo.toml", name], cwd=root,
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    with open(os.path.join(root, "build", "extracted", name + ".spice")) as extracted:
-        text = extracted.read()
+    text = extract(root, name)
     assert f".subckt {name} D G S B W\n" in text
     # no diode or other device: the wells appear only as wiring and capacitance
     elements = Counter(line[0].upper() for line in text.splitlines() if line[:1].isalpha())

@@ -1,7 +1,6 @@
 import io
 import os
 import re
-import shutil
 import subprocess
 import tempfile
 
@@ -9,15 +8,14 @@ import klayout.db as kdb
 import pytest
 
 from harlo import backend, netlist
-from harlo.build import build_cell
 from harlo.checks import rings as ringcheck
 from harlo.grid import CAPACITORS
 from harlo.primitives import mimcap
 from harlo.tech.layers import DRAWING, LABEL, PIN
 from harlo.tech.rules import GENERATOR, RULES
 from harlo.templates import mim
-from test_backends import assert_same_gds, write_both
 from test_templates import off_grid
+from tools import extract, floating_nodes
 
 HVAMP = (22.2, 22.2, 2)
 
@@ -233,24 +231,6 @@ def test_every_vertex_on_the_grid(path, w, l, plates):
 # both drawing paths give the same GDS
 
 
-@pytest.mark.parametrize("w, l, plates", CAPACITORS, ids=lambda value: str(value))
-def test_capacitor_paths_match(tmp_path, w, l, plates):
-    top = mim.cell_name(w, l, plates)
-
-    def build(name):
-        layout, cell = build_cell(mimcap.draw_capacitor, (w, l, plates), name)
-        assert cell.name == top
-        return layout
-
-    files, layouts = write_both(tmp_path, build, top)
-    assert set(layouts["laygo2"].paths.values()) == {"laygo2"}
-    assert set(layouts["klayout"].paths.values()) == {"klayout"}
-    assert_same_gds(files["laygo2"], files["klayout"], top)
-    for name in layouts["klayout"].cells:
-        assert layouts["laygo2"].get(name).bbox() == layouts["klayout"].get(name).bbox()
-        assert layouts["laygo2"].get(name).pins() == layouts["klayout"].get(name).pins()
-
-
 # the built cells: ring, pins and netlist
 
 
@@ -322,21 +302,6 @@ def test_magic_extracts_the_model_with_w_and_l():
     assert re.search(rf"^\s*device\s+csubcircuit\s+{mim.MODEL}\s+\*mimcap\s+\*m3\s+w=w\s+l=l\s*$", text, re.M)
 
 
-def floating_nodes(text, ports):
-    """Nodes of the R, C and X lines that are neither a port nor a piece of one (PORT__...)."""
-    nodes = set()
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0][0].upper() not in "RCX":
-            continue
-        if words[0][0].upper() == "X":
-            words = words[:next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))]
-        else:
-            words = words[:3]
-        nodes.update(words[1:])
-    return {node for node in nodes if re.sub(r"__.*$", "", node) not in ports and node != "0"}
-
-
 def test_floating_node_is_seen():
     text = f"X0 C0__a C1 {mim.MODEL} l=2 w=2\nCw0 B net_3_1 1e-15\nRw0 C0 C0__a 0.1\n"
     assert floating_nodes(text, ("C0", "C1", "B")) == {"net_3_1"}
@@ -383,22 +348,6 @@ def test_coupling_of_a_garbled_line_fails():
         coupling_ff("Cw1 C0 C1 2e-17\nCw2 C0 C1 twenty\n", "C0", "C1")
     with pytest.raises(ValueError, match="without a value"):
         coupling_ff("Cw1 C0 C1\n", "C0", "C1")
-
-
-EXTRACTED = {}
-
-
-def extract(root, name):
-    """Magic's extraction of a built cell, with wiring resistance and capacitance, run once per cell."""
-    if name not in EXTRACTED:
-        if shutil.which("signoff") is None:
-            pytest.fail("signoff is not on PATH")
-        run = subprocess.run(["signoff", "extract", "signoff/harlo.toml", name], cwd=root,
-                             capture_output=True, text=True, timeout=300)
-        assert run.returncode == 0, run.stdout + run.stderr
-        with open(os.path.join(root, "build", "extracted", name + ".spice")) as extracted:
-            EXTRACTED[name] = extracted.read()
-    return EXTRACTED[name]
 
 
 # the writer against Magic's extraction of the built cell: one extracted

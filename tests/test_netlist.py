@@ -1,7 +1,5 @@
 import os
 import re
-import shutil
-import subprocess
 from collections import Counter
 
 import pytest
@@ -9,6 +7,7 @@ import pytest
 from harlo import netlist
 from harlo.grid import TRANSISTORS
 from harlo.templates import mos
+from tools import extract, floating_nodes
 
 
 def devices(text):
@@ -26,22 +25,12 @@ def devices(text):
     return found
 
 
-def floating_nodes(text, ports):
-    """Nodes of the R, C and X lines that are neither a port nor a piece of one (PORT__...)."""
-    nodes = set()
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0][0].upper() not in "RCX":
-            continue
-        count = 4 if words[0][0].upper() == "X" else 2
-        nodes.update(words[1:1 + count])
-    return {node for node in nodes if re.sub(r"__.*$", "", node) not in ports and node != "0"}
-
-
 def test_floating_node_is_seen():
-    text = "X0 D G S__a B model w=1\nCw0 B net_1_14_1_61 1.2e-14\nRw1 S S__a 4.1\n"
+    text = f"X0 D G S__a B {mos.MODELS['nfet']} w=1\nCw0 B net_1_14_1_61 1.2e-14\nRw1 S S__a 4.1\n"
     assert floating_nodes(text, ("D", "G", "S", "B")) == {"net_1_14_1_61"}
     assert floating_nodes(text.replace("net_1_14_1_61", "G__b"), ("D", "G", "S", "B")) == set()
+    with pytest.raises(ValueError, match="no kit model"):
+        floating_nodes("X0 D G S B model w=1\n", ("D", "G", "S", "B"))
 
 
 @pytest.mark.parametrize("kind, w, l, nf", TRANSISTORS)
@@ -84,14 +73,8 @@ def test_writer_refuses_garbled_sizes():
 @pytest.mark.parametrize("kind, w, l, nf", [("nfet", 2, 1, 4), ("pfet", 5, 2, 6), ("nfet", 0.42, 0.5, 1),
                                             ("nfet", 20, 4, 4), ("pfet", 20, 4, 4)])
 def test_writer_matches_magic_extraction(kind, w, l, nf, root, built):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
     name = mos.cell_name(kind, w, l, nf)
-    run = subprocess.run(["signoff", "extract", "signoff/harlo.toml", name], cwd=root,
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    with open(os.path.join(root, "build", "extracted", name + ".spice")) as extracted:
-        text = extracted.read()
+    text = extract(root, name)
     magic = devices(text)
     # every extracted node is a port or a piece of one, so no poly or metal floats;
     # a pfet cell has no substrate tap of its own, and Magic names its substrate

@@ -1,8 +1,6 @@
 import io
 import os
 import re
-import shutil
-import subprocess
 from collections import Counter
 
 import klayout.db as kdb
@@ -15,8 +13,8 @@ from harlo.primitives import passive
 from harlo.tech.layers import DRAWING, LABEL
 from harlo.tech.rules import GENERATOR, RULES
 from harlo.templates import res
-from test_backends import assert_same_gds, write_both
 from test_templates import off_grid
+from tools import extract
 
 MODEL = "sky130_fd_pr__res_xhigh_po_"
 
@@ -69,16 +67,6 @@ def units(text, ports):
         lengths = tuple(sorted(l for _, l, *_ in chain))
         found[(ends, bodies, models, lengths)] += 1
     return found
-
-
-def extract(root, name):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    run = subprocess.run(["signoff", "extract", "signoff/harlo.toml", name], cwd=root,
-                         capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    with open(os.path.join(root, "build", "extracted", name + ".spice")) as extracted:
-        return extracted.read()
 
 
 def test_generator_values_follow_their_rules():
@@ -285,21 +273,3 @@ def test_every_vertex_on_the_grid(path, w, l, segments):
         cell = passive.draw_resistor(layout, w, l, segments, well)
         out = layout.to_klayout()
         assert off_grid(out, out.cell(cell.name)) == {}
-
-
-@pytest.mark.parametrize("w, l, segments, well", RESISTORS, ids=lambda value: str(value))
-def test_paths_match(tmp_path, w, l, segments, well):
-    top = passive.resistor_name(w, l, segments, well)
-
-    def build(name):
-        layout = backend.new_layout(backend=name)
-        assert passive.draw_resistor(layout, w, l, segments, well).name == top
-        return layout
-
-    files, layouts = write_both(tmp_path, build, top)
-    assert set(layouts["laygo2"].paths.values()) == {"laygo2"}
-    assert set(layouts["klayout"].paths.values()) == {"klayout"}
-    assert_same_gds(files["laygo2"], files["klayout"], top)
-    for name in layouts["klayout"].cells:
-        assert layouts["laygo2"].get(name).bbox() == layouts["klayout"].get(name).bbox()
-        assert layouts["laygo2"].get(name).pins() == layouts["klayout"].get(name).pins()

@@ -11,11 +11,8 @@ import pytest
 from harlo import backend
 from harlo.build import grid_cells
 from harlo.checks import rings as ringcheck
-from harlo.grid import TRANSISTORS
 from harlo.primitives import rings
-from harlo.templates import mos
 from harlo.tech.layers import DRAWING, LABEL
-from harlo.templates import mos
 
 
 def run(path, top=None):

@@ -13,9 +13,9 @@ from harlo.primitives import rrarray
 from harlo.tech.layers import DRAWING, LABEL
 from harlo.tech.rules import RULES
 from harlo.templates import res
-from test_backends import assert_same_gds, write_both
-from test_passives import extract, strings, units
+from test_passives import strings, units
 from test_templates import off_grid
+from tools import extract
 
 HVAMP = "D A A A A A B A A A A A D"
 
@@ -278,19 +278,3 @@ def test_every_vertex_on_the_grid(path):
         cell = rrarray.draw(layout, 0.69, 3.015, 3, "D A B A D", wells)
         out = layout.to_klayout()
         assert off_grid(out, out.cell(cell.name)) == {}
-
-
-@pytest.mark.parametrize("size", ARRAYS, ids=lambda size: rrarray.cell_name(*size))
-def test_paths_match(tmp_path, size):
-    top = rrarray.cell_name(*size)
-
-    def build(name):
-        layout = backend.new_layout(backend=name)
-        assert rrarray.draw(layout, *size).name == top
-        return layout
-
-    files, layouts = write_both(tmp_path, build, top)
-    assert set(layouts["laygo2"].paths.values()) == {"laygo2"}
-    assert set(layouts["klayout"].paths.values()) == {"klayout"}
-    assert_same_gds(files["laygo2"], files["klayout"], top)
-    assert layouts["laygo2"].get(top).pins() == layouts["klayout"].get(top).pins()

@@ -14,6 +14,7 @@ import sys
 import klayout.db as kdb
 
 from ..tech.layers import DRAWING, LABEL
+from . import gds
 
 PORT_LAYERS = ("met1", "met2")
 
@@ -23,20 +24,7 @@ class ArrayReadError(Exception):
 
 
 def load(path, top=None):
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise ArrayReadError(f"cannot read {path}: {error}") from error
-    if top is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise ArrayReadError(f"{path} has {len(tops)} top cells; name the one to read")
-        return layout, tops[0]
-    cell = layout.cell(top)
-    if cell is None:
-        raise ArrayReadError(f"{path} has no cell named {top}")
-    return layout, cell
+    return gds.load(path, top, ArrayReadError)
 
 
 def texts(layout, cell, layer, recursive):

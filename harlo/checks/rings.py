@@ -26,6 +26,7 @@ import sys
 import klayout.db as kdb
 
 from ..tech.layers import DRAWING, LABEL
+from . import gds
 
 # the tap loops of each kind of ring cell, outermost first
 RING_CELLS = {
@@ -52,21 +53,7 @@ class RingCheckError(Exception):
 
 
 def load(path, top=None):
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise RingCheckError(f"cannot read {path}: {error}") from error
-    if top is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise RingCheckError(f"{path} has {len(tops)} top cells; name the one to check")
-        cell = tops[0]
-    else:
-        cell = layout.cell(top)
-        if cell is None:
-            raise RingCheckError(f"{path} has no cell named {top}")
-    return layout, cell
+    return gds.load(path, top, RingCheckError)
 
 
 def region(layout, cell, name, trans=None):

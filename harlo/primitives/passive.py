@@ -3,11 +3,7 @@
 from ..backend.base import union_box
 from ..tech.rules import RULES
 from ..templates import res
-from . import rings
-
-
-def ceil_div(a, b):
-    return -(-a // b)
+from . import guarded
 
 
 def check_well(well):
@@ -38,29 +34,11 @@ def resistor_keepout(geo):
     return union_box(boxes)
 
 
-def fit_ring(layout, keepout):
-    """Grid point for the unit and the ring's inner box around the keep-out box."""
-    px, py = layout.placement_grid.pitch
-    x0, y0, x1, y1 = keepout
-    m = ceil_div(-x0, px)
-    n = ceil_div(-y0, py)
-    inner_w = ceil_div(m * px + x1, px) * px
-    inner_h = ceil_div(n * py + y1, py) * py
-    return (m, n), inner_w, inner_h
-
-
 def draw_resistor(layout, w, l, segments, well=False):
     """The unit in a p+ ring (B is the substrate) or in its own n-well inside an n+ ring (B is the well)."""
     name = resistor_name(w, l, segments, well)
     w_nm, l_nm, segments, segment = res.check_params(w, l, segments)
     geo = res.ResGeometry(w_nm, segment, segments)
     unit = layout.get(res.cell_name(w, l, segments) + "_dev") or res.draw(layout, w, l, segments)
-    mn, inner_w, inner_h = fit_ring(layout, resistor_keepout(geo))
-    kind = "n" if well else "p"
-    ring = layout.get(rings.cell_name(kind, inner_w, inner_h)) or rings.draw(layout, kind, inner_w, inner_h)
-    cell = layout.cell(name)
-    ring_at = cell.place(ring, (0, 0), name="RING")
-    unit_at = cell.place(unit, mn, name="UNIT")
-    cell.export_pins(unit_at, ("R0", "R1"))
-    cell.export_pins(ring_at, ("B",))
-    return cell
+    fit = guarded.fit_box(layout, resistor_keepout(geo))
+    return guarded.ringed(layout, name, "n" if well else "p", unit, fit, "UNIT", ("R0", "R1"))[0]

@@ -12,7 +12,7 @@ line ties that ring on its way down.
 from ..tech.rules import GENERATOR, RULES
 from ..templates import res
 from ..templates.names import length_name
-from . import passive, rings
+from . import guarded, passive, rings
 
 DUMMY = "D"
 
@@ -73,10 +73,6 @@ def cell_name(w, l, segments, pattern, wells):
     return f"harlo_rrarray_w{length_name(w)}_l{length_name(l)}_s{segments}_{letters}{suffix}"
 
 
-def ceil_div(a, b):
-    return -(-a // b)
-
-
 def grown(box, margin):
     return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
@@ -133,7 +129,7 @@ def draw(layout, w, l, segments, pattern, wells=False):
     name = cell_name(w, l, segments, pattern, wells)
     unit = Unit(layout, w, l, segments, wells)
     px, py = layout.placement_grid.pitch
-    step = ceil_div(unit.width, px)
+    step = guarded.ceil_div(unit.width, px)
     pitch = step * px
     nets = unit_nets(tokens)
     landing = GENERATOR["via_landing"]
@@ -161,10 +157,7 @@ def draw(layout, w, l, segments, pattern, wells=False):
             unit.keepout[2] + (len(tokens) - 1) * pitch, unit.keepout[3])
 
     # outer ring on the grid around units and tracks
-    m0 = ceil_div(-span[0], px)
-    n0 = ceil_div(-span[1], py)
-    inner_w = ceil_div(m0 * px + span[2], px) * px
-    inner_h = ceil_div(n0 * py + span[3], py) * py
+    (m0, n0), inner_w, inner_h = guarded.fit_box(layout, span)
     ring = layout.get(rings.cell_name("p", inner_w, inner_h)) or rings.draw(layout, "p", inner_w, inner_h)
     cell = layout.cell(name)
     ring_at = cell.place(ring, (0, 0), name="RING")

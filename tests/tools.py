@@ -1,0 +1,69 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def run_deck(tmp_path, root, built, deck, cells, params=(), replaced=None, drop=()):
+    """Run a bench deck at tt on the written netlists of cells, some replaced by a case; returns figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set")
+    shutil.copy(os.path.join(pdk, "sky130A", "libs.tech", "combined", "spinit"), tmp_path / ".spiceinit")
+    with open(os.path.join(root, deck)) as text:
+        title, body = text.read().split("\n", 1)
+    swapped = set()
+    if replaced:
+        with open(os.path.join(CASES, replaced)) as case:
+            swapped = set(re.findall(r"^\.subckt (\S+)", case.read(), re.M))
+    lines = [title, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"]
+    lines += [f".param {name}={value}" for name, value in params]
+    for name in cells:
+        if name not in swapped and name not in drop:
+            lines.append(f".include {built}/spice/{name}.spice")
+    if replaced:
+        lines.append(f".include {os.path.join(CASES, replaced)}")
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n" + body)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    return run, {name: float(value) for name, value in figures.items()}
+
+
+EXTRACTED = {}
+
+
+def extract(root, name):
+    """Magic's extraction of a built cell by signoff, with wiring resistance and capacitance, once per cell."""
+    if name not in EXTRACTED:
+        if shutil.which("signoff") is None:
+            pytest.fail("signoff is not on PATH")
+        run = subprocess.run(["signoff", "extract", "signoff/harlo.toml", name], cwd=root,
+                             capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0, run.stdout + run.stderr
+        with open(os.path.join(root, "build", "extracted", name + ".spice")) as extracted:
+            EXTRACTED[name] = extracted.read()
+    return EXTRACTED[name]
+
+
+def floating_nodes(text, ports):
+    """Nodes of the R, C and X lines that are neither a port nor a piece of one (PORT__...)."""
+    nodes = set()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0].upper() not in "RCX":
+            continue
+        if words[0][0].upper() == "X":
+            model = next((k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                raise ValueError(f"no kit model on the line '{line}'")
+            words = words[:model]
+        else:
+            words = words[:3]
+        nodes.update(words[1:])
+    return {node for node in nodes if re.sub(r"__.*$", "", node) not in ports and node != "0"}
