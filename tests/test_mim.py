@@ -373,7 +373,7 @@ def test_extracted_coupling_within_one_percent(w, l, plates, corner, root, built
     assert wiring <= 0.01 * 1000 * hand_pf(w, l, plates, corner)
 
 
-# the 2 pF of hvamp, by hand and in ngspice with the kit's model
+# the 2 pF of hvamp, from the model's formula and in ngspice with the kit's model
 
 
 def test_hvamp_capacitor_by_hand():

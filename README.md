@@ -185,12 +185,13 @@ The pattern is single capital letters separated by single spaces, with a
 dummy D at each end, for example `D A A A A A B A A A A A D`. The units of leg
 X are in series in pattern order, and unit j runs from port X(j-1) at its R0
 to Xj at its R1, so that pattern gives the ports A0 to A10, B0 and B1. Every
-dummy's R0, R1 and well go to the port DUM, and the outer p+ tap ring is B.
+dummy's R0 and R1 go to the port DUM, and so does its well in an array with
+wells. The outer p+ tap ring is B.
 
 | port | net |
 | --- | --- |
 | X0 to Xk | the ends and joints of leg X, k its unit count, on met2 at the bottom edge |
-| DUM | every dummy's terminals and well, on met2 at the bottom edge |
+| DUM | every dummy's terminals, and its well in an array with wells, on met2 at the bottom edge |
 | B | the outer p+ tap ring (substrate), on met1 |
 
 Every terminal drops on met2 to the met1 track of its net in a channel below
@@ -245,7 +246,7 @@ passes 30 fingers and first reports LU.2.1 at 31.
 
 signoff's KLayout deck has no thick-oxide rules. The front-end block of the
 kit's full KLayout deck, which is off by default, was run once on the three
-grid cells by hand: it reported no well or thick-oxide violation, and one
+grid cells outside signoff: it reported no well or thick-oxide violation, and one
 licon.12 marker (diffusion wider than 5.7 µm) on the 20 µm fingers of the
 20/4 nfet, which the plain `harlo_nfet_w20_l4_nf4` shows as well.
 
@@ -354,8 +355,8 @@ The wiring that Magic adds is the same at every corner, so the ratio is
 highest at ff_hot, where the kit's capacitance is low. `harlo_mim_w2_l2_n1`
 has the least room: its via3 and met4 add 75.02 aF against 1% of 7.517 fF,
 75.17 aF. These contacts of the 2 µm plate were extracted with
-`signoff extract` and run by hand with the kit's ll section (the capacitance
-of ff_hot) at commit b292c90, each checked in both DRC decks:
+`signoff extract` and run in ngspice outside signoff with the kit's ll section
+(the capacitance of ff_hot) at commit b292c90, each checked in both DRC decks:
 
 | met4 of the 2 µm plate | C0 to C1 wiring (aF) | ratio at ll | DRC |
 | --- | --- | --- | --- |
