@@ -179,9 +179,9 @@ length as l, as Magic extracts it.
 
 The front-end block of the kit's full KLayout deck (`sky130A.lydrc`, off by
 default and not part of signoff) was run once outside signoff on every grid
-resistor, array and capacitor, built at commit 0cf8229. It finds nothing on the capacitors. On the resistors
-and arrays it marks every head slot as licon.1 and licon.7, because that
-block exempts resistor slots only under rpm (res_high_po) and not under urpm,
+resistor, array and capacitor, built at commit 0cf8229. It finds nothing on
+the capacitors. On the resistors and arrays it marks every head slot as
+licon.1 and licon.7, because that block exempts resistor slots only under rpm (res_high_po) and not under urpm,
 and codes licon.7 for 0.17 µm contacts only. signoff's KLayout deck and
 Magic's full rules, which know the urpm slots, pass every cell.
 
