@@ -62,33 +62,6 @@ class DnwGeometry:
             raise ValueError("the n-well band is too narrow for the n+ tap ring")
 
 
-def contact_ring(cell, layer, size, space, hole, width):
-    """A row of contacts along the centre line of each side of a ring around hole."""
-    x0, y0, x1, y1 = hole
-    offset = (width - size) // 2
-    for x in rings.cuts(x0, x1, size, space):
-        for y in (y0 - width + offset, y1 + offset):
-            cell.rect(layer, (x, y, x + size, y + size))
-    for y in rings.cuts(y0, y1, size, space):
-        for x in (x0 - width + offset, x1 + offset):
-            cell.rect(layer, (x, y, x + size, y + size))
-
-
-def ring_wiring(cell, hole, width, kind, net):
-    """li, met1, contacts and implant of one tap ring; the pin on its lower met1 side."""
-    for side in rings.sides(*hole, width):
-        cell.rect("li", side)
-    met1 = rings.sides(*hole, width)
-    for side in met1[1:]:
-        cell.rect("met1", side)
-    cell.pin(net, "met1", met1[0])
-    contact_ring(cell, "licon", RULES["licon.1"], RULES["licon.2"], hole, width)
-    contact_ring(cell, "mcon", RULES["ct.1"], RULES["ct.2"], hole, width)
-    enc = RULES[rings.IMPLANT_RULE[kind]]
-    for side in rings.sides(*grow(hole, -enc), width + 2 * enc):
-        cell.rect(rings.KINDS[kind], side)
-
-
 def draw(layout, inner_w, inner_h, name=None):
     """The deep n-well ring around an inner box of inner_w x inner_h nanometres."""
     geo = DnwGeometry(inner_w, inner_h)
@@ -97,7 +70,7 @@ def draw(layout, inner_w, inner_h, name=None):
     # inner p+ ring on the isolated p-well
     for side in rings.sides(*geo.inner, geo.width):
         cell.rect("tap", side)
-    ring_wiring(cell, geo.inner, geo.width, "p", "B")
+    rings.wiring(cell, "p", geo.inner, geo.width, "B")
 
     # deep n-well and the n-well ring over its edge
     cell.rect("dnwell", geo.dnwell)
@@ -107,7 +80,7 @@ def draw(layout, inner_w, inner_h, name=None):
     # outer n+ ring on the n-well
     for side in rings.sides(*geo.ntap_hole, geo.width):
         cell.rect("tap", side)
-    ring_wiring(cell, geo.ntap_hole, geo.width, "n", "W")
+    rings.wiring(cell, "n", geo.ntap_hole, geo.width, "W")
 
     cell.rect("hvi", geo.well)
     return cell

@@ -51,17 +51,36 @@ def cuts(lo, hi, size, space):
     return [start + k * (size + space) for k in range(count)]
 
 
-def contact_sides(cell, layer, size, space, inner_w, inner_h, width):
-    """A row of contacts along the centre line of each side."""
-    low = -width + width // 2 - size // 2
-    high_x = inner_w + width // 2 - size // 2
-    high_y = inner_h + width // 2 - size // 2
-    for x in cuts(0, inner_w, size, space):
-        for y in (low, high_y):
+def contact_sides(cell, layer, size, space, hole, width):
+    """A row of contacts along the centre line of each side of a ring around hole."""
+    x0, y0, x1, y1 = hole
+    offset = width // 2 - size // 2
+    for x in cuts(x0, x1, size, space):
+        for y in (y0 - width + offset, y1 + offset):
             cell.rect(layer, (x, y, x + size, y + size))
-    for y in cuts(0, inner_h, size, space):
-        for x in (low, high_x):
+    for y in cuts(y0, y1, size, space):
+        for x in (x0 - width + offset, x1 + offset):
             cell.rect(layer, (x, y, x + size, y + size))
+
+
+def wiring(cell, kind, hole, width, net):
+    """li, met1, contacts and implant of a tap loop around hole; the port on its lower met1 side."""
+    for side in sides(*hole, width):
+        cell.rect("li", side)
+    met1 = sides(*hole, width)
+    for side in met1[1:]:
+        cell.rect("met1", side)
+    cell.pin(net, "met1", met1[0])
+
+    # contacts on the straight parts of each side, none in the corners
+    contact_sides(cell, "licon", RULES["licon.1"], RULES["licon.2"], hole, width)
+    contact_sides(cell, "mcon", RULES["ct.1"], RULES["ct.2"], hole, width)
+
+    # implant over the tap, inside and out
+    enc = RULES[IMPLANT_RULE[kind]]
+    x0, y0, x1, y1 = hole
+    for side in sides(x0 + enc, y0 + enc, x1 - enc, y1 - enc, width + 2 * enc):
+        cell.rect(KINDS[kind], side)
 
 
 def draw(layout, kind, inner_w, inner_h, name=None):
@@ -79,20 +98,7 @@ def draw(layout, kind, inner_w, inner_h, name=None):
 
     for side in sides(*box, width):
         cell.rect("tap", side)
-        cell.rect("li", side)
-    sides_m1 = sides(*box, width)
-    for side in sides_m1[1:]:
-        cell.rect("met1", side)
-    cell.pin("B", "met1", sides_m1[0])
-
-    # contacts on the straight parts of each side, none in the corners
-    contact_sides(cell, "licon", RULES["licon.1"], RULES["licon.2"], inner_w, inner_h, width)
-    contact_sides(cell, "mcon", RULES["ct.1"], RULES["ct.2"], inner_w, inner_h, width)
-
-    # implant over the tap, inside and out
-    enc = RULES[IMPLANT_RULE[kind]]
-    for side in sides(enc, enc, inner_w - enc, inner_h - enc, width + 2 * enc):
-        cell.rect(KINDS[kind], side)
+    wiring(cell, kind, box, width, "B")
 
     outer = (-width, -width, inner_w + width, inner_h + width)
     if kind == "n":
