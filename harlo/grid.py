@@ -34,3 +34,13 @@ ARRAYS = [
 # (w per finger um, l um, fingers) of an nfet in a deep n-well ring: the
 # smallest legal device, a mid size and a large one
 ISOLATED = [(0.42, 0.5, 1), (5, 2, 6), (20, 4, 4)]
+
+# (kind, w per finger um, l um, fingers per unit, output units) of a mirror
+# with dummies: the smallest legal mirror, hvamp's 1:7 nfet mirror and its
+# first-stage load of about 500 um2 per device, and a large pfet mirror
+MIRRORS = [
+    ("nfet", 0.42, 0.5, 2, 1),
+    ("nfet", 4, 2, 2, 7),
+    ("nfet", 12.5, 20, 2, 1),
+    ("pfet", 20, 4, 4, 4),
+]

@@ -8,7 +8,7 @@ straight segment, with the model of its width and the length of its resistor
 marker as l, which is also what Magic extracts.
 """
 
-from .primitives import dnwring, passive, rrarray
+from .primitives import dnwring, mirror as mirror_cell, passive, rrarray
 from .templates import mim, mos, res
 
 
@@ -101,6 +101,15 @@ def array(w, l, segments, pattern, wells=False):
         # a unit's own n-well is tied to its R0, a dummy's to DUM
         well = r0 if wells else "B"
         sub.res_unit(r0, r1, well, w, l, segments, prefix=f"u{k}_")
+    return sub
+
+
+def mirror(kind, w, l, nf, ratio):
+    """The mirror: the diode-connected reference, the output units and the two end dummies on S."""
+    sub = Subckt(mirror_cell.cell_name(kind, w, l, nf, ratio), mirror_cell.PORTS)
+    sub.mos(kind, "IN", "IN", "S", "B", w, l, nf)
+    sub.mos(kind, "OUT", "IN", "S", "B", w, l, nf * ratio)
+    sub.mos(kind, "S", "S", "S", "B", w, l, 2)
     return sub
 
 

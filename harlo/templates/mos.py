@@ -111,26 +111,12 @@ def draw(layout, kind, w, l, nf, name=None):
         cell.rect("poly", (left, dummy_low, right, y1 + RULES["poly.8"]))
 
     # source and drain columns
-    rows = contact_row(y0, y1, size, RULES["licon.2"], RULES["licon.5c"])
-    li_lo = rows[0] - RULES["li.5"]
-    li_hi = rows[-1] + size + RULES["li.5"]
-    if li_hi - li_lo < 400:
-        grow = snap((400 - (li_hi - li_lo)) / 2)
-        li_lo, li_hi = li_lo - grow, li_hi + grow
-    mcons = contact_row(li_lo, li_hi, RULES["ct.1"], RULES["ct.2"], 0)
+    contacts = column_contacts(w_nm)
     for cx, net in zip(geo.columns, geo.net):
-        for y in rows:
-            cell.rect("licon", (cx - half, y, cx + half, y + size))
-        cell.rect("li", (cx - half, li_lo, cx + half, li_hi))
-        for y in mcons:
-            cell.rect("mcon", (cx - half, y, cx + half, y + RULES["ct.1"]))
-        m1_lo = mcons[0] - RULES["m1.5"]
-        m1_hi = mcons[-1] + RULES["ct.1"] + RULES["m1.5"]
         if net == "S":
-            m1_lo = geo.bar_low[0]
+            draw_column(cell, cx, contacts, low=geo.bar_low[0])
         else:
-            m1_hi = geo.bar_high[1]
-        cell.rect("met1", (cx - half - RULES["m1.4"], m1_lo, cx + half + RULES["m1.4"], m1_hi))
+            draw_column(cell, cx, contacts, high=geo.bar_high[1])
 
     # dummy gate contacts under the source bar
     for cx in geo.dummy_cuts:
@@ -160,7 +146,43 @@ def draw(layout, kind, w, l, nf, name=None):
     cell.pin("G", "met1", (min(x0, first - RULES["m1.5"]), cy - RULES["m1.4"],
                            max(x1, last + RULES["m1.5"]), cy + size + RULES["m1.4"]))
 
-    # implants, thick oxide and well
+    draw_implants(cell, kind, [geo.diff])
+    return cell
+
+
+def column_contacts(w_nm):
+    """Licon rows, li span and mcon rows of a source or drain column over a diffusion w_nm high."""
+    size = RULES["licon.1"]
+    rows = contact_row(0, w_nm, size, RULES["licon.2"], RULES["licon.5c"])
+    li_lo = rows[0] - RULES["li.5"]
+    li_hi = rows[-1] + size + RULES["li.5"]
+    if li_hi - li_lo < 400:
+        grow = snap((400 - (li_hi - li_lo)) / 2)
+        li_lo, li_hi = li_lo - grow, li_hi + grow
+    mcons = contact_row(li_lo, li_hi, RULES["ct.1"], RULES["ct.2"], 0)
+    return rows, (li_lo, li_hi), mcons
+
+
+def draw_column(cell, cx, contacts, low=None, high=None):
+    """A contacted column centred at cx; its met1 runs down to low or up to high when given."""
+    rows, (li_lo, li_hi), mcons = contacts
+    half = RULES["licon.1"] // 2
+    for y in rows:
+        cell.rect("licon", (cx - half, y, cx + half, y + RULES["licon.1"]))
+    cell.rect("li", (cx - half, li_lo, cx + half, li_hi))
+    for y in mcons:
+        cell.rect("mcon", (cx - half, y, cx + half, y + RULES["ct.1"]))
+    m1_lo = mcons[0] - RULES["m1.5"] if low is None else low
+    m1_hi = mcons[-1] + RULES["ct.1"] + RULES["m1.5"] if high is None else high
+    cell.rect("met1", (cx - half - RULES["m1.4"], m1_lo, cx + half + RULES["m1.4"], m1_hi))
+
+
+def draw_implants(cell, kind, diffs):
+    """Implant, thick-oxide marker and well around the diffusion boxes, and hvi over the whole cell."""
+    x0 = min(box[0] for box in diffs)
+    y0 = min(box[1] for box in diffs)
+    x1 = max(box[2] for box in diffs)
+    y1 = max(box[3] for box in diffs)
     implant, enc = ("nsdm", RULES["nsd.5a"]) if kind == "nfet" else ("psdm", RULES["psd.5a"])
     cell.rect(implant, (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
     if kind == "nfet":
@@ -171,7 +193,6 @@ def draw(layout, kind, w, l, nf, name=None):
         cell.rect("nwell", (x0 - enc, y0 - enc, x1 + enc, y1 + enc))
     enc = GENERATOR["hvi_enclosure"]
     cell.rect("hvi", union_box([cell.bbox(), (x0 - enc, y0 - enc, x1 + enc, y1 + enc)]))
-    return cell
 
 
 def poly_contact(cell, x, y):

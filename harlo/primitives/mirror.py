@@ -1,0 +1,63 @@
+"""Current mirror with dummies: one reference unit and N output units in one diffusion.
+
+A unit is an even number of fingers around drain columns of its own, so
+every source column is shared and no drain is shared between the two
+devices. The reference sits in the middle of the row with half of the output
+units on each side (for odd N the right side has one more), and a dummy
+finger with its gate on S closes each end. The reference is diode-connected
+on the IN bus.
+"""
+
+from ..tech.rules import DEVICE
+from ..templates import mos
+from ..templates.names import length_name
+from . import guarded, row
+from .guarded import RING_KIND
+
+PORTS = ("IN", "OUT", "S", "B")
+
+
+def check_params(kind, w, l, nf, ratio):
+    """Refuse what cannot be drawn; nf is the fingers of one unit, ratio the output units."""
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+        raise ValueError(f"mirror ratio must be a whole number of output units of at least 1, got {ratio!r}")
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 2 or nf % 2:
+        raise ValueError(f"fingers per unit must be an even whole number of at least 2, got {nf!r}")
+    total = nf * (ratio + 1) + 2
+    w_nm, l_nm, _ = mos.check_params(kind, w, l, nf)
+    limit = DEVICE["nf_max"]
+    if total > limit:
+        raise ValueError(f"{total} fingers with dummies are above the {limit} a row draws")
+    return w_nm, l_nm
+
+
+def cell_name(kind, w, l, nf, ratio):
+    check_params(kind, w, l, nf, ratio)
+    return f"harlo_mirror_{kind[0]}_w{length_name(w)}_l{length_name(l)}_nf{nf}_r1x{ratio}"
+
+
+def units(ratio):
+    """Device of each unit, left to right: A the reference, B an output unit."""
+    return ["B"] * (ratio // 2) + ["A"] + ["B"] * (ratio - ratio // 2)
+
+
+def island(w_nm, l_nm, nf, ratio):
+    drains = {"A": "IN", "B": "OUT"}
+    fingers = [("S", l_nm)]
+    columns = ["S", "S"]
+    for unit in units(ratio):
+        for k in range(nf):
+            fingers.append(("IN", l_nm))
+            columns.append(drains[unit] if k % 2 == 0 else "S")
+    fingers.append(("S", l_nm))
+    columns.append("S")
+    return row.Island(w_nm, fingers, columns)
+
+
+def draw(layout, kind, w, l, nf, ratio):
+    """The mirror in its ring: IN and OUT on met2 buses, S on the met1 bar, B on the ring."""
+    w_nm, l_nm = check_params(kind, w, l, nf, ratio)
+    name = cell_name(kind, w, l, nf, ratio)
+    device = row.draw(layout, name + "_dev", kind, [island(w_nm, l_nm, nf, ratio)], "S", ("OUT", "IN"))
+    fit = guarded.fit_ring(layout, device, guarded.CORE_LAYERS + ("met2",))
+    return guarded.ringed(layout, name, RING_KIND[kind], device, fit, "M0", ("IN", "OUT", "S"))[0]
