@@ -1,0 +1,1091 @@
+HARLO reference manual
+======================
+
+HARLO (High-voltage Analog Row-Laid Objects) is a Python library of layout
+templates, grids and primitives for the thick-oxide 5 V devices of sky130A.
+A generator draws a device or a primitive through one drawing interface,
+places it in its own guard ring and writes a GDS file and a SPICE netlist of
+the same cell. Every layout and netlist is built from source. No cell is
+drawn by hand and no kit macro enters a layout. The blocks of the gyroscope
+interface, hvamp first, will be drawn from these cells.
+
+Two commands serve a fresh checkout, run from the repository's root.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Effect
+   * - ``make``
+     - creates ``.venv``, installs the Python packages of
+       ``requirements.txt`` and builds every cell of the size grid into
+       ``build/gds/CELL.gds`` and ``build/spice/CELL.spice``, with
+       ``build/backend.txt``
+   * - ``make test``
+     - runs the pytest suites, then ``signoff run`` on
+       ``signoff/harlo.toml`` and ``signoff/hvamp.toml``
+
+``make gds`` rebuilds the cells alone (``python -m harlo.build --out build``,
+with ``--backend laygo2|klayout`` to force a path). ``make ring-check`` runs
+the ring check on every built GDS file, and ``make pending`` prints the open
+items of ``signoff/pending``.
+
+Cell names
+----------
+
+Every signed-off cell is named ``harlo_<primitive>_<parameters>``. A length
+in µm is written by ``harlo.templates.names.length_name``. It is rounded to
+three decimals, trailing zeros are dropped and the decimal point becomes
+``p``, so 0.42 is written ``0p42``, 4 is ``4``, 22.2 is ``22p2`` and 0.505 is
+``0p505``. A minus sign would become ``m``. Counts are written as integers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Name
+     - Example
+   * - transistor
+     - ``harlo_<nfet|pfet>_w<w>_l<l>_nf<nf>``
+     - ``harlo_nfet_w2_l1_nf4``
+   * - dnw_nfet
+     - ``harlo_dnw_nfet_w<w>_l<l>_nf<nf>``
+     - ``harlo_dnw_nfet_w5_l2_nf6``
+   * - resxhigh
+     - ``harlo_resxhigh_w<w>_l<l>_s<segments>``, with ``_nw`` for a unit
+       in its own n-well
+     - ``harlo_resxhigh_w1p41_l406_s7_nw``
+   * - mim
+     - ``harlo_mim_w<w>_l<l>_n<plates>``
+     - ``harlo_mim_w22p2_l22p2_n2``
+   * - rrarray
+     - ``harlo_rrarray_w<w>_l<l>_s<segments>_<pattern>``, with ``_nw``
+       when every unit has its own n-well
+     - ``harlo_rrarray_w0p35_l0p51_s1_dabd``
+   * - mirror
+     - ``harlo_mirror_<n|p>_w<w>_l<l>_nf<nf>_r1x<ratio>``
+     - ``harlo_mirror_n_w4_l2_nf2_r1x7``
+
+In a transistor or mirror name, w is the width of one finger and l the gate
+length. In a resistor or array name, w is the strip width, l the marker
+length of one unit summed over its segments, and the pattern is the array's
+pattern in lower case without its spaces (``D A B D`` gives ``dabd``). The
+transistor family writes the kind in full (``nfet``, ``pfet``), the mirror
+only its first letter.
+
+A signed-off cell instantiates cells of two more kinds, which are never
+built or signed off alone. The bare device of a template or primitive is
+named after its signed-off cell with ``_dev`` appended, and a resistor
+unit's bare cell drops the ``_nw``. A guard ring is named after its inner box in µm, width by
+height: ``harlo_ptapring_<w>x<h>``, ``harlo_ntapring_<w>x<h>`` and
+``harlo_dnwring_<w>x<h>``. The ring check finds rings by these names.
+
+Drawing interface
+-----------------
+
+Generators draw through ``harlo.backend`` and never call laygo2 or klayout.db
+themselves. Coordinates are integers in nanometres. The interface refuses a
+fraction of a nanometre, and the generator must keep every shape on the 5 nm
+manufacturing grid (x.1b in the SkyWater SKY130 PDK documentation, Periphery
+rules), which the tests of each family check. Layers are named as in
+``harlo/tech/layers.py`` (``diff``, ``tap``, ``poly``, ``polyres``,
+``licon``, ``li``, ``mcon``, ``met1`` to ``met4``, ``via`` to ``via3``,
+``capm``, ``urpm``, ``nwell``, ``dnwell``, ``hvi``, ``hvntm``, ``nsdm``,
+``psdm``, ``npc``). Pins and labels exist on ``li`` and ``met1`` to
+``met4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Effect
+   * - ``layout = harlo.backend.new_layout(name="harlo", backend=None, kit=None)``
+     - a new library on the chosen path, for sky130A, the only kit HARLO knows
+   * - ``layout.cell(name, fallback_reason=None)``
+     - a new cell. A name drawn twice is refused. A fallback reason sends
+       the cell down the klayout.db path inside a laygo2 library.
+   * - ``layout.get(name)``
+     - the cell already drawn under that name, or None
+   * - ``layout.placement_grid``
+     - the placement grid, with ``pitch``, ``phy((m, n))`` and ``mn((x, y))``
+   * - ``layout.write_gds(path, top=None)``
+     - writes the library, or the top cell and what it instantiates
+   * - ``cell.rect(layer, (x0, y0, x1, y1))``
+     - a rectangle on the drawing purpose. A box with a fraction of a
+       nanometre, or an empty or inverted box, is refused.
+   * - ``cell.pin(net, layer, box)``
+     - a port, drawn on the drawing and pin purposes, with the net's label at
+       the centre
+   * - ``cell.label(text, layer, x, y)``
+     - a label alone
+   * - ``cell.place(child, (m, n), transform="R0", name=None)``
+     - places the child with its origin on placement-grid point (m, n) and
+       returns the placement. The transforms are ``R0``, ``MX`` (mirror
+       about the x axis), ``MY`` (mirror about the y axis) and ``R180``.
+       Instances are named ``I0``, ``I1`` and so on unless named, and a
+       name used twice in one cell is refused, as is a fractional grid index.
+   * - ``cell.grid_point((m, n))``
+     - the grid point in nanometres
+   * - ``cell.export_pins(placement, nets=None)``
+     - copies the placed child's pins of the named nets (all when None) into
+       the cell as its own ports
+   * - ``cell.bbox(layer_names=None)``
+     - bounding box of the cell with its children, on the named layers or on
+       all. None when nothing is drawn there.
+   * - ``cell.pins()``
+     - the cell's own ports, ``{net: [(layer, box), ...]}``
+   * - ``placement.box(box)``, ``placement.bbox(layers)``, ``placement.pins()``
+     - a child's box, bounding box and pins as seen in the parent
+
+Two paths implement the interface. Both write GDS with klayout.db, because
+laygo2 0.6.9 writes GDS only through gdspy, which ignores instance
+transforms and arrays, loses pins inside virtual instances and puts labels on
+layer 0 (HARLO architecture, Drawing interface and backends).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Taken when
+     - Grids and placement
+   * - laygo2
+     - laygo2 imports, and the cell carries no fallback reason
+     - laygo2's placement grid, native instance templates and database,
+       translated to klayout.db for writing
+   * - klayout
+     - laygo2 does not import, ``HARLO_BACKEND=klayout``, or the cell
+       carries a fallback reason
+     - HARLO's own placement grid, shapes straight into klayout.db
+
+The path is the ``backend`` argument, else ``HARLO_BACKEND``, else laygo2
+where it imports. ``HARLO_BACKEND=laygo2`` fails when laygo2 does not import.
+Every build writes ``build/backend.txt`` with one line per cell drawn (bare
+devices and rings included), naming the path that the cell took.
+
+Both paths must give the same GDS. ``tests/test_backends.py`` builds every
+point of the size grid through each path and compares the flattened top
+cells layer by layer. The XOR of each layer must be empty, the shape counts,
+labels and hierarchy (child names and transforms) must agree, and every cell
+must have the same bounding box and pins on both paths. A composite cell with
+instances in all four transforms is compared the same way.
+
+Grids
+-----
+
+The placement grid (``harlo/tech/grids.py``) has a pitch of 870 nm in both
+directions. That is the contacted gate pitch of a minimum-length thick-oxide
+device, the 0.5 µm gate (hvpoly.13) plus the 0.37 µm source or drain gap
+between gates (``sd_gap`` in ``GENERATOR``). Every child is placed with its
+origin on a grid point, and every ring's inner box is a whole number of
+pitches on each side, so a device and its ring always meet on the grid.
+
+The routing grids are the track pitches of the kit's own routing set-up for
+the sky130_fd_sc_hd library, which leave room for a via landing beside a
+wire. ``tests/test_tech.py`` compares them with the kit's track file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Direction
+     - Pitch (nm)
+     - Width (nm)
+   * - li
+     - horizontal
+     - 340
+     - 170 (li.1)
+   * - met1
+     - horizontal
+     - 340
+     - 140 (m1.1)
+   * - met2
+     - vertical
+     - 460
+     - 140
+   * - met3
+     - horizontal
+     - 680
+     - 300 (m3.1)
+
+No generator of release 0.1 draws on the routing grids. The array's tracks
+and the row's buses are 320 nm wide (one via landing, ``track_width``) and
+200 nm apart (``track_space``), and the row's met2 buses run horizontally.
+
+Every rule value is in ``harlo/tech/rules.py``. ``RULES`` is keyed by the
+rule's name in the SkyWater SKY130 PDK documentation (Periphery rules), with
+the thick-oxide rules under their hv names. ``GENERATOR`` holds the
+generators' own choices built on those rules, each with the rules it follows,
+and ``DEVICE`` the model limits of the thick-oxide transistors.
+
+Templates
+---------
+
+A template draws the bare device and returns its canvas. Its
+``check_params`` refuses any size that the template cannot draw, with the
+limit and its reason in the message, and ``cell_name`` gives the signed-off
+cell's name. Every length must lie on the 5 nm grid, and a boolean is never
+taken for a number.
+
+nfet_g5v0d10v5 and pfet_g5v0d10v5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``harlo.templates.mos.draw(layout, kind, w, l, nf)`` draws a multi-finger
+transistor with the kit's models ``sky130_fd_pr__nfet_g5v0d10v5`` and
+``sky130_fd_pr__pfet_g5v0d10v5``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - kind
+     -
+     - ``nfet`` or ``pfet``
+   * - w, width of one finger
+     - µm
+     - 0.42 (difftap.2) to 100
+   * - l, gate length
+     - µm
+     - 0.5 (hvpoly.13) to 20, the longest gate that the model bins accept
+   * - nf, fingers
+     -
+     - whole number, 1 to 64
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where
+   * - S
+     - met1
+     - bar below the diffusion, over both dummy contacts
+   * - D
+     - met1
+     - bar above the diffusion
+   * - G
+     - met1
+     - gate bar at the top, over the contacted poly strap
+
+The origin is the lower-left corner of the diffusion, and the gates run
+vertically at a pitch of l + 0.37 µm. The diffusion reaches 0.29 µm
+(``sd_end``) beyond each outer gate. The nf + 1 diffusion columns alternate
+source and drain from the left, starting with a source, and each holds a
+row of licon at 0.17 µm spacing under an li strip, a row of mcon and a met1
+strip. Source strips run down to the source bar and drain strips up to the
+drain bar, each bar 0.29 µm high and 0.4 µm from the diffusion. The gates rise
+past the drain bar to a poly strap 0.33 µm high that carries one licon and one
+mcon centred on each gate, rounded down to the 5 nm grid, under npc and li,
+and the gate bar on met1. A dummy gate of the same length lies one pitch
+beyond each outer gate. It runs down to a poly contact in the middle of the
+source bar, so both dummies are tied to the source and no poly floats. The
+device carries its source and drain implant over the diffusion (nsd.5a,
+psd.5a), the n+ tip implant (hvntm.3) of the nfet or the n-well (hvdifftap.17)
+of the pfet, and thick oxide (hvi) over the whole cell.
+
+The bare device has no body pin. In its signed-off cell B is the guard ring,
+a p+ tap ring for the nfet and an n+ tap ring in n-well for the pfet.
+
+res_xhigh_po unit
+~~~~~~~~~~~~~~~~~
+
+``harlo.templates.res.draw(layout, w, l, segments)`` draws one unit of the
+2000 Ω/sq poly resistor under urpm (HARLO architecture, Technology), with the kit's models
+``sky130_fd_pr__res_xhigh_po_<w>``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - w, strip width
+     - µm
+     - one of the kit's widths 0.35, 0.69, 1.41, 2.85 and 5.73
+   * - l, marker length summed over the segments
+     - µm
+     - such that l / segments lies on the 5 nm grid
+   * - segments
+     -
+     - whole number, 1 to 64
+   * - l / segments, one segment
+     - µm
+     - 0.51 to 500
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where
+   * - R0
+     - met1
+     - pad over the bottom head of the first strip
+   * - R1
+     - met1
+     - pad over the free head of the last strip (top for an odd segment
+       count, bottom for an even one)
+
+The unit is a serpentine of ``segments`` vertical poly strips, 0.48 µm apart
+(poly.9). Each strip is a full resistor body of l / segments under the poly
+resistor marker, with a head of 2.08 µm of poly beyond the marker at each
+end. A head holds licon slots 0.19 µm by 2.0 µm starting at the marker's
+edge, 1, 1, 2, 4 and 8 slots for the five widths (licon.1b, licon.1c and the
+slot pitch ``res_slot_pitch``). The heads are joined in li, strip i to strip
+i + 1 at the top for even i and at the bottom for odd i. Each free head is
+brought up to a met1 pad through a grid of mcon, at least one via landing
+wide. psdm (rpm.4), npc (rpm.5) and urpm (rpm.3, at least urpm.1a wide)
+cover the whole unit. The origin is the lower-left corner of the first
+strip's poly.
+
+The shortest segment is 0.51 µm because Magic reads 80 nm (licon.8a) of each
+head as terminal and holds the rest of the body to the 0.35 µm width rule in
+both directions.
+
+cap_mim_m3_1
+~~~~~~~~~~~~
+
+``harlo.templates.mim.draw(layout, w, l, plates)`` draws a row of equal
+plates of ``sky130_fd_pr__cap_mim_m3_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - w, plate width across
+     - µm
+     - 2 to 30, the plate sizes of the kit's own device generator
+   * - l, plate length up
+     - µm
+     - 2 to 30
+   * - plates
+     -
+     - whole number, 1 to 16
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where
+   * - C0
+     - met4
+     - the met4 bar that joins the plates' tabs, or the tab of a lone plate
+   * - C1
+     - met3
+     - the lower side of the bottom plate's enclosure ring, capm.3 high
+
+The plates lie in a row along x, capm.2a (0.84 µm) apart, over one met3
+bottom plate that encloses them all by capm.3 (0.14 µm). The origin is the
+lower-left corner of the first plate. No met3 is drawn beyond the bottom
+plate, and because the plates share one bottom plate capm.2b does not arise.
+Each plate is contacted by one row of via3 along its top edge, starting
+capm.4 from its top-left corner, one via3 for every 4 µm² of plate
+(``mim_via_area``) and at least one, up to a full row. A met4 strip covers
+the row by m4.3, and a met4 tab of one via3 plus 2 × m4.3 across runs from
+the strip's left end out across the top edge. With several plates a met4 bar
+1 µm high (``mim_bar``), 2 µm above the bottom plate (``mim_bar_gap``), joins
+the tabs and carries C0. A lone plate carries C0 on its tab, which ends
+0.185 µm beyond the bottom plate (``mim_stub``), the shortest that meets
+m4.4a. met4 covers only the via3 row because Magic counts met4 over met3 as
+wiring capacitance from C0 to C1.
+
+Primitives
+----------
+
+Every primitive that is signed off carries its own tap ring, because a lone
+sky130 cell without taps fails Magic's full rules and a ring with nothing
+inside holds no device for LVS to judge (HARLO architecture, Primitives).
+``harlo.primitives.guarded`` fits a ring around a bare device. The device's
+box on its core layers, grown by 0.3 µm (``ring_clear``), decides the grid
+point at which the device is placed and the ring's inner box, whose sides are
+whole placement-grid pitches. The ring is placed at grid point (0, 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signed-off cell
+     - Drawn by
+     - Ring
+     - Ports
+   * - transistor
+     - ``guarded.draw(layout, kind, w, l, nf)``
+     - p+ for nfet, n+ for pfet
+     - D G S B
+   * - resxhigh
+     - ``passive.draw_resistor(layout, w, l, segments, well=False)``
+     - p+ (B the substrate), or n+ with ``well`` (B the unit's own n-well)
+     - R0 R1 B
+   * - mim
+     - ``mimcap.draw_capacitor(layout, w, l, plates=1)``
+     - p+
+     - C0 C1 B
+   * - dnw_nfet
+     - ``dnwring.draw_isolated(layout, w, l, nf)``
+     - deep n-well ring
+     - D G S B W
+   * - rrarray
+     - ``rrarray.draw(layout, w, l, segments, pattern, wells=False)``
+     - p+ around the whole array
+     - X0 to Xk of each leg, DUM, B
+   * - mirror
+     - ``mirror.draw(layout, kind, w, l, nf, ratio)``
+     - p+ for nfet, n+ for pfet
+     - IN OUT S B
+
+A resistor unit is kept poly.9 from its ring's tap, rpm.6 from an n+ ring's
+implant and psd.2 from a p+ ring's implant in either kind of ring, so it sits
+alike in both.
+
+Tap guard ring
+~~~~~~~~~~~~~~
+
+``harlo.primitives.rings.draw(layout, kind, inner_w, inner_h)`` draws a p+
+ring in the substrate or an n+ ring in an n-well around an inner box. The
+origin is the lower-left inner corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - kind
+     -
+     - ``p`` or ``n``
+   * - inner_w, inner_h
+     - nm
+     - on the 5 nm grid and at least 630, which is psd.2 (or nsd.2) plus
+       twice psd.5b (or nsd.5b), so that the hole in the implant is as wide
+       as the implant spacing and each side takes a contact
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where
+   * - B
+     - met1
+     - the whole lower side of the ring
+
+The ring is 0.41 µm wide (``ring_width``, licon.1 plus twice licon.7). Tap, li
+and met1 are each drawn as four sides that close at the corners. licon and
+mcon run along the centre line of each straight side and keep one contact
+spacing clear of each corner, where the contacts of two sides would otherwise
+sit diagonally closer than the spacing rule. The implant (psdm or nsdm)
+covers the tap and reaches psd.5b or nsd.5b beyond it inside and out. Thick
+oxide covers the ring and everything inside it, 0.185 µm beyond the tap for a
+p+ ring. An n+ ring draws an n-well over the ring and the whole inner box,
+0.33 µm beyond the tap (hvdifftap.19), which is the n-well of the devices it
+guards, and hvi over the same box.
+
+Deep n-well ring
+~~~~~~~~~~~~~~~~
+
+``harlo.primitives.dnwring.draw(layout, inner_w, inner_h)`` isolates a p-well
+from the substrate. From the inner box outwards it holds a p+ tap ring on the
+isolated p-well, an n-well ring over the edge of the deep n-well, and an n+
+tap ring on that n-well. Each tap ring is drawn with the tap ring's own
+wiring, and the two never touch. Thick oxide covers the whole ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From the inner box outwards
+     - Width or distance
+     - Rule
+   * - p+ tap ring
+     - 0.41 µm
+     - licon.1 and licon.7
+   * - p+ tap to the n-well hole
+     - 0.43 µm
+     - hvdifftap.20
+   * - n-well hole to the deep n-well edge
+     - 1.03 µm
+     - nwell.6
+   * - n-well beyond the deep n-well edge
+     - 0.40 µm
+     - nwell.5
+   * - n+ tap ring, in the 1.43 µm n-well band
+     - 0.41 µm, 0.51 µm of n-well each side
+     - hvdifftap.19
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - inner_w, inner_h
+     - nm
+     - whole nanometres on the 5 nm grid, at least 630, so that each side of
+       the p+ ring takes one mcon and the psdm hole is as wide as psd.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - B
+     - met1
+     - lower side of the inner p+ ring, on the isolated p-well
+   * - W
+     - met1
+     - lower side of the n+ ring, on the n-well ring and the deep n-well
+
+``dnwring.draw_isolated(layout, w, l, nf)`` places the nfet template in the
+ring, fitted as in a tap ring, with the template's limits. It refuses a device
+whose diffusion would lie more than 15 µm (``dnw_tap_reach``, Magic's LU.2.1)
+from the p+ ring's contacts, counting one contact pitch along the side as
+margin. The cell's ports are D, G and S on the nfet's bars and B and W on the
+ring, and the nfet's body is B.
+
+Resistor-ratio array
+~~~~~~~~~~~~~~~~~~~~
+
+``harlo.primitives.rrarray.draw(layout, w, l, segments, pattern, wells=False)``
+lays identical res_xhigh_po units in one row, left to right in pattern order,
+at one pitch and in one orientation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - w, l, segments
+     - µm, µm, count
+     - as the res_xhigh_po unit
+   * - pattern
+     -
+     - single capital letters separated by single spaces, a dummy ``D`` at
+       each end and at least one leg, for example ``D A A A A A B A A A A A D``
+   * - wells
+     -
+     - True or False
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - X0 to Xk
+     - met2
+     - the ends and joints of leg X, k its unit count, at the bottom edge
+   * - DUM
+     - met2
+     - every dummy's terminals, and its well in an array with wells
+   * - B
+     - met1
+     - the outer p+ tap ring (substrate)
+
+The units of leg X are in series in pattern order, and its unit j runs from
+X(j-1) at R0 to Xj at R1. The pitch is a whole number of placement-grid
+steps. Without wells the bare units keep urpm.2 between their urpm. With
+wells each unit is the signed-off ``_nw`` cell, in its own n-well and n+ tap
+ring, 2.0 µm from its neighbours' wells (hvnwell.8) and hvdifftap.20 from
+the outer p+ tap, and its R0 line ties that ring on its way down, so each
+unit's well sits on its lower terminal. Every terminal drops on met2 to a met1
+track of its net in a channel below the units, one track for each net with
+more than one terminal, and one met2 line per net leaves through the bottom of
+the outer ring to the port pin.
+
+Transistor row
+~~~~~~~~~~~~~~
+
+``harlo.primitives.row.draw(layout, name, kind, islands, rail, buses,
+end_dummies=False)`` draws a bare row of thick-oxide fingers whose gates and
+diffusion columns belong to several nets. It is the device of the mirror and
+is not signed off alone. Its sizes are in nanometres, and it does not check
+them against the template's limits, which its caller must do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - name
+     -
+     - the cell's name
+   * - kind
+     -
+     - ``nfet`` or ``pfet``
+   * - islands
+     -
+     - ``row.Island(w_nm, fingers, columns)``, one per diffusion. fingers
+       are (gate net, l in nm) left to right. columns has one entry more,
+       each a net or None where two gates share uncontacted diffusion, and
+       both end columns must be contacted.
+   * - rail
+     -
+     - the net strapped to the met1 bar below the row
+   * - buses
+     -
+     - every other net, each given a met2 bus above the row, the first
+       lowest. Every net but the rail needs a bus, and every bus needs a
+       finger or column on it.
+   * - end_dummies
+     -
+     - True adds a dummy gate on the rail beyond each end of each island
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where
+   * - the rail net
+     - met1
+     - bar below the row, as the template's source bar
+   * - each bus net
+     - met2
+     - its bus above the row
+
+The columns are drawn as the template's. Rail columns strap down to the rail
+bar, and rail gates run down to a poly contact in the bar, as the template's
+dummies do. Every other column rises on met1 to a via on its bus, and every
+other gate rises to a poly contact of its own, clear of the diffusion by
+licon.14 and of a pfet's psdm by licon.9, and on met1 to a via on its bus.
+All fingers of a net are wired alike. Uncontacted columns are poly.2 wide,
+and islands are hvdifftap.15a apart, or far enough for the end dummies.
+
+Mirror with dummies
+~~~~~~~~~~~~~~~~~~~
+
+``harlo.primitives.mirror.draw(layout, kind, w, l, nf, ratio)`` draws a 1:N
+current mirror as one reference unit and N output units in one diffusion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - kind
+     -
+     - ``nfet`` or ``pfet``
+   * - w, l
+     - µm
+     - as the transistor template
+   * - nf, fingers per unit
+     -
+     - even whole number of at least 2
+   * - ratio, output units
+     -
+     - whole number of at least 1, with nf × (ratio + 1) + 2 ≤ 64 fingers
+       in all
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - IN
+     - met2
+     - upper bus, joining the reference drain and every gate
+   * - OUT
+     - met2
+     - lower bus, joining the output drains
+   * - S
+     - met1
+     - bar below the row, joining every source and both dummies
+   * - B
+     - met1
+     - the guard ring, p+ for an nfet and n+ in n-well for a pfet
+
+A unit is nf fingers around drain columns of its own, so every source column
+is shared and no drain is shared between the reference and an output unit.
+The reference sits in the middle with half of the output units on each side,
+and for odd N the right side has one more (``B B B A B B B B`` for N = 7).
+A dummy finger with its gate on S closes each end. The row is drawn by
+``row.draw`` with S as the rail and the buses OUT and IN, and the ring is
+fitted around its core layers and met2. The mirror and the row have no tests
+of their own beyond those that every family gets (see Adding a template or
+primitive), and no bench of ``signoff/harlo.toml`` measures the mirror.
+
+Checks
+------
+
+Ring check
+~~~~~~~~~~
+
+``python -m harlo.checks.rings FILE.gds [TOP]`` judges every ring cell under
+the top cell, and the top cell itself when it is one. Extraction cannot see
+substrate coupling, so this check stands in for it (HARLO architecture, Ring
+check). A tap ring holds one tap loop and a deep n-well ring two, each judged
+under its own implant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Applies to
+   * - the tap under the implant, the li over that tap and the met1 over that
+       li are each one polygon with exactly one hole
+     - every tap loop
+   * - all diffusion of the cell that places the ring and reaches into it
+       lies in the innermost hole, and diffusion inside no ring counts
+       against every ring of its cell
+     - every ring
+   * - the n+ tap lies on n-well
+     - n+ loops
+   * - the n-well covers the whole edge of the deep n-well
+     - deep n-well rings
+   * - no n-well lies over the p+ tap, and every n-well inside the hole is
+       tied through an n+ tap to a net other than the ring's, one that
+       reaches a port of the top cell or a device terminal
+     - p+ loops
+
+It prints one line per ring, ``closed ring NAME at (x, y)`` or ``open ring
+NAME at (x, y): FAULTS``, with the ring's origin in µm. The faults name the
+loop and layer (``p+ met1 0 holes``, ``n+ tap 2 pieces``, ``p+ li missing``),
+``n+ tap off the n-well``, ``deep n-well missing``, ``deep n-well edge not
+covered by the n-well``, ``n-well over the p+ tap``, ``N n-wells at the
+ring's own potential``, ``N n-wells tied to no port or device`` and ``N
+diffusion pieces outside the hole``. The exit code is 0 when every ring is
+closed and 1 when one is open. It prints ``error`` with the reason and
+exits with 2 when the file cannot be read, when the named top cell is
+missing or none is named among several, and when no ring is found.
+``make ring-check`` runs the check on every file in ``build/gds``, and
+``tests/test_rings.py`` runs it on every grid cell. Four planted faults in ``tests/faults/`` each remove one side of
+one kind of ring in its generator (p+ tap ring, n+ tap ring, the deep n-well
+ring's n-well, its inner p+ tap), and ``signoff/harlo.toml`` requires
+``open ring`` from ``make ring-check`` on each patched build.
+
+Array pattern check
+~~~~~~~~~~~~~~~~~~~
+
+``python -m harlo.checks.arrays FILE.gds [TOP]`` reads the unit pattern back
+from a built array. Each unit is found by its R0 and R1 labels anywhere below
+the top cell, ordered by x, and the met1, via and met2 of the top cell are
+followed from each label to the top cell's port labels. A unit whose R0 and
+R1 both reach DUM is a dummy, and a unit of leg X must reach Xj at R0 and
+X(j+1) at R1, the legs counting up from left to right. It prints the pattern
+as the generator takes it, for example ``D A A A A A B A A A A A D``, and
+exits with 0.
+
+It prints ``error`` with the reason and exits with 2 when the file cannot be
+read, the top cell is missing or not named among several, the cell holds no
+R0 label, the R0 and R1 labels differ in number, a terminal reaches no port or
+more than one, a unit runs between nodes that are not consecutive nodes of
+one leg, or a leg's units are out of order. The check does not know which
+pattern was meant. ``tests/test_rrarray.py`` compares what it prints with
+the pattern that built each grid array. It is run by neither ``make`` nor
+signoff.
+
+SPICE writer
+------------
+
+``harlo.netlist`` writes each signed-off cell as one ``.subckt`` of the
+cell's name and ports, after a title line. ``netlist.Subckt(name, ports)``
+collects device lines, numbered per prefix, through the methods below.
+``mos``, ``mim`` and ``res_unit`` check their sizes with the template's
+``check_params``, and ``res_xhigh`` checks only the width and that the
+length is positive. Sizes are in µm with at most four decimals and no
+trailing zeros.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Line
+   * - ``mos(kind, d, g, s, b, w, l, nf)``
+     - ``XM0 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 m=4``
+   * - ``mim(c0, c1, w, l, plates)``
+     - ``XC0 C0 C1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2``
+   * - ``res_xhigh(r0, r1, sub, w, l)``
+     - ``XR0 R0 mid1 B sky130_fd_pr__res_xhigh_po_1p41 l=58``
+   * - ``res_unit(r0, r1, sub, w, l, segments)``
+     - one ``res_xhigh`` line per segment, joined by inner nodes ``mid1``,
+       ``mid2`` and so on
+
+The lines carry the sizes that Magic extracts from the drawn cell, which
+LVS holds to 1%. Magic extracts every finger of a transistor as a device of
+its own, with the finger's w and the gate's l. signoff's LVS merges parallel
+devices and counts only m as a multiplier, so the writer gives w per finger,
+nf=1 and the finger count as m. A MiM row is written the same way, one line
+with the plate's w and l and m equal to the plate count, because each plate
+is extracted as its own device. A resistor unit is written
+one line per straight segment, because Magic extracts each strip under the
+marker as one device. The line takes the model of the strip width and the
+marker length as l, with the terminals r0, r1 and the body, which is the
+substrate (B) or the unit's own n-well. signoff's LVS merges the series
+segments and does not compare the body terminal, so ``tests/test_passives.py``
+and ``tests/test_rrarray.py`` compare the writer's body nets with Magic's
+extraction instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Ports
+     - Devices
+   * - ``transistor(kind, w, l, nf)``
+     - D G S B
+     - one transistor
+   * - ``isolated(w, l, nf)``
+     - D G S B W
+     - one nfet with its body on B. W reaches no device, because Magic
+       extracts the two junctions of the deep n-well only as capacitance.
+   * - ``capacitor(w, l, plates)``
+     - C0 C1 B
+     - one MiM line
+   * - ``resistor(w, l, segments, well)``
+     - R0 R1 B
+     - one unit, body on B
+   * - ``array(w, l, segments, pattern, wells)``
+     - the leg nodes, DUM, B
+     - every unit and dummy, each unit's body on its R0 net with wells
+       (a dummy's on DUM) and on B without
+   * - ``mirror(kind, w, l, nf, ratio)``
+     - IN OUT S B
+     - the reference (IN IN S B, m = nf), the output (OUT IN S B,
+       m = nf × ratio) and the two dummies (S S S B, m = 2)
+
+``netlist.write(path, subckts, title)`` writes the file with the title line
+first.
+
+Adding a template or primitive
+------------------------------
+
+A new family is added in the same steps as the existing ones.
+
+#. Put every rule value it needs in ``harlo/tech/rules.py``, keyed in
+   ``RULES`` by the rule's SkyWater name with a short comment, and each
+   choice of the generator in ``GENERATOR`` with the rules it follows. Add
+   missing layers to ``harlo/tech/layers.py``.
+#. Write the template in ``harlo/templates/`` (or the primitive in
+   ``harlo/primitives/``) with ``check_params``, which refuses every size it
+   cannot draw with a ``ValueError`` that names the limit, ``cell_name``,
+   built from ``length_name``, a geometry class that computes every box in
+   nanometres, and ``draw``, which draws the bare device as ``CELL_dev``
+   with its pins on metal. Reuse a cell already drawn through
+   ``layout.get(name)``.
+#. Write the family's draw function, which takes ``(layout, *size)`` and
+   returns the signed-off cell in its ring, under the netlist's name. A
+   device in a tap ring goes through ``guarded.ringed`` with ``fit_ring`` or
+   ``fit_box``, exporting the device's pins and B on the ring. Place
+   children only through ``cell.place`` on grid points, so that both paths
+   give the same GDS.
+#. Add the netlist function to ``harlo/netlist.py``. It takes the same size
+   tuple and returns a ``Subckt`` of the same name and ports, with a
+   ``Subckt`` method for a new device that checks its sizes through the
+   template. Compare its lines with ``signoff extract CONFIG CELL``, which
+   writes ``build/extracted/CELL.spice`` with Magic's device lines and
+   terminal order.
+#. Add the size list to ``harlo/grid.py``, each point with a comment that
+   says why it is there, and one line ``(sizes, draw, subckt)`` to
+   ``families()`` in ``harlo/build.py``.
+#. Run ``make gds`` and sign the cells off with an uncommitted scratch
+   configuration that includes ``signoff/harlo.limits.toml`` and lists the
+   new cells, ``signoff run signoff/scratch_X.toml -v``. When they pass,
+   list them in ``signoff/harlo.toml`` and remove their rows from
+   ``signoff/pending``.
+
+Some tests cover every family of ``families()`` without a change.
+``tests/test_backends.py`` builds every grid point through both paths and
+requires an empty XOR with the same hierarchy, bounding boxes and pins.
+``tests/test_rings.py`` runs the ring check on every built grid cell and
+requires ``build/gds`` to hold exactly the grid cells, so no bare ring or
+bare device is written. A new family adds its own tests. These are the
+limits accepted and a case just past each of them, garbled parameters that
+must fail, the cell names, the writer's lines, the writer against Magic's
+extraction of the built cell (``tests/tools.py``, ``extract``), every vertex
+on the 5 nm grid, and the ports on their metal and ring. A new kind of ring
+is added to ``RING_CELLS`` of the ring check, with a planted fault that opens
+it.
+
+Size grid
+---------
+
+``harlo/grid.py`` lists the cells of release 0.1, which
+``signoff/harlo.toml`` signs off. Each family has at most four points, which
+cover the smallest legal size, the sizes that hvamp uses and one large case
+(HARLO architecture, Primitives). The tables give the reason for each point
+as the size grid states it.
+
+.. list-table:: Transistors (``TRANSISTORS``), for nfet and for pfet
+   :header-rows: 1
+
+   * - w (µm)
+     - l (µm)
+     - nf
+     - Why
+   * - 0.42
+     - 0.5
+     - 1
+     - the smallest legal device
+   * - 2
+     - 1
+     - 4
+     - a mid size with several fingers
+   * - 5
+     - 2
+     - 6
+     - a mid size with several fingers
+   * - 20
+     - 4
+     - 4
+     - one large device
+
+.. list-table:: Isolated nfets (``ISOLATED``)
+   :header-rows: 1
+
+   * - w (µm)
+     - l (µm)
+     - nf
+     - Why
+   * - 0.42
+     - 0.5
+     - 1
+     - the smallest legal device
+   * - 5
+     - 2
+     - 6
+     - a mid size
+   * - 20
+     - 4
+     - 4
+     - a large one
+
+.. list-table:: Resistor units (``RESISTORS``)
+   :header-rows: 1
+
+   * - w (µm)
+     - l (µm)
+     - segments
+     - own n-well
+     - Why
+   * - 0.35
+     - 0.51
+     - 1
+     - no
+     - the smallest legal unit
+   * - 1.41
+     - 406
+     - 7
+     - yes
+     - hvamp's unit in its own n-well
+   * - 1.41
+     - 406
+     - 7
+     - no
+     - hvamp's unit in the substrate
+   * - 5.73
+     - 240
+     - 4
+     - yes
+     - a wide long unit
+
+.. list-table:: Capacitors (``CAPACITORS``)
+   :header-rows: 1
+
+   * - w (µm)
+     - l (µm)
+     - plates
+     - Why
+   * - 2
+     - 2
+     - 1
+     - the smallest legal plate
+   * - 22.2
+     - 22.2
+     - 2
+     - the 2 pF capacitor of hvamp, 2 fF/µm² × (w + 0.15 µm)(l + 0.15 µm)
+       on each of two plates
+   * - 5
+     - 12.5
+     - 3
+     - a row of plates with unequal sides
+   * - 30
+     - 30
+     - 4
+     - the largest plate, four times
+
+.. list-table:: Resistor-ratio arrays (``ARRAYS``)
+   :header-rows: 1
+
+   * - w (µm)
+     - l (µm)
+     - segments
+     - pattern
+     - wells
+     - Why
+   * - 0.35
+     - 0.51
+     - 1
+     - ``D A B D``
+     - no
+     - the smallest legal array
+   * - 1.41
+     - 406
+     - 7
+     - ``D A A A A A B A A A A A D``
+     - yes
+     - hvamp's feedback string
+   * - 2.85
+     - 60
+     - 3
+     - ``D A B C A B C A B C D``
+     - yes
+     - a wide three-leg array in wells
+
+.. list-table:: Mirrors (``MIRRORS``)
+   :header-rows: 1
+
+   * - kind
+     - w (µm)
+     - l (µm)
+     - nf per unit
+     - ratio
+     - Why
+   * - nfet
+     - 0.42
+     - 0.5
+     - 2
+     - 1
+     - the smallest legal mirror
+   * - nfet
+     - 4
+     - 2
+     - 2
+     - 7
+     - hvamp's 1:7 nfet mirror
+   * - nfet
+     - 12.5
+     - 20
+     - 2
+     - 1
+     - hvamp's first-stage load, about 500 µm² of gate per device
+   * - pfet
+     - 20
+     - 4
+     - 4
+     - 4
+     - a large pfet mirror
+
+Signed-off cells
+----------------
+
+``signoff/harlo.toml`` runs the kit's KLayout deck and Magic's full rules
+(drc), Magic extraction and netgen against the netlist that HARLO writes
+(lvs), and extraction with wiring resistance and capacitance (pex) on each
+cell of the size grid. The same run holds the template benches and the
+planted ring faults. The table below is generated from that run's report by
+``python doc/cell_table.py build/signoff/harlo/report.json > doc/cells.rst``
+and lists each cell whose drc, lvs and pex items all passed. A cell that
+failed or was not run is left out of the table, and the generator prints it
+on its standard error. Only a run that ends in ``SIGNOFF PASS`` signs the
+library off. A run that ends in ``SIGNOFF OPEN`` has failed items that are
+all listed in ``signoff/pending`` with their reasons, and the sentence above
+the table names the verdict of its run.
+
+.. include:: cells.rst
