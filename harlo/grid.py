@@ -15,7 +15,6 @@ RESISTORS = [
     (1.41, 406, 7, True),
     (1.41, 406, 7, False),
     (5.73, 240, 4, True),
-
 ]
 
 # (w um, l um, plates) of sky130_fd_pr__cap_mim_m3_1: the smallest legal
