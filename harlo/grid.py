@@ -44,3 +44,11 @@ MIRRORS = [
     ("nfet", 12.5, 20, 2, 1),
     ("pfet", 20, 4, 4, 4),
 ]
+
+# (kind, w low um, l low um, w up um, l up um, stacks) of a cascode stack
+CASCODES = [
+    ("nfet", 0.42, 0.5, 0.42, 0.5, 1),  # smallest legal stack
+    ("pfet", 4, 2, 4, 1, 2),  # hvamp pfet cascode mirror output
+    ("nfet", 5, 1, 10, 1, 2),  # unequal widths, two diffusions
+    ("pfet", 20, 4, 20, 2, 4),  # large case
+]

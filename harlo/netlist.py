@@ -8,7 +8,7 @@ straight segment, with the model of its width and the length of its resistor
 marker as l, which is also what Magic extracts.
 """
 
-from .primitives import dnwring, mirror as mirror_cell, passive, rrarray
+from .primitives import cascode as cascode_cell, dnwring, mirror as mirror_cell, passive, rrarray
 from .templates import mim, mos, res
 
 
@@ -110,6 +110,21 @@ def mirror(kind, w, l, nf, ratio):
     sub.mos(kind, "IN", "IN", "S", "B", w, l, nf)
     sub.mos(kind, "OUT", "IN", "S", "B", w, l, nf * ratio)
     sub.mos(kind, "S", "S", "S", "B", w, l, 2)
+    return sub
+
+
+def cascode(kind, w_low, l_low, w_up, l_up, nf):
+    """The cascode stack: ports D GU GL S B, the lower and upper device in series through M."""
+    sub = Subckt(cascode_cell.cell_name(kind, w_low, l_low, w_up, l_up, nf), cascode_cell.PORTS)
+    if not cascode_cell.one_diffusion(kind, w_low, l_low, w_up, l_up, nf):
+        sub.mos(kind, "M", "GL", "S", "B", w_low, l_low, nf)
+        sub.mos(kind, "D", "GU", "M", "B", w_up, l_up, nf)
+        return sub
+    # Each stack's uncontacted node is a net of its own in the extraction,
+    # and the kit's netgen set-up merges parallel transistors but not series ones.
+    for k in range(nf):
+        sub.mos(kind, f"M{k}", "GL", "S", "B", w_low, l_low)
+        sub.mos(kind, "D", "GU", f"M{k}", "B", w_up, l_up)
     return sub
 
 

@@ -91,11 +91,35 @@ def square(x, y, size):
     return (x - half, y - half, x + half, y + half)
 
 
-def via(cell, x, y):
+def via(cell, x, y, reach=None):
+    """A via with its landings; reach is the met1 landing's (left, right) from x when trimmed."""
     landing = GENERATOR["via_landing"]
+    left, right = reach or (landing // 2, landing // 2)
     cell.rect("via", square(x, y, RULES["via.1a"]))
-    cell.rect("met1", square(x, y, landing))
+    cell.rect("met1", (x - left, y - landing // 2, x + right, y + landing // 2))
     cell.rect("met2", square(x, y, landing))
+
+
+def landing_reach(net, x, y, risers):
+    """Left and right reach of a met1 landing at (x, y), kept m1.2 clear of other nets' risers.
+
+    A contacted column at an island end sits closer to its gate than an inner
+    one, so a landing there can come within m1.2 of the neighbouring riser.
+    """
+    half = GENERATOR["via_landing"] // 2
+    space = RULES["m1.2"]
+    left = right = half
+    for other, (x0, y0, x1, y1) in risers:
+        if other == net or y1 <= y - half - space or y0 >= y + half + space:
+            continue
+        if x0 >= x:
+            right = min(right, x0 - space - x)
+        elif x1 <= x:
+            left = min(left, x - x1 - space)
+    least = RULES["via.1a"] // 2 + RULES["via.4a"]
+    if min(left, right) < least:
+        raise ValueError(f"no room for a via landing of {net} at x = {x} between its neighbours")
+    return left, right
 
 
 def draw(layout, name, kind, islands, rail, buses, end_dummies=False):
@@ -110,6 +134,7 @@ def draw(layout, name, kind, islands, rail, buses, end_dummies=False):
 
     # columns
     taps = {net: [] for net in buses}
+    risers, landings = [], []
     for island, box in zip(geo.islands, geo.diffs):
         contacts = mos.column_contacts(island.w)
         for net, cx in geo.columns:
@@ -120,7 +145,9 @@ def draw(layout, name, kind, islands, rail, buses, end_dummies=False):
             else:
                 top = (geo.buses[net][0] + geo.buses[net][1]) // 2
                 mos.draw_column(cell, cx, contacts, high=top)
-                via(cell, cx, top)
+                edge = half + RULES["m1.4"]
+                risers.append((net, (cx - edge, contacts[2][0] - RULES["m1.5"], cx + edge, top)))
+                landings.append((net, cx, top))
                 taps[net].append(cx)
 
     # gates: the rail's down to a contact in the bar, the others up to a
@@ -138,8 +165,10 @@ def draw(layout, name, kind, islands, rail, buses, end_dummies=False):
         mos.poly_contact(cell, cut, geo.head_y)
         top = (geo.buses[net][0] + geo.buses[net][1]) // 2
         cx = cut + half
-        cell.rect("met1", (cx - wire // 2, geo.head_y - RULES["m1.5"], cx + wire // 2, top))
-        via(cell, cx, top)
+        riser = (cx - wire // 2, geo.head_y - RULES["m1.5"], cx + wire // 2, top)
+        cell.rect("met1", riser)
+        risers.append((net, riser))
+        landings.append((net, cx, top))
         taps[net].append(cx)
     for left, right in geo.dummies:
         cut = snap_down((left + right - size) / 2)
@@ -153,6 +182,9 @@ def draw(layout, name, kind, islands, rail, buses, end_dummies=False):
     xs += [cut - RULES["m1.4"] for cut in rail_cuts] + [cut + size + RULES["m1.4"] for cut in rail_cuts]
     xs += [geo.diffs[0][0], geo.diffs[-1][2]]
     cell.pin(rail, "met1", (min(xs), geo.bar[0], max(xs), geo.bar[1]))
+
+    for net, x, y in landings:
+        via(cell, x, y, landing_reach(net, x, y, risers))
 
     # buses; landings of one net closer than m1.2 are joined on met1, since
     # no other net's line runs between neighbouring fingers and columns

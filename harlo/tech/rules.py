@@ -114,6 +114,8 @@ RULES = {
     "m2.2": 140,       # met2 spacing
     "m2.5": 85,        # met2 enclosure of via, two adjacent sides
     "m2.6": 67600,     # met2 area in nm2 (0.0676 um2)
+    # row via landings
+    "via.4a": 55,      # met1 enclosure of via
 }
 
 # generator choices built on the rules above
