@@ -14,7 +14,7 @@ import sys
 
 from . import backend, netlist, tech
 from . import grid
-from .primitives import dnwring, guarded, mimcap, mirror, passive, rrarray
+from .primitives import ccpair, dnwring, guarded, mimcap, mirror, passive, rrarray
 
 
 def build_transistor(kind, w, l, nf, backend_name=None, kit=None):
@@ -41,6 +41,7 @@ def families():
         (grid.RESISTORS, passive.draw_resistor, netlist.resistor),
         (grid.ARRAYS, rrarray.draw, netlist.array),
         (grid.MIRRORS, mirror.draw, netlist.mirror),
+        (grid.PAIRS, ccpair.draw, netlist.pair),
     ]
 
 

@@ -44,3 +44,12 @@ MIRRORS = [
     ("nfet", 12.5, 20, 2, 1),
     ("pfet", 20, 4, 4, 4),
 ]
+
+# (kind, w per finger um, l um, fingers per unit, pattern) of a common-centroid
+# pair, rows of units from the bottom
+PAIRS = [
+    ("nfet", 0.42, 0.5, 2, "ABBA"),  # smallest legal pair
+    ("pfet", 12.5, 20, 2, "ABBA"),  # hvamp input pair, 50/20
+    ("nfet", 6.25, 10, 2, "ABBA BAAB"),  # hvamp load nfets, 500 um2
+    ("pfet", 20, 10, 2, "ABBA BAAB"),  # large two-row pair
+]

@@ -8,7 +8,7 @@ straight segment, with the model of its width and the length of its resistor
 marker as l, which is also what Magic extracts.
 """
 
-from .primitives import dnwring, mirror as mirror_cell, passive, rrarray
+from .primitives import ccpair, dnwring, mirror as mirror_cell, passive, rrarray
 from .templates import mim, mos, res
 
 
@@ -110,6 +110,17 @@ def mirror(kind, w, l, nf, ratio):
     sub.mos(kind, "IN", "IN", "S", "B", w, l, nf)
     sub.mos(kind, "OUT", "IN", "S", "B", w, l, nf * ratio)
     sub.mos(kind, "S", "S", "S", "B", w, l, 2)
+    return sub
+
+
+def pair(kind, w, l, nf, pattern):
+    """The common-centroid pair: the units of A and of B, and the two dummies of each row on S."""
+    rows = ccpair.check_params(kind, w, l, nf, pattern)[2]
+    units = ccpair.unit_count(pattern)
+    sub = Subckt(ccpair.cell_name(kind, w, l, nf, pattern), ccpair.PORTS)
+    sub.mos(kind, "DA", "GA", "S", "B", w, l, nf * units["A"])
+    sub.mos(kind, "DB", "GB", "S", "B", w, l, nf * units["B"])
+    sub.mos(kind, "S", "S", "S", "B", w, l, 2 * len(rows))
     return sub
 
 
