@@ -1,0 +1,97 @@
+"""Write benches/harlo_match.sp from the size grid: python -m benches.match_deck > benches/harlo_match.sp"""
+
+import sys
+
+from harlo import grid, netlist
+from harlo.checks.matching import figure
+from harlo.primitives import ccpair
+
+# drain current per square of gate (W/L) of every device: the bias of
+# hvamp's 1:7 mirror, 1 uA into 8/2, moderate inversion in both kinds
+DENSITY = 0.25e-6
+
+# relative step of the reference current for gm/Id
+STEP = 1e-3
+
+
+def current(w, l, fingers):
+    return DENSITY * w * fingers / l
+
+
+def deck():
+    lines = [
+        "HARLO matching: ratio error of each mirror and offset of each common-centroid pair",
+        "* written by benches/match_deck.py from the size grid in harlo/grid.py",
+        "",
+        "vsup sup 0 {vdd}",
+        "",
+        "* mirrors: the reference current into IN, and OUT held at V(IN) through a",
+        "* sense source, so both devices see the same drain voltage",
+    ]
+    mirrors = []
+    for k, (kind, w, l, nf, ratio) in enumerate(grid.MIRRORS, start=1):
+        name = netlist.mirror(kind, w, l, nf, ratio).name
+        supply, into = ("0", f"0 in{k}") if kind == "nfet" else ("sup", f"in{k} 0")
+        reference = current(w, l, nf)
+        lines += [
+            f"xm{k} in{k} out{k} {supply} {supply} {name}",
+            f"im{k} {into} dc {reference:.6g}",
+            f"em{k} hold{k} 0 in{k} 0 1",
+            f"vm{k} out{k} hold{k} 0",
+        ]
+        mirrors.append((k, name, ratio, reference))
+
+    lines += [
+        "",
+        "* pairs: each device diode-connected at the same current; the offset is",
+        "* Vgs of A less Vgs of B",
+    ]
+    pairs = []
+    for k, (kind, w, l, nf, pattern) in enumerate(grid.PAIRS, start=1):
+        name = netlist.pair(kind, w, l, nf, pattern).name
+        count = ccpair.unit_count(pattern)["A"]
+        supply = "0" if kind == "nfet" else "sup"
+        bias = current(w, l, nf * count)
+        lines.append(f"xp{k} a{k} b{k} a{k} b{k} {supply} {supply} {name}")
+        for side in ("a", "b"):
+            into = f"0 {side}{k}" if kind == "nfet" else f"{side}{k} 0"
+            lines.append(f"ip{side}{k} {into} dc {bias:.6g}")
+        sign = "" if kind == "nfet" else "-"
+        pairs.append((k, name, sign))
+
+    lines += ["", ".options reltol=1e-7 abstol=1e-15 vntol=1e-10", "", ".control", "set num_threads=1", "op"]
+    for k, name, ratio, reference in mirrors:
+        err = figure(name, "err_pct")
+        lines += [
+            f"let {err} = 100 * (abs(i(vm{k})) / ({ratio} * {reference:.6g}) - 1)",
+            f"let vin{k} = v(in{k})",
+            f'echo "{err} = $&{err}"',
+        ]
+    for k, name, sign in pairs:
+        offset = figure(name, "offset_mv")
+        lines += [
+            f"let {offset} = {sign}1000 * (v(a{k}) - v(b{k}))",
+            f'echo "{offset} = $&{offset}"',
+        ]
+
+    lines += [
+        "",
+        "* gm/Id of each reference from a small step of its current; the first",
+        "* operating point's plot is named through a variable, since op makes a new one",
+        "set first = $curplot",
+    ]
+    for k, name, ratio, reference in mirrors:
+        lines.append(f"alter im{k} dc = {reference * (1 + STEP):.9g}")
+    lines.append("op")
+    for k, name, ratio, reference in mirrors:
+        gm_id = figure(name, "gm_id")
+        lines += [
+            f"let {gm_id} = {STEP} / abs(v(in{k}) - {{$first}}.vin{k})",
+            f'echo "{gm_id} = $&{gm_id}"',
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    sys.stdout.write(deck())

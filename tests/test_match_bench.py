@@ -1,0 +1,93 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from benches import match_deck
+from harlo import grid, netlist
+from harlo.build import grid_cells
+from tools import run_deck
+
+DECK = "benches/harlo_match.sp"
+VDD = (("vdd", 3.3),)
+
+
+def matched_cells():
+    return [netlist.mirror(*size).name for size in grid.MIRRORS] + [netlist.pair(*size).name for size in grid.PAIRS]
+
+
+def run_bench(tmp_path, root, built, replaced=None, drop=()):
+    return run_deck(tmp_path, root, built, DECK, matched_cells(), VDD, replaced, drop)
+
+
+def name(prefix, size, what):
+    maker = netlist.mirror if prefix == "mirror" else netlist.pair
+    return maker(*size).name.removeprefix("harlo_") + "_" + what
+
+
+def test_deck_is_what_its_generator_writes(root):
+    with open(os.path.join(root, DECK)) as deck:
+        assert deck.read() == match_deck.deck()
+
+
+def test_deck_runs_every_matched_grid_cell(root):
+    with open(os.path.join(root, DECK)) as deck:
+        cells = re.findall(r"^x\w+ .* (harlo_\S+)$", deck.read(), re.M)
+    assert sorted(cells) == sorted(matched_cells())
+    assert set(cells) <= set(grid_cells())
+
+
+def test_schematic_cells_have_no_error(tmp_path, root, built):
+    run, figures = run_bench(tmp_path, root, built)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    for size in grid.MIRRORS:
+        assert figures[name("mirror", size, "err_pct")] == pytest.approx(0, abs=1e-3)
+        assert 5 < figures[name("mirror", size, "gm_id")] < 40
+    for size in grid.PAIRS:
+        assert figures[name("ccpair", size, "offset_mv")] == pytest.approx(0, abs=1e-4)
+
+
+# twice and half the output fingers read +100% and -50%
+def test_scaled_mirrors(tmp_path, root, built):
+    run, figures = run_bench(tmp_path, root, built, replaced="match_bench_mirror_scaled.spice")
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert figures[name("mirror", grid.MIRRORS[1], "err_pct")] == pytest.approx(100, abs=0.5)
+    assert figures[name("mirror", grid.MIRRORS[3], "err_pct")] == pytest.approx(-50, abs=0.5)
+
+
+# B with half the fingers runs at twice the current density, so its Vgs is
+# larger and Vgs(A) - Vgs(B) is negative, by about ln 2 over gm/Id
+def test_half_device_gives_a_negative_offset(tmp_path, root, built):
+    run, figures = run_bench(tmp_path, root, built, replaced="match_bench_pair_half.spice")
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    for size in (grid.PAIRS[1], grid.PAIRS[2]):
+        assert -100 < figures[name("ccpair", size, "offset_mv")] < -20
+
+
+def test_missing_cell_gives_no_figure(tmp_path, root, built):
+    run, figures = run_bench(tmp_path, root, built, drop=(matched_cells()[0],))
+    assert run.returncode != 0 or not figures
+    assert name("mirror", grid.MIRRORS[0], "err_pct") not in figures
+
+
+def test_gm_id_against_the_kit_device(tmp_path, root, built):
+    """gm/Id of the 1:7 mirror's reference from the bench's current step against the model's own gm and id."""
+    kind, w, l, nf, ratio = grid.MIRRORS[1]
+    run, figures = run_bench(tmp_path, root, built)
+    assert run.returncode == 0
+    pdk = os.environ["PDK_ROOT"]
+    model = f"sky130_fd_pr__{kind}_g5v0d10v5"
+    (tmp_path / "kit.sp").write_text("\n".join([
+        "kit device gm over id",
+        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        f"xk d d 0 0 {model} w={w} l={l} nf=1 m={nf}",
+        f"ik 0 d dc {match_deck.current(w, l, nf):.6g}",
+        ".control", "op",
+        f"let ratio = @m.xk.m{model}[gm] / @m.xk.m{model}[id]",
+        'echo "gm_id = $&ratio"', ".endc", ".end", ""]))
+    kit = subprocess.run(["ngspice", "-b", "kit.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = re.search(r"^gm_id = (\S+)$", kit.stdout, re.M)
+    assert found, kit.stdout[-2000:] + kit.stderr[-2000:]
+    assert figures[name("mirror", grid.MIRRORS[1], "gm_id")] == pytest.approx(float(found.group(1)), rel=0.02)

@@ -1,0 +1,98 @@
+import math
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from harlo import grid
+from harlo.checks import matching
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_pelgrom_by_hand():
+    # 8.2 mV um * sqrt(2 / (0.42 x 0.5 x 4 um2)) and 12 mV um * sqrt(2 / 1000 um2)
+    assert matching.pair_sigma_mv("nfet", 0.42, 0.5, 4) == pytest.approx(12.652, abs=1e-3)
+    assert matching.pair_sigma_mv("pfet", 12.5, 20, 4) == pytest.approx(0.5367, abs=1e-4)
+    # 1:7 of 2 x 4/2: 8.2 mV um * sqrt(1/16 + 1/112) = 2.192 mV, times 17 /V
+    assert matching.mirror_sigma_pct("nfet", 4, 2, 2, 7, 17) == pytest.approx(3.726, abs=1e-3)
+
+
+def test_bad_sizes_refused():
+    with pytest.raises(ValueError, match="not positive"):
+        matching.pair_sigma_mv("nfet", 0, 0.5, 4)
+    with pytest.raises(ValueError, match="gm/Id"):
+        matching.mirror_sigma_pct("nfet", 4, 2, 2, 7, 0)
+    with pytest.raises(KeyError):
+        matching.pair_sigma_mv("nokit", 1, 1, 1)
+
+
+def test_sigma():
+    assert matching.sigma([1, 2, 3, 4]) == pytest.approx(math.sqrt(5 / 3))
+    with pytest.raises(ValueError, match="two samples"):
+        matching.sigma([1.0])
+
+
+def test_samples_read_in_number_order():
+    values = matching.read_samples(os.path.join(CASES, "match_samples"))
+    assert values == {"x_err_pct": [1.0, 3.0, 2.0], "y_offset_mv": [-2.0, 2.0, 0.0], "x_gm_id": [10.0, 20.0, 30.0]}
+
+
+@pytest.mark.parametrize("folder, says", [("match_garbled", "is nan"), ("match_uneven", "unlike the first"),
+                                          ("no_such_folder", "no sample folder"), ("match_samples/tt_sample_1", "no NAME_sample_N")])
+def test_bad_samples_fail(folder, says):
+    with pytest.raises((ValueError, OSError), match=says):
+        matching.read_samples(os.path.join(CASES, folder))
+
+
+def test_log_faults(tmp_path):
+    for text, says in (("a = 1\na = 2\n", "twice"), ("a = abc\n", "no number"), ("no figures here\n", "no figure")):
+        (tmp_path / "run.log").write_text(text)
+        with pytest.raises(ValueError, match=says):
+            matching.read_log(tmp_path / "run.log")
+
+
+# sigma of [1, 3, 2] is 1: estimates just inside and just past a factor of two, either way
+@pytest.mark.parametrize("estimate, within", [(0.501, True), (0.499, False), (1.99, True), (2.01, False)])
+def test_factor_of_two(estimate, within):
+    values = {"x_err_pct": [1.0, 3.0, 2.0]}
+    (row,) = matching.compare(values, [("x_err_pct", estimate, "%")])
+    assert row[2] == pytest.approx(1.0)
+    assert row[-1] is within
+
+
+def test_every_row_judged_in_both_orders():
+    values = {"a": [1.0, 3.0, 2.0], "b": [0.0, 4.0, 2.0]}
+    for rows in ([("a", 1.0, "%"), ("b", 10.0, "%")], [("b", 10.0, "%"), ("a", 1.0, "%")]):
+        table = {row[0]: row[-1] for row in matching.compare(values, rows)}
+        assert table == {"a": True, "b": False}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ValueError, match="print no"):
+        matching.compare({"a": [1.0, 2.0]}, [("b", 1.0, "%")])
+
+
+def test_main_on_the_cases(monkeypatch, capsys):
+    monkeypatch.setattr(matching, "estimates", lambda values: [("x_err_pct", 1.0, "%"), ("y_offset_mv", 2.0, "mV")])
+    assert matching.main([os.path.join(CASES, "match_samples")]) == 0
+    monkeypatch.setattr(matching, "estimates", lambda values: [("x_err_pct", 0.4, "%"), ("y_offset_mv", 2.0, "mV")])
+    assert matching.main([os.path.join(CASES, "match_samples")]) == 1
+    assert "outside a factor of 2" in capsys.readouterr().out
+    assert matching.main([os.path.join(CASES, "match_garbled")]) == 1
+    assert matching.main([]) == 2
+
+
+def test_extracted_cells_within_a_factor_of_two(root, built):
+    """30 fixed-seed samples of the matching bench on the extracted cells, at tt."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    run = subprocess.run(["signoff", "sim", "signoff/harlo.toml", "match", "--corner", "tt", "--samples", "30"],
+                         cwd=root, capture_output=True, text=True, timeout=1200)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    folder = os.path.join(root, "build", "signoff", "harlo.sim.match", "spec", "match")
+    values = matching.read_samples(folder)
+    table = matching.compare(values, matching.estimates(values))
+    assert len(table) == len(grid.MIRRORS) + len(grid.PAIRS)
+    assert all(row[-1] for row in table), table
