@@ -11,6 +11,19 @@ from harlo.checks import matching
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
+def sample_folder(tmp_path, case):
+    """The sample folders that signoff would leave, from a case file of '== FOLDER' sections."""
+    folder = tmp_path / case
+    folder.mkdir()
+    with open(os.path.join(CASES, case + ".txt")) as text:
+        sections = text.read().split("== ")[1:]
+    for section in sections:
+        entry, body = section.split("\n", 1)
+        (folder / entry).mkdir()
+        (folder / entry / "run.log").write_text(body)
+    return str(folder)
+
+
 def test_pelgrom_by_hand():
     # 8.2 mV um * sqrt(2 / (0.42 x 0.5 x 4 um2)) and 12 mV um * sqrt(2 / 1000 um2)
     assert matching.pair_sigma_mv("nfet", 0.42, 0.5, 4) == pytest.approx(12.652, abs=1e-3)
@@ -34,16 +47,25 @@ def test_sigma():
         matching.sigma([1.0])
 
 
-def test_samples_read_in_number_order():
-    values = matching.read_samples(os.path.join(CASES, "match_samples"))
+def test_samples_read_in_number_order(tmp_path):
+    values = matching.read_samples(sample_folder(tmp_path, "match_samples"))
     assert values == {"x_err_pct": [1.0, 3.0, 2.0], "y_offset_mv": [-2.0, 2.0, 0.0], "x_gm_id": [10.0, 20.0, 30.0]}
 
 
-@pytest.mark.parametrize("folder, says", [("match_garbled", "is nan"), ("match_uneven", "unlike the first"),
-                                          ("no_such_folder", "no sample folder"), ("match_samples/tt_sample_1", "no NAME_sample_N")])
-def test_bad_samples_fail(folder, says):
-    with pytest.raises((ValueError, OSError), match=says):
-        matching.read_samples(os.path.join(CASES, folder))
+@pytest.mark.parametrize("case, says", [("match_garbled", "is nan"), ("match_uneven", "unlike the first")])
+def test_bad_samples_fail(tmp_path, case, says):
+    with pytest.raises(ValueError, match=says):
+        matching.read_samples(sample_folder(tmp_path, case))
+
+
+def test_missing_or_empty_folder_fails(tmp_path):
+    with pytest.raises(OSError, match="no sample folder"):
+        matching.read_samples(str(tmp_path / "none"))
+    with pytest.raises(ValueError, match="no NAME_sample_N"):
+        matching.read_samples(str(tmp_path))
+    (tmp_path / "tt_sample_1").mkdir()
+    with pytest.raises(OSError):
+        matching.read_samples(str(tmp_path))
 
 
 def test_log_faults(tmp_path):
@@ -74,13 +96,14 @@ def test_missing_figure_fails():
         matching.compare({"a": [1.0, 2.0]}, [("b", 1.0, "%")])
 
 
-def test_main_on_the_cases(monkeypatch, capsys):
+def test_main_on_the_cases(tmp_path, monkeypatch, capsys):
+    good = sample_folder(tmp_path, "match_samples")
     monkeypatch.setattr(matching, "estimates", lambda values: [("x_err_pct", 1.0, "%"), ("y_offset_mv", 2.0, "mV")])
-    assert matching.main([os.path.join(CASES, "match_samples")]) == 0
+    assert matching.main([good]) == 0
     monkeypatch.setattr(matching, "estimates", lambda values: [("x_err_pct", 0.4, "%"), ("y_offset_mv", 2.0, "mV")])
-    assert matching.main([os.path.join(CASES, "match_samples")]) == 1
+    assert matching.main([good]) == 1
     assert "outside a factor of 2" in capsys.readouterr().out
-    assert matching.main([os.path.join(CASES, "match_garbled")]) == 1
+    assert matching.main([sample_folder(tmp_path, "match_garbled")]) == 1
     assert matching.main([]) == 2
 
 
