@@ -1,6 +1,6 @@
-HARLO transistor templates against the kit device of the same size
+HARLO transistor templates and cascode stacks against kit devices of the same size
 
-* each grid cell in its ring runs beside a kit device written with the same
+* each grid cell in its ring runs beside kit devices written with the same
 * w, l and fingers; both at |vgs| = |vds| = vdd, sources and bodies on the rails
 vdd vdd 0 {vdd}
 
@@ -48,10 +48,33 @@ xp4 dp4 0 vdd vdd harlo_pfet_w20_l4_nf4
 vq4 dq4 0 0
 xq4 dq4 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 m=4
 
+* cascode stacks: both gates at full drive, beside a lower and an upper kit
+* device in series
+vc1 vdd dc1 0
+xc1 dc1 vdd vdd 0 0 harlo_cascode_n_w0p42_l0p5_w0p42_l0p5_nf1
+vs1 vdd ds1 0
+xs1l ms1 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 m=1
+xs1u ds1 vdd ms1 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 m=1
+vc2 dc2 0 0
+xc2 dc2 0 0 vdd vdd harlo_cascode_p_w4_l2_w4_l1_nf2
+vs2 ds2 0 0
+xs2l ms2 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 m=2
+xs2u ds2 0 ms2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 m=2
+vc3 vdd dc3 0
+xc3 dc3 vdd vdd 0 0 harlo_cascode_n_w5_l1_w10_l1_nf2
+vs3 vdd ds3 0
+xs3l ms3 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 m=2
+xs3u ds3 vdd ms3 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 m=2
+vc4 dc4 0 0
+xc4 dc4 0 0 vdd vdd harlo_cascode_p_w20_l4_w20_l2_nf4
+vs4 ds4 0 0
+xs4l ms4 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 m=4
+xs4u ds4 0 ms4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 m=4
+
 .control
 set num_threads=1
 op
-let ratio = vector(11)
+let ratio = vector(15)
 let ratio[0] = i(vn1) / i(vr1)
 let ratio[1] = i(vn2) / i(vr2)
 let ratio[2] = i(vn3) / i(vr3)
@@ -63,6 +86,10 @@ let ratio[7] = i(vp4) / i(vq4)
 let ratio[8] = i(vi1) / i(vr1)
 let ratio[9] = i(vi2) / i(vr3)
 let ratio[10] = i(vi3) / i(vr4)
+let ratio[11] = i(vc1) / i(vs1)
+let ratio[12] = i(vc2) / i(vs2)
+let ratio[13] = i(vc3) / i(vs3)
+let ratio[14] = i(vc4) / i(vs4)
 let id_nfet_min_ua = 1e6 * i(vn1)
 let id_pfet_min_ua = 1e6 * i(vp1)
 let id_ratio_min = vecmin(ratio)

@@ -65,13 +65,20 @@ three decimals, trailing zeros are dropped and the decimal point becomes
    * - mirror
      - ``harlo_mirror_<n|p>_w<w>_l<l>_nf<nf>_r1x<ratio>``
      - ``harlo_mirror_n_w4_l2_nf2_r1x7``
+   * - ccpair
+     - ``harlo_ccpair_<n|p>_w<w>_l<l>_nf<nf>_<rows>``, the pattern's rows
+       in lower case joined by ``_``
+     - ``harlo_ccpair_n_w6p25_l10_nf2_abba_baab``
+   * - cascode
+     - ``harlo_cascode_<n|p>_w<w low>_l<l low>_w<w up>_l<l up>_nf<nf>``
+     - ``harlo_cascode_p_w4_l2_w4_l1_nf2``
 
 In a transistor or mirror name, w is the width of one finger and l the gate
 length. In a resistor or array name, w is the strip width, l the marker
 length of one unit summed over its segments, and the pattern is the array's
 pattern in lower case without its spaces (``D A B D`` gives ``dabd``). The
-transistor family writes the kind in full (``nfet``, ``pfet``), the mirror
-only its first letter.
+transistor family writes the kind in full (``nfet``, ``pfet``), the mirror,
+the common-centroid pair and the cascode stack only its first letter.
 
 A signed-off cell instantiates cells of two more kinds, which are never
 built or signed off alone. The bare device of a template or primitive is
@@ -435,6 +442,14 @@ whole placement-grid pitches. The ring is placed at grid point (0, 0).
      - ``mirror.draw(layout, kind, w, l, nf, ratio)``
      - p+ for nfet, n+ for pfet
      - IN OUT S B
+   * - ccpair
+     - ``ccpair.draw(layout, kind, w, l, nf, pattern)``
+     - p+ for nfet, n+ for pfet
+     - DA DB GA GB S B
+   * - cascode
+     - ``cascode.draw(layout, kind, w_low, l_low, w_up, l_up, nf)``
+     - p+ for nfet, n+ for pfet
+     - D GU GL S B
 
 A resistor unit is kept poly.9 from its ring's tap, rpm.6 from an n+ ring's
 implant and psd.2 from a p+ ring's implant in either kind of ring, so it sits
@@ -601,8 +616,8 @@ Transistor row
 
 ``harlo.primitives.row.draw(layout, name, kind, islands, rail, buses,
 end_dummies=False)`` draws a bare row of thick-oxide fingers whose gates and
-diffusion columns belong to several nets. It is the device of the mirror and
-is not signed off alone. Its sizes are in nanometres, and it does not check
+diffusion columns belong to several nets. It is the device of the mirror,
+the common-centroid pair and the cascode stack and is not signed off alone. Its sizes are in nanometres, and it does not check
 them against the template's limits, which its caller must do.
 
 .. list-table::
@@ -707,9 +722,9 @@ The reference sits in the middle with half of the output units on each side,
 and for odd N the right side has one more (``B B B A B B B B`` for N = 7).
 A dummy finger with its gate on S closes each end. The row is drawn by
 ``row.draw`` with S as the rail and the buses OUT and IN, and the ring is
-fitted around its core layers and met2. The mirror and the row have no tests
-of their own beyond those that every family gets (see Adding a template or
-primitive), and no bench of ``signoff/harlo.toml`` measures the mirror.
+fitted around its core layers and met2. ``tests/test_mirror.py`` checks the
+netlist, the refused parameters and the fingers of Magic's extraction, and
+the matching bench measures the ratio error (see Matching).
 
 Checks
 ------
@@ -849,6 +864,17 @@ extraction instead.
      - IN OUT S B
      - the reference (IN IN S B, m = nf), the output (OUT IN S B,
        m = nf × ratio) and the two dummies (S S S B, m = 2)
+   * - ``pair(kind, w, l, nf, pattern)``
+     - DA DB GA GB S B
+     - A (DA GA S B, m = nf × units of A), B (DB GB S B) and the dummies
+       (S S S B, m = 2 × rows)
+   * - ``cascode(kind, w_low, l_low, w_up, l_up, nf)``
+     - D GU GL S B
+     - with equal widths, one lower (Mk GL S B) and one upper (D GU Mk B)
+       line for each stack k, because Magic extracts each stack's
+       uncontacted node as a net of its own and the kit's netgen set-up
+       merges parallel devices but not series ones; with unequal widths one
+       lower and one upper line with m = nf through M
 
 ``netlist.write(path, subckts, title)`` writes the file with the title line
 first.

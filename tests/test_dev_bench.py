@@ -3,14 +3,15 @@ import re
 
 import pytest
 
-from harlo.grid import ISOLATED, TRANSISTORS
-from harlo.primitives import dnwring
+from harlo.grid import CASCODES, ISOLATED, TRANSISTORS
+from harlo.primitives import cascode, dnwring
 from harlo.templates import mos
 from tools import run_deck
 
 
 def bench_cells():
-    return [mos.cell_name(*size) for size in TRANSISTORS] + [dnwring.isolated_name(*size) for size in ISOLATED]
+    return ([mos.cell_name(*size) for size in TRANSISTORS] + [dnwring.isolated_name(*size) for size in ISOLATED]
+            + [cascode.cell_name(*size) for size in CASCODES])
 
 
 def run_bench(tmp_path, root, built, replaced=None, drop=()):
