@@ -669,7 +669,11 @@ dummies do. Every other column rises on met1 to a via on its bus, and every
 other gate rises to a poly contact of its own, clear of the diffusion by
 licon.14 and of a pfet's psdm by licon.9, and on met1 to a via on its bus.
 All fingers of a net are wired alike. Uncontacted columns are poly.2 wide,
-and islands are hvdifftap.15a apart, or far enough for the end dummies.
+and islands are hvdifftap.15a apart, or far enough for the end dummies. A
+via landing at the end column of a diffusion, which sits closer to its gate
+than an inner column, is trimmed on the side that faces another net's riser
+to keep m1.2, down to the via.4a enclosure; the row refuses a layout that
+would need less.
 
 Mirror with dummies
 ~~~~~~~~~~~~~~~~~~~
@@ -725,6 +729,133 @@ A dummy finger with its gate on S closes each end. The row is drawn by
 fitted around its core layers and met2. ``tests/test_mirror.py`` checks the
 netlist, the refused parameters and the fingers of Magic's extraction, and
 the matching bench measures the ratio error (see Matching).
+
+Common-centroid pair
+~~~~~~~~~~~~~~~~~~~~
+
+``harlo.primitives.ccpair.draw(layout, kind, w, l, nf, pattern)`` draws two
+equal devices A and B from units of one transistor template, placed by a
+common-centroid pattern in one row or in two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - kind
+     -
+     - ``nfet`` or ``pfet``
+   * - w, l
+     - µm
+     - as the transistor template
+   * - nf, fingers per unit
+     -
+     - even whole number of at least 2, with nf × units in a row + 2 ≤ 64
+   * - pattern
+     -
+     - rows of the letters A and B separated by single spaces, row 0 at the
+       bottom, at most two rows, for example ``ABBA`` or ``ABBA BAAB``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - DA, DB
+     - met2
+     - drain buses of A and of B
+   * - GA, GB
+     - met2
+     - gate buses of A and of B
+   * - S
+     - met1
+     - bar below each row, joining every source and the dummies
+   * - B
+     - met1
+     - the guard ring, p+ for an nfet and n+ in n-well for a pfet
+
+``ccpair.check_pattern`` refuses, with the reason in the message, a pattern
+that is not a string or is empty, has an empty row, a letter other than A
+and B, rows of unequal length or unequal unit counts, and a pattern whose
+centroids differ. It gives both centroids in units from the left (and rows
+from the bottom), so ``AABB`` is refused with A at x = 1/2 and B at
+x = 5/2, and ``ABAB`` with A at 1 and B at 2.
+
+A unit is nf fingers around drain columns of its own, as in the mirror, and
+each row is closed by a dummy finger with its gate on S at each end. A row
+stacks its buses DA, DB, GA, GB upwards, so each drain and gate riser of B is
+one bus pitch (0.52 µm) longer than A's, 0.28 Ω more of met1 at
+125 mΩ/sq. Two rows face each other across their buses with the upper row
+mirrored, and the upper row stacks its buses in the opposite order, so A's
+units have the short risers in one row and the long ones in the other, and B
+the reverse. DA and GA are joined across the rows by met2 lines at the left
+end, DB and GB at the right end, and the S bars by met1 lines at both ends.
+``ABBA BAAB`` is thus point-symmetric with A and B exchanged, which
+``tests/test_ccpair.py`` checks on every drawn layer. What is not matched is
+the span of the buses inside a row, which follows the pattern, so a riser
+may cross a different number of other buses (each crossing 0.23 × 0.32 µm
+of met1 under met2). A body tap strip joined to the ring runs across the
+ring's hole between the two bus stacks of a two-row pair: without it the
+two-row pfet put p+ diffusion more than 15 µm from an n+ tap and failed
+Magic's latch-up rule LU.3. More than two rows would need met3 lines for the
+joins and are refused.
+
+Cascode stack
+~~~~~~~~~~~~~
+
+``harlo.primitives.cascode.draw(layout, kind, w_low, l_low, w_up, l_up,
+nf)`` draws a lower device (source S, gate GL) and an upper device (gate GU,
+drain D) in series, nf fingers of each, both bodies on the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Allowed
+   * - kind
+     -
+     - ``nfet`` or ``pfet``
+   * - w_low, l_low, w_up, l_up
+     - µm
+     - each device as the transistor template
+   * - nf
+     -
+     - whole number of at least 1, with 2 × nf ≤ 64
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - D
+     - met2
+     - drain bus of the upper device
+   * - GU, GL
+     - met2
+     - gate buses of the upper and the lower device
+   * - S
+     - met1
+     - bar below the row, the lower device's sources and the end dummies
+   * - B
+     - met1
+     - the guard ring, p+ for an nfet and n+ in n-well for a pfet
+
+With equal widths both devices share one diffusion. Each stack is a lower
+and an upper finger with an uncontacted node between them, the gates
+0.21 µm apart (poly.2), and neighbouring stacks run in opposite directions so
+that they share their source and drain columns (S, GL, GU, D, GU, GL, S and
+so on). Each stack's inner node is a net of its own, which the netlist
+writes as M0 to M(nf − 1). With unequal widths the lower and the upper
+device are two diffusions of one row, joined by M on a met2 bus, and M is
+not a port. The row draws a dummy gate on S beyond each end of each
+diffusion, as the template does. Both devices sit in one well, so a pfet
+stack cannot give its upper device a well of its own tied to its source, as
+hvamp's MP2 needs (HARLO architecture, hvamp, Topology); that stack is drawn
+with hvamp's layout.
 
 Checks
 ------
@@ -795,6 +926,157 @@ one leg, or a leg's units are out of order. The check does not know which
 pattern was meant. ``tests/test_rrarray.py`` compares what it prints with
 the pattern that built each grid array. It is run by neither ``make`` nor
 signoff.
+
+Benches
+-------
+
+``signoff/harlo.toml`` runs three ngspice decks on the extracted cells, each
+with a title line and ``name = number`` figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - What it runs
+     - Rows
+   * - dev
+     - ``benches/harlo_dev.sp``
+     - every grid transistor, isolated nfet and cascode stack beside kit
+       devices of the same sizes (a lower and an upper device in series for a
+       stack), at \|Vgs\| = \|Vds\| = VDD; the ratio of the drain currents
+     - dev_id_low (at least 0.90) and dev_id_high (at most 1.0), binding, at
+       every corner
+   * - pas
+     - ``benches/harlo_pas.sp``, written by ``benches/pas_deck.py``
+     - every grid resistor and capacitor beside kit devices, and hvamp's
+       feedback string as a divider of 11
+     - res_low, res_high, cap_low, cap_high, rr_gain_low, rr_gain_high at
+       every corner; rr_gain_mc_low and rr_gain_mc_high over 30 samples
+   * - match
+     - ``benches/harlo_match.sp``, written by ``benches/match_deck.py``
+     - every grid mirror and common-centroid pair; see Matching
+     - one stretch row per cell, the sigma over 30 samples at tt
+
+The cascode stacks read as follows in the drive bench (``signoff sim
+signoff/harlo.toml dev --corner CORNER`` at commit 61f7145). The stack with
+two diffusions is lowest because all of its lower device's sources lie in end
+columns, which Magic's resistance extraction attaches to the source bar
+through about 90 Ω each, where a shared inner column is attached along its
+full width. The plain 20/4 nfet template shows the same effect.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``harlo_cascode_n_w0p42_l0p5_w0p42_l0p5_nf1``
+     - 0.982
+     - 0.982
+     - 0.983
+   * - ``harlo_cascode_p_w4_l2_w4_l1_nf2``
+     - 0.993
+     - 0.993
+     - 0.994
+   * - ``harlo_cascode_n_w5_l1_w10_l1_nf2``
+     - 0.922
+     - 0.912
+     - 0.936
+   * - ``harlo_cascode_p_w20_l4_w20_l2_nf4``
+     - 0.973
+     - 0.969
+     - 0.976
+
+Matching
+~~~~~~~~
+
+The matching bench biases every device at 0.25 µA per square of gate (W/L),
+which puts hvamp's 1:7 mirror at its 1 µA reference. A mirror gets its
+reference current into IN while OUT is held at V(IN) through a sense source,
+and the bench prints the output's error against N times the reference in
+percent (``<cell>_err_pct``). It also steps the reference current by 0.1% and
+prints gm/Id of the reference from the change of V(IN) (``<cell>_gm_id``).
+Each device of a pair is diode-connected at the same current, and the bench
+prints Vgs of A less Vgs of B in mV (``<cell>_offset_mv``). The cell name in
+a figure drops ``harlo_``.
+
+``python -m harlo.checks.matching FOLDER`` reads the run logs of every sample
+that ``signoff sim signoff/harlo.toml match --samples N`` leaves under
+``build/signoff/harlo.sim.match/spec/match``, and prints the sigma of each
+figure beside the Pelgrom estimate from the kit's threshold mismatch
+(8.2 mV·µm for the nfet and 12 mV·µm for the pfet, HARLO architecture,
+Technology). For a pair the estimate is A·√(2 / (W·L)) with W·L the gate
+area of one device. For a mirror it is gm/Id · A · √(1 / (W·L)\ :sub:`ref` +
+1 / (W·L)\ :sub:`out`), with gm/Id as the samples' mean. The check exits with 1
+when any sigma lies outside a factor of two of its estimate, and
+``tests/test_matching.py`` runs it on 30 samples of the extracted cells.
+Each stretch row of ``signoff/harlo.toml`` allows 1.5 times the estimate.
+
+The table gives both figures at commit 61f7145, from ``signoff sim
+signoff/harlo.toml match --corner tt --samples 30`` (the 30 fixed seeds that
+``signoff run`` uses) and from the same command with ``--samples 300``, each
+followed by ``python -m harlo.checks.matching
+build/signoff/harlo.sim.match/spec/match``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - Pelgrom
+     - Sigma, 30 samples
+     - Sigma, 300 samples
+   * - ``harlo_mirror_n_w0p42_l0p5_nf2_r1x1``
+     - ratio error (%)
+     - 29.45
+     - 34.94
+     - 28.40
+   * - ``harlo_mirror_n_w4_l2_nf2_r1x7``
+     - ratio error (%)
+     - 3.74
+     - 3.60
+     - 3.65
+   * - ``harlo_mirror_n_w12p5_l20_nf2_r1x1``
+     - ratio error (%)
+     - 0.862
+     - 0.981
+     - 0.879
+   * - ``harlo_mirror_p_w20_l4_nf4_r1x4``
+     - ratio error (%)
+     - 1.047
+     - 0.891
+     - 1.018
+   * - ``harlo_ccpair_n_w0p42_l0p5_nf2_abba``
+     - offset (mV)
+     - 12.65
+     - 13.69
+     - 12.30
+   * - ``harlo_ccpair_p_w12p5_l20_nf2_abba``
+     - offset (mV)
+     - 0.537
+     - 0.518
+     - 0.535
+   * - ``harlo_ccpair_n_w6p25_l10_nf2_abba_baab``
+     - offset (mV)
+     - 0.519
+     - 0.545
+     - 0.525
+   * - ``harlo_ccpair_p_w20_l10_nf2_abba_baab``
+     - offset (mV)
+     - 0.424
+     - 0.379
+     - 0.410
+
+The 300-sample sigmas lie within 4% of the estimates; 30 samples scatter by
+up to 19%, as a sigma from 30 samples does (its own sigma is about 13%).
+gm/Id of the 1:7 mirror's reference is 17.06 /V in the bench on the extracted
+cell and 17.04 /V from the model's own gm and Id at the same bias, which
+``tests/test_match_bench.py`` compares within 2% on the written netlist.
+hvamp's input pair reads 0.54 mV, against the 0.88 mV of input-referred
+offset that the whole amplifier may have for a 3σ output offset of 29 mV
+(HARLO architecture, hvamp, Budgets).
 
 SPICE writer
 ------------
@@ -1097,6 +1379,69 @@ as the size grid states it.
      - 4
      - 4
      - a large pfet mirror
+
+.. list-table:: Common-centroid pairs (``PAIRS``)
+   :header-rows: 1
+
+   * - kind
+     - w (µm)
+     - l (µm)
+     - nf per unit
+     - pattern
+     - Why
+   * - nfet
+     - 0.42
+     - 0.5
+     - 2
+     - ``ABBA``
+     - the smallest legal pair
+   * - pfet
+     - 12.5
+     - 20
+     - 2
+     - ``ABBA``
+     - hvamp's input pair, 50/20 per device
+   * - nfet
+     - 6.25
+     - 10
+     - 2
+     - ``ABBA BAAB``
+     - hvamp's load nfets as a two-row pair, 500 µm² of gate per device
+   * - pfet
+     - 20
+     - 10
+     - 2
+     - ``ABBA BAAB``
+     - the large case, two rows
+
+.. list-table:: Cascode stacks (``CASCODES``)
+   :header-rows: 1
+
+   * - kind
+     - lower w/l (µm)
+     - upper w/l (µm)
+     - nf
+     - Why
+   * - nfet
+     - 0.42/0.5
+     - 0.42/0.5
+     - 1
+     - the smallest legal stack
+   * - pfet
+     - 4/2
+     - 4/1
+     - 2
+     - hvamp's pfet cascode mirror output, one diffusion
+   * - nfet
+     - 5/1
+     - 10/1
+     - 2
+     - unequal widths, two diffusions
+   * - pfet
+     - 20/4
+     - 20/2
+     - 4
+     - the large case
 
 Signed-off cells
 ----------------

@@ -30,13 +30,14 @@ run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending` with its
 reason. That file is the one list of open items.
 
-Today both configurations end in `SIGNOFF OPEN`. In `signoff/harlo.toml`
-every cell of the size grid that is drawn passes drc, lvs and pex, the
-transistors pass the template drive bench, the passive cells pass the passive
-bench, and the four planted ring gap patches are each caught. The cells still
-open are the mirror, the common-centroid pair and the cascode stack, which are
-not drawn yet. Every row of `signoff/hvamp.toml` is open because hvamp is not
-designed yet.
+`signoff run signoff/harlo.toml` ends in `SIGNOFF PASS` at commit 61f7145:
+every cell of the size grid passes drc, lvs and pex, the transistors and
+cascode stacks pass the drive bench, the passive cells pass the passive bench,
+the matching bench measures every mirror and common-centroid pair, and the
+four planted ring gap patches are each caught. `signoff/hvamp.toml` ends in
+`SIGNOFF OPEN`: every one of its rows is open because hvamp is not designed
+yet. The reference manual (`doc/harlo.rst`) describes the library, and
+`doc/releases.rst` lists the releases.
 
 signoff's LVS reduces a resistor to its two ends and does not compare its
 body terminal (`signoff help drawn`), so a resistor unit whose well is tied to
@@ -90,15 +91,15 @@ through both paths and requires an empty XOR of the two GDS files.
 | `harlo/tech/` | sky130A layer map, rule values with their rule names, grids |
 | `harlo/backend/` | the drawing interface, the laygo2 path and the klayout.db path |
 | `harlo/templates/` | the nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1 templates |
-| `harlo/primitives/` | tap guard rings, the deep n-well ring, the resistor-ratio array, each template in its own ring |
+| `harlo/primitives/` | tap guard rings, the deep n-well ring, the resistor-ratio array, the transistor row with the mirror, the common-centroid pair and the cascode stack on it, each template in its own ring |
 | `harlo/netlist.py` | SPICE writer |
-| `harlo/checks/` | the ring check, the array pattern read-back |
+| `harlo/checks/` | the ring check, the array pattern read-back, the matching check against the Pelgrom estimate |
 | `harlo/grid.py` | the size grid of release 0.1 |
-| `benches/` | ngspice decks run by signoff, and `pas_deck.py`, which writes the passive deck from the size grid |
+| `benches/` | ngspice decks run by signoff, and `pas_deck.py` and `match_deck.py`, which write the passive and the matching deck from the size grid |
 | `studies/` | runs kept outside CI (`make study`) |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `tests/` | pytest suites; `tests/cases/` holds inputs written here, `tests/faults/` the planted ring gap patches |
-| `doc/` | the design review table, block descriptions |
+| `doc/` | the reference manual, its generated table of signed-off cells (`cell_table.py` writes `cells.rst`), the releases, the design review table, block descriptions |
 
 ## Templates
 
@@ -258,11 +259,43 @@ grid cells outside signoff: it reported no well or thick-oxide violation, and on
 licon.12 marker (diffusion wider than 5.7 µm) on the 20 µm fingers of the
 20/4 nfet, which the plain `harlo_nfet_w20_l4_nf4` shows as well.
 
+## Mirror, common-centroid pair and cascode stack
+
+The three matched primitives are drawn on one transistor row
+(`harlo/primitives/row.py`): fingers whose gates and diffusion columns belong
+to several nets, the rail net's columns strapped down to a met1 bar, and every
+other net's columns and gates brought up to a met2 bus of their own.
+
+| primitive | parameters | pins |
+| --- | --- | --- |
+| mirror | kind, w per finger, l, fingers per unit (even), output units N | IN (reference drain and every gate) OUT S, B on the ring |
+| common-centroid pair | kind, w, l, fingers per unit (even), pattern of A and B units in one or two rows (`ABBA`, `ABBA BAAB`) | DA DB GA GB S, B on the ring |
+| cascode stack | kind, w and l of the lower and of the upper device, fingers of each | D GU GL S, B on the ring |
+
+A unit of the mirror and the pair is an even number of fingers around drain
+columns of its own, so sources are shared and no drain is. A dummy finger with
+its gate on S closes each end of a row. A pattern whose A and B centroids
+differ, such as `AABB`, is refused. The stack shares one diffusion between
+its devices when their widths are equal, with an uncontacted node between
+the two gates of each stack, and uses two diffusions joined on met2 when they
+are not.
+
+The matching bench (`benches/harlo_match.sp`) measures the ratio error of
+every mirror and the offset of every pair on the extracted cells, over the 30
+fixed-seed samples at tt that `signoff run` uses, and
+`python -m harlo.checks.matching` compares each sigma with the Pelgrom
+estimate from the kit's threshold mismatch. At commit 61f7145, 300 samples
+(`signoff sim signoff/harlo.toml match --corner tt --samples 300`) lie within
+4% of the estimates, for example 0.535 mV against 0.537 mV for hvamp's input
+pair of 50/20 per device and 3.65% against 3.74% for hvamp's 1:7 mirror. The
+reference manual gives every figure.
+
 ## Template drive
 
-The bench `benches/harlo_dev.sp` runs every grid transistor, extracted by
-signoff with wiring resistance and capacitance, beside the kit device of the
-same size at |Vgs| = |Vds| = VDD, and prints the ratio of the two drain
+The bench `benches/harlo_dev.sp` runs every grid transistor and cascode
+stack, extracted by signoff with wiring resistance and capacitance, beside
+kit devices of the same sizes (a lower and an upper device in series for a
+stack) at |Vgs| = |Vds| = VDD, and prints the ratio of the two drain
 currents. The project's own rows in `signoff/harlo.toml` require every ratio
 to lie between 0.90 and 1.0 at every corner, which catches a template that
 loses contacts along its source or drain columns. The table gives the ratios
@@ -283,6 +316,11 @@ The three nfets in a deep n-well ring (`harlo_dnw_nfet_*`) run in the same
 bench with the isolated p-well on ground and the deep n-well on VDD. They read
 as the plain nfets of their size, 0.979, 0.968 and 0.928 at ss_cold
 (`signoff sim signoff/harlo.toml dev --corner ss_cold` at commit 35ffb7c).
+
+The four cascode stacks read 0.982, 0.993, 0.912 and 0.969 at ss_cold
+(`signoff sim signoff/harlo.toml dev --corner ss_cold` at commit 61f7145).
+The 0.912 is the nfet stack of 5/1 under 10/1 in two diffusions, whose lower
+device has only end columns as sources; the next paragraph gives the cause.
 
 The loss is largest in the 20/4 nfet with four fingers, and its cause is
 Magic's resistance extraction, not the layout. Magic attaches the source
