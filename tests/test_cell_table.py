@@ -52,6 +52,13 @@ def test_sentence_names_the_run():
     assert f"at commit {head}" in sentence
 
 
+def test_release_run_named_with_its_flag():
+    sentence = next(line for line in run(case("release")).stdout.splitlines() if line.startswith("The table lists"))
+    assert "``signoff run signoff/harlo.toml --release``" in sentence and "verdict SIGNOFF PASS" in sentence
+    result = run(case("release_garbled"))
+    assert result.returncode != 0 and "release" in result.stderr and "list-table" not in result.stdout
+
+
 def test_config_named_on_the_command_line():
     result = run(case("pass"), "--config", "signoff/scratch_doc.toml")
     assert "``signoff run signoff/scratch_doc.toml``" in result.stdout
