@@ -36,8 +36,14 @@ cascode stacks pass the drive bench, the passive cells pass the passive bench,
 the matching bench measures every mirror and common-centroid pair, and the
 four planted ring gap patches are each caught. `signoff/hvamp.toml` ends in
 `SIGNOFF OPEN`: every one of its rows is open because hvamp is not designed
-yet. The reference manual (`doc/harlo.rst`) describes the library, and
-`doc/releases.rst` lists the releases.
+yet. The reference manual (`doc/harlo.rst`) describes the library.
+
+`signoff run signoff/harlo.toml --release` also ends in `SIGNOFF PASS` (at
+commit 0e5ce23), and `signoff/pending` holds no row for harlo. Release 0.1 is
+still not cut. The plan cuts no release while `signoff/pending` holds a row
+other than one that analysis and three recorded attempts show out of reach,
+and the list still holds every row of hvamp, the charge pump and the
+instrumentation amplifier, none of them out of reach.
 
 signoff's LVS reduces a resistor to its two ends and does not compare its
 body terminal (`signoff help drawn`), so a resistor unit whose well is tied to
