@@ -1012,7 +1012,8 @@ area of one device. For a mirror it is gm/Id · A · √(1 / (W·L)\ :sub:`ref` 
 1 / (W·L)\ :sub:`out`), with gm/Id as the samples' mean. The check exits with 1
 when any sigma lies outside a factor of two of its estimate, and
 ``tests/test_matching.py`` runs it on 30 samples of the extracted cells.
-Each stretch row of ``signoff/harlo.toml`` allows 1.5 times the estimate.
+Each stretch row of ``signoff/harlo.toml`` allows 1.5 times the estimate,
+written to two significant digits.
 
 The table gives both figures at commit 61f7145, from ``signoff sim
 signoff/harlo.toml match --corner tt --samples 30`` (the 30 fixed seeds that

@@ -1,12 +1,9 @@
-import os
-import re
-
 import pytest
 
 from harlo.grid import CASCODES, ISOLATED, TRANSISTORS
 from harlo.primitives import cascode, dnwring
 from harlo.templates import mos
-from tools import run_deck
+from tools import deck_cells, run_deck
 
 
 def bench_cells():
@@ -49,6 +46,4 @@ def test_missing_cell_gives_no_figure(tmp_path, root, built):
 
 
 def test_deck_runs_every_grid_transistor(root):
-    with open(os.path.join(root, "benches", "harlo_dev.sp")) as deck:
-        cells = re.findall(r"^x\w+ (?:\S+ )+(harlo_\S+)$", deck.read(), re.M)
-    assert sorted(cells) == sorted(bench_cells())
+    assert sorted(deck_cells(root, "benches/harlo_dev.sp")) == sorted(bench_cells())

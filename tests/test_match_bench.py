@@ -1,14 +1,15 @@
 import os
 import re
-import shutil
 import subprocess
+import tomllib
 
 import pytest
 
 from benches import match_deck
 from harlo import grid, netlist
 from harlo.build import grid_cells
-from tools import run_deck
+from harlo.checks import matching
+from tools import deck_cells, deck_matches, run_deck
 
 DECK = "benches/harlo_match.sp"
 VDD = (("vdd", 3.3),)
@@ -24,17 +25,15 @@ def run_bench(tmp_path, root, built, replaced=None, drop=()):
 
 def name(prefix, size, what):
     maker = netlist.mirror if prefix == "mirror" else netlist.pair
-    return maker(*size).name.removeprefix("harlo_") + "_" + what
+    return matching.figure(maker(*size).name, what)
 
 
 def test_deck_is_what_its_generator_writes(root):
-    with open(os.path.join(root, DECK)) as deck:
-        assert deck.read() == match_deck.deck()
+    assert deck_matches(root, DECK, match_deck.deck())
 
 
 def test_deck_runs_every_matched_grid_cell(root):
-    with open(os.path.join(root, DECK)) as deck:
-        cells = re.findall(r"^x\w+ .* (harlo_\S+)$", deck.read(), re.M)
+    cells = deck_cells(root, DECK)
     assert sorted(cells) == sorted(matched_cells())
     assert set(cells) <= set(grid_cells())
 
@@ -91,3 +90,18 @@ def test_gm_id_against_the_kit_device(tmp_path, root, built):
     found = re.search(r"^gm_id = (\S+)$", kit.stdout, re.M)
     assert found, kit.stdout[-2000:] + kit.stderr[-2000:]
     assert figures[name("mirror", grid.MIRRORS[1], "gm_id")] == pytest.approx(float(found.group(1)), rel=0.02)
+
+
+def test_stretch_rows_allow_one_and_a_half_pelgrom(tmp_path, root, built):
+    """Each row's limit is 1.5 times the estimate, to two significant digits; gm/Id from the written netlists."""
+    run, figures = run_bench(tmp_path, root, built)
+    assert run.returncode == 0
+    with open(os.path.join(root, "signoff", "harlo.toml"), "rb") as config:
+        rows = {row["figure"]: row for row in tomllib.load(config)["spec"] if row["figure"].startswith("match.")}
+    estimates = matching.estimates({name: [value] for name, value in figures.items()})
+    assert sorted(rows) == sorted(f"match.{name}" for name, _, _ in estimates)
+    for name, estimate, unit in estimates:
+        row = rows[f"match.{name}"]
+        assert row["stretch"] is True and row["samples"] == 30 and row["statistic"] == "sigma"
+        assert row["unit"] == unit
+        assert row["max"] == pytest.approx(1.5 * estimate, rel=0.02), name

@@ -1,12 +1,9 @@
-import os
-import re
-
 import pytest
 
 from benches import pas_deck
-from harlo.build import families
+from harlo.build import grid_cells
 from harlo import grid, netlist
-from tools import run_deck
+from tools import deck_cells, deck_matches, run_deck
 
 DECK = "benches/harlo_pas.sp"
 
@@ -23,16 +20,13 @@ def run_bench(tmp_path, root, built, replaced=None, drop=()):
 
 
 def test_deck_is_what_its_generator_writes(root):
-    with open(os.path.join(root, DECK)) as deck:
-        assert deck.read() == pas_deck.deck()
+    assert deck_matches(root, DECK, pas_deck.deck())
 
 
 def test_deck_runs_every_passive_grid_cell(root):
-    with open(os.path.join(root, DECK)) as deck:
-        cells = re.findall(r"^x\w+ .* (harlo_\S+)$", deck.read(), re.M)
+    cells = deck_cells(root, DECK)
     assert sorted(cells) == sorted(passive_cells())
-    built = {name for sizes, draw, subckt in families() for name in (subckt(*size).name for size in sizes)}
-    assert set(cells) <= built
+    assert set(cells) <= set(grid_cells())
 
 
 def test_schematic_cells_match_the_kit_devices(tmp_path, root, built):

@@ -35,6 +35,18 @@ def run_deck(tmp_path, root, built, deck, cells, params=(), replaced=None, drop=
     return run, {name: float(value) for name, value in figures.items()}
 
 
+def deck_cells(root, deck):
+    """The HARLO cells that a bench deck instantiates, in deck order."""
+    with open(os.path.join(root, deck)) as text:
+        return re.findall(r"^x\w+ (?:\S+ )+(harlo_\S+)$", text.read(), re.M)
+
+
+def deck_matches(root, deck, written):
+    """True when the committed deck is the text that its generator writes now."""
+    with open(os.path.join(root, deck)) as text:
+        return text.read() == written
+
+
 EXTRACTED = {}
 
 

@@ -124,15 +124,7 @@ def unit_count(pattern):
 
 
 def island(w_nm, l_nm, nf, units):
-    fingers = [("S", l_nm)]
-    columns = ["S", "S"]
-    for unit in units:
-        for k in range(nf):
-            fingers.append((GATES[unit], l_nm))
-            columns.append(DRAINS[unit] if k % 2 == 0 else "S")
-    fingers.append(("S", l_nm))
-    columns.append("S")
-    return row.Island(w_nm, fingers, columns)
+    return row.unit_island(w_nm, l_nm, nf, units, DRAINS, GATES)
 
 
 def draw_rows(layout, name, kind, w_nm, l_nm, nf, rows):

@@ -42,16 +42,7 @@ def units(ratio):
 
 
 def island(w_nm, l_nm, nf, ratio):
-    drains = {"A": "IN", "B": "OUT"}
-    fingers = [("S", l_nm)]
-    columns = ["S", "S"]
-    for unit in units(ratio):
-        for k in range(nf):
-            fingers.append(("IN", l_nm))
-            columns.append(drains[unit] if k % 2 == 0 else "S")
-    fingers.append(("S", l_nm))
-    columns.append("S")
-    return row.Island(w_nm, fingers, columns)
+    return row.unit_island(w_nm, l_nm, nf, units(ratio), {"A": "IN", "B": "OUT"}, {"A": "IN", "B": "IN"})
 
 
 def draw(layout, kind, w, l, nf, ratio):

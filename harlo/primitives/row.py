@@ -29,6 +29,24 @@ class Island:
         self.columns = list(columns)
 
 
+def unit_island(w_nm, l_nm, nf, units, drains, gates, rail="S"):
+    """One diffusion of units, each nf fingers around drain columns of its own, closed by a dummy finger on the rail.
+
+    units names each unit's device left to right; drains and gates give each
+    device's nets. nf is even, so every unit ends on a rail column that it
+    shares with its neighbour.
+    """
+    fingers = [(rail, l_nm)]
+    columns = [rail, rail]
+    for unit in units:
+        for k in range(nf):
+            fingers.append((gates[unit], l_nm))
+            columns.append(drains[unit] if k % 2 == 0 else rail)
+    fingers.append((rail, l_nm))
+    columns.append(rail)
+    return Island(w_nm, fingers, columns)
+
+
 class RowGeometry:
     """Coordinates of a row of islands, in nanometres; the first diffusion starts at x = 0, y = 0."""
 
