@@ -1195,7 +1195,9 @@ A new family is added in the same steps as the existing ones.
    ``families()`` in ``harlo/build.py``.
 #. Run ``make gds`` and sign the cells off with an uncommitted scratch
    configuration that includes ``signoff/harlo.limits.toml`` and lists the
-   new cells, ``signoff run signoff/scratch_X.toml -v``. When they pass,
+   new cells, ``signoff run signoff/scratch_X.toml --only drc,lvs,pex -v``
+   (a configuration without a specification row ends in ``ERROR spec``
+   when every check runs). When they pass,
    list them in ``signoff/harlo.toml`` and remove their rows from
    ``signoff/pending``.
 
