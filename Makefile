@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := signoff/harlo.toml signoff/hvamp.toml
 PENDING := signoff/pending
 
-.PHONY: all setup gds test pytest signoff ring-check pending study clean
+.PHONY: all setup gds test pytest signoff matching ring-check pending study clean
 
 all: gds
 
@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 gds: setup
 	$(PY) -m harlo.build --out $(BUILD)
 
-test: pytest signoff
+test: pytest signoff matching
 
 pytest: gds
 	$(PY) -m pytest -q tests
@@ -32,6 +32,11 @@ signoff: gds
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# the mismatch samples that signoff run leaves for the matching bench, each
+# sigma against its Pelgrom estimate; run after signoff
+matching:
+	$(PY) -m harlo.checks.matching $(BUILD)/signoff/harlo/spec/match
 
 # the ring check on every built GDS; run make first
 ring-check:

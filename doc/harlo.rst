@@ -5,8 +5,8 @@ HARLO (High-voltage Analog Row-Laid Objects) is a Python library of layout
 templates, grids and primitives for the thick-oxide 5 V devices of sky130A.
 A generator draws a device or a primitive through one drawing interface,
 places it in its own guard ring and writes a GDS file and a SPICE netlist of
-the same cell. Every layout and netlist is built from source. No cell is
-drawn by hand and no kit macro enters a layout. The blocks of the gyroscope
+the same cell. Every layout and netlist is built from source by these
+generators, and no kit macro enters a layout. The blocks of the gyroscope
 interface, hvamp first, will be drawn from these cells.
 
 Two commands serve a fresh checkout, run from the repository's root.
@@ -23,7 +23,8 @@ Two commands serve a fresh checkout, run from the repository's root.
        ``build/backend.txt``
    * - ``make test``
      - runs the pytest suites, then ``signoff run`` on
-       ``signoff/harlo.toml`` and ``signoff/hvamp.toml``
+       ``signoff/harlo.toml`` and ``signoff/hvamp.toml``, then the matching
+       check on the mismatch samples of the first run
 
 ``make gds`` rebuilds the cells alone (``python -m harlo.build --out build``,
 with ``--backend laygo2|klayout`` to force a path). ``make ring-check`` runs
@@ -1011,7 +1012,8 @@ Technology). For a pair the estimate is A·√(2 / (W·L)) with W·L the gate
 area of one device. For a mirror it is gm/Id · A · √(1 / (W·L)\ :sub:`ref` +
 1 / (W·L)\ :sub:`out`), with gm/Id as the samples' mean. The check exits with 1
 when any sigma lies outside a factor of two of its estimate, and
-``tests/test_matching.py`` runs it on 30 samples of the extracted cells.
+``make test`` runs it (``make matching``) after ``signoff run`` on the 30
+samples that the run leaves under ``build/signoff/harlo/spec/match``.
 Each stretch row of ``signoff/harlo.toml`` allows 1.5 times the estimate,
 written to two significant digits.
 

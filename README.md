@@ -12,7 +12,7 @@ On a fresh machine, from the repository's root:
 | command | effect |
 | --- | --- |
 | `make` | creates `.venv`, installs the Python packages of `requirements.txt`, and builds every GDS and SPICE netlist of the size grid into `build/` |
-| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`) |
+| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`), then the matching check (`make matching`) on the mismatch samples that the first run leaves |
 
 `.ci/run` installs what it needs, runs `make` and then `make test`, and
 prints the drawing paths and `signoff/pending`. After `make`, three more
