@@ -99,15 +99,10 @@ def test_sizes_at_the_limits_accepted():
 
 # Magic's extraction of a two-row pair
 
-def test_two_row_pair_extracts_units_and_dummies(root, built, tmp_path):
+def test_two_row_pair_extracts_units_and_dummies(root, built):
     kind, w, l, nf, pattern = PAIRS[2]
     assert " " in pattern
-    name = ccpair.cell_name(*PAIRS[2])
-    config = tmp_path / "pair.toml"
-    config.write_text('include = "signoff/harlo.limits.toml"\n[library]\n'
-                      f'cells = ["{name}"]\nlayout = "build/gds/{{cell}}.gds"\n'
-                      'schematic = "build/spice/{cell}.spice"\nparasitics = "rc"\n')
-    text = extract(root, name, config)
+    text = extract(root, ccpair.cell_name(*PAIRS[2]))
     found = Counter()
     for line in text.splitlines():
         words = line.split()

@@ -50,12 +50,12 @@ def deck_matches(root, deck, written):
 EXTRACTED = {}
 
 
-def extract(root, name, config="signoff/harlo.toml"):
+def extract(root, name):
     """Magic's extraction of a built cell by signoff, with wiring resistance and capacitance, once per cell."""
     if name not in EXTRACTED:
         if shutil.which("signoff") is None:
             pytest.fail("signoff is not on PATH")
-        run = subprocess.run(["signoff", "extract", str(config), name], cwd=root,
+        run = subprocess.run(["signoff", "extract", "signoff/harlo.toml", name], cwd=root,
                              capture_output=True, text=True, timeout=600)
         assert run.returncode == 0, run.stdout + run.stderr
         with open(os.path.join(root, "build", "extracted", name + ".spice")) as extracted:
