@@ -30,7 +30,7 @@ run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending` with its
 reason. That file is the one list of open items.
 
-`signoff run signoff/harlo.toml` ends in `SIGNOFF PASS` at commit 61f7145:
+`signoff run signoff/harlo.toml` ends in `SIGNOFF PASS` at commit 4d81b78:
 every cell of the size grid passes drc, lvs and pex, the transistors and
 cascode stacks pass the drive bench, the passive cells pass the passive bench,
 the matching bench measures every mirror and common-centroid pair, and the
@@ -39,7 +39,7 @@ four planted ring gap patches are each caught. `signoff/hvamp.toml` ends in
 yet. The reference manual (`doc/harlo.rst`) describes the library.
 
 `signoff run signoff/harlo.toml --release` also ends in `SIGNOFF PASS` (at
-commit 0e5ce23), and `signoff/pending` holds no row for harlo. Release 0.1 is
+commit 4d81b78), and `signoff/pending` holds no row for harlo. Release 0.1 is
 still not cut. The plan cuts no release while `signoff/pending` holds a row
 other than one that analysis and three recorded attempts show out of reach,
 and the list still holds every row of hvamp, the charge pump and the
