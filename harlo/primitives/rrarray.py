@@ -13,6 +13,7 @@ from ..tech.rules import GENERATOR, RULES
 from ..templates import res
 from ..templates.names import length_name
 from . import guarded, passive, rings
+from .row import via
 
 DUMMY = "D"
 
@@ -79,11 +80,6 @@ def grown(box, margin):
 
 def centre(box):
     return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
-
-
-def square(x, y, size):
-    half = size // 2
-    return (x - half, y - half, x + half, y + half)
 
 
 class Unit:
@@ -197,10 +193,3 @@ def draw(layout, w, l, segments, pattern, wells=False):
         cell.pin(net, "met2", (x - landing // 2, bottom - landing // 2, x + landing // 2, bottom + landing // 2))
     cell.export_pins(ring_at, ("B",))
     return cell
-
-
-def via(cell, x, y):
-    size = RULES["via.1a"]
-    cell.rect("via", square(x, y, size))
-    cell.rect("met1", square(x, y, GENERATOR["via_landing"]))
-    cell.rect("met2", square(x, y, GENERATOR["via_landing"]))
