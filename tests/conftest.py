@@ -8,12 +8,12 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def root():
     return ROOT
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def built(root):
     """The folder that make builds into; the tests read it and never build it themselves."""
     path = os.path.join(root, "build")

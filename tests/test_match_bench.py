@@ -28,6 +28,12 @@ def name(prefix, size, what):
     return matching.figure(maker(*size).name, what)
 
 
+@pytest.fixture(scope="module")
+def schematic_run(tmp_path_factory, root, built):
+    """The bench once on the written netlists, shared by the tests that read its figures."""
+    return run_bench(tmp_path_factory.mktemp("match"), root, built)
+
+
 def test_deck_is_what_its_generator_writes(root):
     assert deck_matches(root, DECK, match_deck.deck())
 
@@ -38,8 +44,8 @@ def test_deck_runs_every_matched_grid_cell(root):
     assert set(cells) <= set(grid_cells())
 
 
-def test_schematic_cells_have_no_error(tmp_path, root, built):
-    run, figures = run_bench(tmp_path, root, built)
+def test_schematic_cells_have_no_error(schematic_run):
+    run, figures = schematic_run
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     for size in grid.MIRRORS:
         assert figures[name("mirror", size, "err_pct")] == pytest.approx(0, abs=1e-3)
@@ -71,10 +77,10 @@ def test_missing_cell_gives_no_figure(tmp_path, root, built):
     assert name("mirror", grid.MIRRORS[0], "err_pct") not in figures
 
 
-def test_gm_id_against_the_kit_device(tmp_path, root, built):
+def test_gm_id_against_the_kit_device(tmp_path, schematic_run):
     """gm/Id of the 1:7 mirror's reference from the bench's current step against the model's own gm and id."""
     kind, w, l, nf, ratio = grid.MIRRORS[1]
-    run, figures = run_bench(tmp_path, root, built)
+    run, figures = schematic_run
     assert run.returncode == 0
     pdk = os.environ["PDK_ROOT"]
     model = f"sky130_fd_pr__{kind}_g5v0d10v5"
@@ -92,9 +98,9 @@ def test_gm_id_against_the_kit_device(tmp_path, root, built):
     assert figures[name("mirror", grid.MIRRORS[1], "gm_id")] == pytest.approx(float(found.group(1)), rel=0.02)
 
 
-def test_stretch_rows_allow_one_and_a_half_pelgrom(tmp_path, root, built):
+def test_stretch_rows_allow_one_and_a_half_pelgrom(root, schematic_run):
     """Each row's limit is 1.5 times the estimate, to two significant digits; gm/Id from the written netlists."""
-    run, figures = run_bench(tmp_path, root, built)
+    run, figures = schematic_run
     assert run.returncode == 0
     with open(os.path.join(root, "signoff", "harlo.toml"), "rb") as config:
         rows = {row["figure"]: row for row in tomllib.load(config)["spec"] if row["figure"].startswith("match.")}
