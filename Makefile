@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := signoff/harlo.toml signoff/hvamp.toml
 PENDING := signoff/pending
 
-.PHONY: all setup gds test pytest signoff matching ring-check pending study clean
+.PHONY: all setup gds test pytest signoff matching hvamp-hand ring-check pending study clean
 
 all: gds
 
@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 gds: setup
 	$(PY) -m harlo.build --out $(BUILD)
 
-test: pytest signoff matching
+test: pytest signoff matching hvamp-hand
 
 pytest: gds
 	$(PY) -m pytest -q tests
@@ -37,6 +37,11 @@ signoff: gds
 # sigma against its Pelgrom estimate; run after signoff
 matching:
 	$(PY) -m harlo.checks.matching $(BUILD)/signoff/harlo/spec/match
+
+# hvamp's hand calculation against the dc bench at tt and over the mismatch
+# samples that signoff run leaves; run after signoff
+hvamp-hand:
+	$(PY) -m harlo.checks.hvamp_hand $(BUILD)/signoff/hvamp/spec/dc
 
 # the ring check on every built GDS; run make first
 ring-check:

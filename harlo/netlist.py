@@ -30,11 +30,15 @@ class Subckt:
         self.count[prefix] = index + 1
         return f"{prefix}{index}"
 
-    def mos(self, kind, d, g, s, b, w, l, nf=1, name=None):
+    def mos(self, kind, d, g, s, b, w, l, nf=1, name=None, mismatch=False):
+        """mismatch=True adds mult=nf, which the kit's models read to scale a
+        device's mismatch with its whole gate area; ngspice's m copies the
+        device and its one mismatch draw, and netgen drops mult."""
         mos.check_params(kind, w, l, nf)
         name = name or self._next("XM")
+        mult = f" mult={nf}" if mismatch else ""
         self.lines.append(
-            f"{name} {d} {g} {s} {b} {mos.MODELS[kind]} w={fmt(w)} l={fmt(l)} nf=1 m={nf}")
+            f"{name} {d} {g} {s} {b} {mos.MODELS[kind]} w={fmt(w)} l={fmt(l)} nf=1 m={nf}{mult}")
         return name
 
     def mim(self, c0, c1, w, l, plates=1, name=None):
@@ -52,11 +56,13 @@ class Subckt:
         self.lines.append(f"{name} {r0} {r1} {sub} {model} l={fmt(l)}")
         return name
 
-    def res_unit(self, r0, r1, sub, w, l, segments, prefix=""):
-        """A serpentine unit: one device per segment, joined by internal nodes."""
+    def res_unit(self, r0, r1, sub, w, l, segments, prefix="", name=None):
+        """A serpentine unit: one device per segment, joined by internal nodes;
+        with a name, the segments are NAME_0, NAME_1 and so on."""
         segment = res.check_params(w, l, segments)[3]
         nodes = [r0] + [f"{prefix}mid{k}" for k in range(1, segments)] + [r1]
-        return [self.res_xhigh(a, b, sub, w, segment / 1000) for a, b in zip(nodes, nodes[1:])]
+        return [self.res_xhigh(a, b, sub, w, segment / 1000, name=name and f"{name}_{k}")
+                for k, (a, b) in enumerate(zip(nodes, nodes[1:]))]
 
     def text(self):
         body = "\n".join(self.lines)

@@ -1,0 +1,125 @@
+"""hvamp's hand calculation against the dc bench: IDDHV and the gain at tt, and
+the spread of gain and offset over the mismatch samples.
+
+    python -m harlo.checks.hvamp_hand FOLDER
+
+FOLDER holds the dc bench's run folders as `signoff run signoff/hvamp.toml`
+leaves them (build/signoff/hvamp/spec/dc): tt, and tt_sample_N for each
+mismatch sample, each with the post.log of harlo.figures.hvamp_dc. The check
+prints each pair and fails when one lies outside its tolerance, which is
+tight enough to catch a factor of two.
+"""
+
+import math
+import os
+import re
+import sys
+
+from ..sizing import hvamp
+
+# IDDHV and the gain are single runs at tt; the two sigmas come from 30
+# samples, whose own spread is about 13% (one sigma)
+IDDHV_TOLERANCE = 0.15
+GAIN_TOLERANCE = 0.005
+SIGMA_FACTOR = 1.4
+MIN_SAMPLES = 10
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
+NEEDED = ("gain_min", "gain_max", "iddhv_max_ua", "offset_out_mv")
+
+
+class HandError(ValueError):
+    """The bench's results cannot be read."""
+
+
+def read_figures(path):
+    if not os.path.isfile(path):
+        raise HandError(f"{path}: no such file")
+    found = {}
+    with open(path) as log:
+        for number, line in enumerate(log, 1):
+            if not line.strip():
+                continue
+            match = FIGURE_LINE.match(line)
+            if not match:
+                raise HandError(f"{path}:{number}: not a 'name = number' line: {line.strip()!r}")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise HandError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+            if not math.isfinite(value):
+                raise HandError(f"{path}:{number}: {match.group(1)} is {value}")
+            found[match.group(1)] = value
+    missing = [name for name in NEEDED if name not in found]
+    if missing:
+        raise HandError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def read_folder(folder):
+    """(figures at tt, [figures of each sample])."""
+    if not os.path.isdir(folder):
+        raise HandError(f"{folder}: no such folder")
+    typical = read_figures(os.path.join(folder, "tt", "post.log"))
+    samples = sorted((int(match.group(1)), name) for name in os.listdir(folder)
+                     for match in [SAMPLE_FOLDER.match(name)] if match)
+    if len(samples) < MIN_SAMPLES:
+        raise HandError(f"{folder}: {len(samples)} mismatch samples, fewer than {MIN_SAMPLES}")
+    return typical, [read_figures(os.path.join(folder, name, "post.log")) for _, name in samples]
+
+
+def sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def hand_figures():
+    iddhv = max(hvamp.operating_point(vout)[1]["iddhv"]
+                for vout in (hvamp.VOUT_LOW, hvamp.VOUT_MID, hvamp.VOUT_HIGH))
+    return {"iddhv_ua": iddhv * 1e6, "gain": hvamp.gain(), "gain_sigma_pct": 100 * hvamp.gain_sigma(),
+            "offset_sigma_mv": 1e3 * hvamp.output_offset_sigma()}
+
+
+def simulated_figures(typical, samples):
+    gains = [(run["gain_min"] + run["gain_max"]) / 2 for run in samples]
+    return {"iddhv_ua": typical["iddhv_max_ua"], "gain": (typical["gain_min"] + typical["gain_max"]) / 2,
+            "gain_sigma_pct": 100 * sigma(gains) / hvamp.gain(),
+            "offset_sigma_mv": sigma([run["offset_out_mv"] for run in samples])}
+
+
+def compare(hand, simulated):
+    """[(name, hand, simulated, tolerance text, passes)] for the four pairs."""
+    rows = []
+    for name, what in (("iddhv_ua", "IDDHV at tt, uA"), ("gain", "gain at tt, V/V")):
+        tolerance = IDDHV_TOLERANCE if name == "iddhv_ua" else GAIN_TOLERANCE
+        error = simulated[name] / hand[name] - 1
+        rows.append((what, hand[name], simulated[name], f"within {100 * tolerance:g}%", abs(error) <= tolerance))
+    for name, what in (("gain_sigma_pct", "gain sigma over the samples, %"),
+                       ("offset_sigma_mv", "sigma of VOUT - 11 VIN at 4.75 V, mV")):
+        ratio = simulated[name] / hand[name]
+        rows.append((what, hand[name], simulated[name], f"within a factor of {SIGMA_FACTOR:g}",
+                     1 / SIGMA_FACTOR <= ratio <= SIGMA_FACTOR))
+    return rows
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m harlo.checks.hvamp_hand FOLDER", file=sys.stderr)
+        return 2
+    try:
+        typical, samples = read_folder(argv[0])
+    except HandError as error:
+        print(f"hvamp_hand: {error}", file=sys.stderr)
+        return 2
+    rows = compare(hand_figures(), simulated_figures(typical, samples))
+    print(f"hand calculation against the dc bench, tt and {len(samples)} samples")
+    print(f"{'figure':40s} {'hand':>10s} {'bench':>10s}  tolerance")
+    for what, hand, simulated, tolerance, passes in rows:
+        print(f"{what:40s} {hand:10.4g} {simulated:10.4g}  {tolerance}{'' if passes else '  FAILS'}")
+    return 0 if all(row[-1] for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

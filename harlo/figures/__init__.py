@@ -1,0 +1,1 @@
+"""Figures of the block benches, read from the raw files that their decks write."""

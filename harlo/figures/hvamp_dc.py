@@ -1,0 +1,429 @@
+"""Figures of the hvamp dc bench, read from the ngspice raw file that benches/hvamp_dc.sp writes.
+
+    python3 -m harlo.figures.hvamp_dc [FOLDER]
+
+FOLDER, $SIGNOFF_DIR by default, is the bench's run folder holding dc.raw.
+The figures are printed as `name = number` lines. The exit code is 1 when
+the run is not valid and 2 when dc.raw cannot be read.
+"""
+
+import bisect
+import math
+import os
+import re
+import sys
+from array import array
+
+RAW_FILE = "dc.raw"
+
+TIME = "time"
+VIN = "v(vin)"
+VOUT = "v(vout)"
+VDDHV = "v(vddhv)"
+IDDHV = "i(vddhv)"
+IREF = "i(@m.xdut.xmp1r.msky130_fd_pr__pfet_g5v0d10v5[id])"
+REQUIRED = (TIME, VIN, VOUT, VDDHV, IDDHV, IREF)
+
+DAC_STEP = 2.6e-3
+DAC_CODES = 347
+GRID = [code * DAC_STEP for code in range(DAC_CODES)]
+WINDOW = 16
+
+GAIN = 11.0
+GAIN_LOW = 10.89
+GAIN_HIGH = 11.11
+VOUT_LOW = 0.5
+VOUT_HIGH = 9.0
+VOUT_MID = 4.75
+VIN_TOP = 0.830
+VIN_MID = 0.4316
+
+# Where VIN reaches 0 V the output sits on its floor and rings as it leaves
+# it, and the string taps swing up to about 65 mV below ground through the
+# Miller capacitors (ss_cold); a false solution of the string lies volts
+# outside the rails.
+RAIL_MARGIN = 0.1
+HYSTERESIS_LIMIT = 10e-3
+
+# A ramp that ends this close to either end of the DAC range covers it, so
+# that a last time point a rounding error short of a pwl corner does not
+# fail the run.
+RAMP_SLACK = 1e-6
+
+DATA_MARKER = re.compile(rb"^(Binary|Values):[ \t]*\r?\n", re.M)
+
+
+class RawError(ValueError):
+    """The raw file is missing or cannot be read."""
+
+
+class RunError(ValueError):
+    """The run gives no valid figures."""
+
+
+def header_number(path, fields, key):
+    text = fields.get(key)
+    if text is None:
+        raise RawError(f"{path}: the header has no '{key}:' line")
+    try:
+        number = int(text)
+    except ValueError:
+        raise RawError(f"{path}: '{key}: {text}' is not a whole number") from None
+    if number < 1:
+        raise RawError(f"{path}: '{key}: {text}' is not positive")
+    return number
+
+
+def parse_header(path, header):
+    """(vector names in lower case, number of points) from the text before Binary: or Values:."""
+    fields, variables = {}, None
+    for line in header.splitlines():
+        if not line.strip():
+            continue
+        if variables is not None:
+            variables.append(line.split())
+            continue
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise RawError(f"{path}: header line {line!r} is not 'key: value'")
+        if key.strip() == "Variables":
+            variables = [value.split()] if value.strip() else []
+        else:
+            fields[key.strip()] = value.strip()
+
+    flags = fields.get("Flags", "").split()
+    if "real" not in flags:
+        raise RawError(f"{path}: flags {fields.get('Flags')!r} do not mark real data")
+    count = header_number(path, fields, "No. Variables")
+    points = header_number(path, fields, "No. Points")
+    if variables is None:
+        raise RawError(f"{path}: the header has no 'Variables:' section")
+    if len(variables) != count:
+        raise RawError(f"{path}: {len(variables)} variable lines for 'No. Variables: {count}'")
+
+    names = []
+    for index, entry in enumerate(variables):
+        if len(entry) < 3 or entry[0] != str(index):
+            raise RawError(f"{path}: variable line {index} reads {' '.join(entry)!r}")
+        names.append(entry[1].lower())
+    if len(set(names)) != len(names):
+        raise RawError(f"{path}: a vector name appears twice")
+    return names, points
+
+
+def binary_values(path, data, count, points):
+    size = 8 * count * points
+    if len(data) < size:
+        raise RawError(f"{path} is truncated: {len(data)} bytes of data where {points} points "
+                       f"of {count} vectors take {size}")
+    if len(data) > size:
+        raise RawError(f"{path} holds {len(data)} bytes of data, more than the {points} points "
+                       f"of {count} vectors declared take ({size})")
+    values = array("d")
+    values.frombytes(data)
+    if sys.byteorder == "big":
+        values.byteswap()
+    return values
+
+
+def ascii_values(path, data, count, points):
+    tokens = data.split()
+    size = (count + 1) * points
+    if len(tokens) < size:
+        raise RawError(f"{path} is truncated: {len(tokens)} numbers where {points} points "
+                       f"of {count} vectors take {size}")
+    if len(tokens) > size:
+        raise RawError(f"{path} holds {len(tokens)} numbers, more than the {points} points "
+                       f"of {count} vectors declared take ({size})")
+    values = array("d")
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point).encode():
+            raise RawError(f"{path}: point {point} is numbered {row[0].decode(errors='replace')!r}")
+        try:
+            values.extend(float(token) for token in row[1:])
+        except ValueError:
+            raise RawError(f"{path}: point {point} holds a value that is not a real number") from None
+    return values
+
+
+def read_raw(path):
+    """{name: values} of every vector of a real ngspice raw file, binary or ascii, names in lower case."""
+    try:
+        with open(path, "rb") as raw:
+            content = raw.read()
+    except OSError as error:
+        raise RawError(f"cannot read {path}: {error.strerror}") from None
+    if not content:
+        raise RawError(f"{path} is empty")
+
+    marker = DATA_MARKER.search(content)
+    if not marker:
+        raise RawError(f"{path} has no 'Binary:' or 'Values:' line")
+    try:
+        header = content[:marker.start()].decode()
+    except UnicodeDecodeError:
+        raise RawError(f"{path}: the header is not text") from None
+    names, points = parse_header(path, header)
+
+    data = content[marker.end():]
+    if marker.group(1) == b"Binary":
+        values = binary_values(path, data, len(names), points)
+    else:
+        values = ascii_values(path, data, len(names), points)
+    vectors = {name: values[index::len(names)] for index, name in enumerate(names)}
+
+    if not all(map(math.isfinite, values)):
+        for name, trace in vectors.items():
+            for point, value in enumerate(trace):
+                if not math.isfinite(value):
+                    raise RawError(f"{path}: {name} is {value} at point {point}")
+    return vectors
+
+
+def load(folder):
+    """The vectors of FOLDER/dc.raw; every vector that the figures need must be there."""
+    if not os.path.isdir(folder):
+        raise RawError(f"no run folder {folder}")
+    path = os.path.join(folder, RAW_FILE)
+    if not os.path.isfile(path):
+        raise RawError(f"no {RAW_FILE} in {folder}")
+    vectors = read_raw(path)
+    missing = [name for name in REQUIRED if name not in vectors]
+    if missing:
+        raise RawError(f"{path} has no vector {', '.join(missing)}")
+    return vectors
+
+
+def rail_violation(vectors):
+    """(node, value, time, VDDHV) of the node furthest outside 0 V to VDDHV, or None when all lie within RAIL_MARGIN."""
+    worst, found = RAIL_MARGIN, None
+    time, rail = vectors[TIME], vectors[VDDHV]
+    for name, trace in vectors.items():
+        if not name.startswith("v("):
+            continue
+        for value, top, moment in zip(trace, rail, time):
+            excess = max(-value, value - top)
+            if excess > worst:
+                worst, found = excess, (name, value, moment, top)
+    return found
+
+
+def monotonic_runs(vin):
+    """(first, last, direction) of each maximal run of points over which VIN only rises or only falls.
+
+    A hold inside a run stays in it; a hold at a turn belongs to neither run,
+    so each run starts at the end of the hold before it.
+    """
+    runs, first, last, direction = [], 0, 0, 0
+    for point in range(1, len(vin)):
+        step = vin[point] - vin[point - 1]
+        if step == 0:
+            continue
+        sign = 1 if step > 0 else -1
+        if sign != direction:
+            if direction:
+                runs.append((first, last, direction))
+            first, direction = point - 1, sign
+        last = point
+    if direction:
+        runs.append((first, last, direction))
+    return runs
+
+
+def ramps(vin):
+    """Point indices of the last rising and of the last falling run of VIN, each in rising VIN order."""
+    runs = monotonic_runs(vin)
+    picked = []
+    for direction, word in ((1, "rising"), (-1, "falling")):
+        found = [run for run in runs if run[2] == direction]
+        if not found:
+            raise RunError(f"VIN has no {word} ramp")
+        first, last, _ = found[-1]
+        indices = list(range(first, last + 1)) if direction > 0 else list(range(last, first - 1, -1))
+        low, high = vin[indices[0]], vin[indices[-1]]
+        if low > GRID[0] + RAMP_SLACK or high < GRID[-1] - RAMP_SLACK:
+            raise RunError(f"the last {word} ramp of VIN covers {low:.4f} V to {high:.4f} V, "
+                           f"not the DAC range {GRID[0]:.4f} V to {GRID[-1]:.4f} V")
+        picked.append(indices)
+    return picked
+
+
+def on_grid(vin, indices):
+    """(point a, point b, fraction) for each DAC code: where its VIN lies between two points of a ramp."""
+    ramp = [vin[index] for index in indices]
+    spots, step = [], 0
+    for code in GRID:
+        code = min(max(code, ramp[0]), ramp[-1])
+        while ramp[step + 1] < code:
+            step += 1
+        fraction = (code - ramp[step]) / (ramp[step + 1] - ramp[step])
+        spots.append((indices[step], indices[step + 1], fraction))
+    return spots
+
+
+def sample(trace, spots):
+    return [trace[a] + (trace[b] - trace[a]) * fraction for a, b, fraction in spots]
+
+
+def grid_traces(vectors):
+    """VOUT, VDDHV current and reference current per DAC code averaged over both ramps, and VOUT's hysteresis.
+
+    The hysteresis is taken over the codes where both ramps lie inside VOUT_LOW
+    to VOUT_HIGH: at the output's floor the loop leaves saturation with a few
+    cycles of ringing, which the two ramps meet at different moments.
+    """
+    rising, falling = (on_grid(vectors[VIN], ramp) for ramp in ramps(vectors[VIN]))
+    ramp_pairs = [(sample(vectors[name], rising), sample(vectors[name], falling)) for name in (VOUT, IDDHV, IREF)]
+    inside = [(a, b) for a, b in zip(*ramp_pairs[0])
+              if VOUT_LOW <= a <= VOUT_HIGH and VOUT_LOW <= b <= VOUT_HIGH]
+    if not inside:
+        raise RunError(f"no DAC code puts both ramps inside VOUT = {VOUT_LOW} V to {VOUT_HIGH} V")
+    hysteresis = max(abs(a - b) for a, b in inside)
+    averaged = [[(a + b) / 2 for a, b in zip(up, down)] for up, down in ramp_pairs]
+    return averaged, hysteresis
+
+
+def interpolate(xs, ys, x):
+    """ys at x, linear between points of rising xs, or None outside them."""
+    if not xs[0] <= x <= xs[-1]:
+        return None
+    k = min(bisect.bisect_right(xs, x) - 1, len(xs) - 2)
+    return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
+def window_gains(vin, vout):
+    return [(vout[k + WINDOW] - vout[k]) / (vin[k + WINDOW] - vin[k]) for k in range(len(vin) - WINDOW)]
+
+
+def linear_range(vout, gains):
+    """((vout_min, vout_max), None) over the windows next to mid-range with their gain in range, or (None, why not).
+
+    Of the windows whose ends span VOUT_MID the one centred closest on it is
+    the mid-range window.
+    """
+    around = [k for k in range(len(gains))
+              if min(vout[k], vout[k + WINDOW]) <= VOUT_MID <= max(vout[k], vout[k + WINDOW])]
+    if not around:
+        return None, f"no window spans VOUT = {VOUT_MID} V: no vout_min, vout_max"
+    mid = min(around, key=lambda k: abs((vout[k] + vout[k + WINDOW]) / 2 - VOUT_MID))
+    if not GAIN_LOW <= gains[mid] <= GAIN_HIGH:
+        return None, (f"the window at VOUT = {VOUT_MID} V has gain {gains[mid]:.6f}, outside "
+                      f"{GAIN_LOW} to {GAIN_HIGH}: no vout_min, vout_max")
+
+    low = high = mid
+    while low > 0 and GAIN_LOW <= gains[low - 1] <= GAIN_HIGH:
+        low -= 1
+    while high < len(gains) - 1 and GAIN_LOW <= gains[high + 1] <= GAIN_HIGH:
+        high += 1
+    return (vout[low], vout[high + WINDOW]), None
+
+
+def figures(vin, vout, iddhv, iref):
+    """({figure: value}, [why a figure is missing]) from lists per DAC code in rising VIN order.
+
+    iddhv is the current that VDDHV delivers, positive; iref has either sign.
+    """
+    if not len(vin) == len(vout) == len(iddhv) == len(iref):
+        raise ValueError("vin, vout, iddhv and iref differ in length")
+    if len(vin) <= WINDOW:
+        raise ValueError(f"{len(vin)} points are too few for a window of {WINDOW} steps")
+    if any(b <= a for a, b in zip(vin, vin[1:])):
+        raise ValueError("vin does not rise from point to point")
+    result, notes = {}, []
+
+    # gain over the output span
+    gains = window_gains(vin, vout)
+    inside = [gain for k, gain in enumerate(gains)
+              if VOUT_LOW <= vout[k] <= VOUT_HIGH and VOUT_LOW <= vout[k + WINDOW] <= VOUT_HIGH]
+    if inside:
+        result["gain_min"] = min(inside)
+        result["gain_max"] = max(inside)
+    else:
+        notes.append(f"no window of {WINDOW} steps lies within VOUT = {VOUT_LOW} V to {VOUT_HIGH} V: "
+                     "no gain_min, gain_max")
+
+    # linear output range
+    span, why = linear_range(vout, gains)
+    if span:
+        result["vout_min"], result["vout_max"] = span
+    else:
+        notes.append(why)
+
+    result["iddhv_max_ua"] = max(iddhv) * 1e6
+
+    # output at fixed inputs
+    at_mid = interpolate(vin, vout, VOUT_MID / GAIN)
+    if at_mid is None:
+        notes.append(f"VIN = {VOUT_MID / GAIN:.6f} V lies outside the sweep: no offset_out_mv")
+    else:
+        result["offset_out_mv"] = (at_mid - VOUT_MID) * 1e3
+    at_top = interpolate(vin, vout, VIN_TOP)
+    if at_top is None:
+        notes.append(f"VIN = {VIN_TOP} V lies outside the sweep: no vout_top")
+    else:
+        result["vout_top"] = at_top
+
+    # reference current
+    mid = min(range(len(vin)), key=lambda k: abs(vin[k] - VIN_MID))
+    if iref[mid]:
+        result["iref_dev_pct"] = max(abs(current - iref[mid]) for current in iref) / abs(iref[mid]) * 100
+    else:
+        notes.append(f"the reference current is 0 at VIN = {vin[mid]:.4f} V: no iref_dev_pct")
+    result["iref_ua"] = abs(iref[mid]) * 1e6
+    return result, notes
+
+
+def measure(vectors):
+    """({figure: value}, notes) of a run; raises RunError when the run is not valid."""
+    violation = rail_violation(vectors)
+    if violation:
+        node, value, moment, top = violation
+        raise RunError(f"{node} = {value:.6g} V at {moment * 1e3:.4f} ms with VDDHV = {top:.6g} V, "
+                       f"more than {RAIL_MARGIN * 1e3:g} mV outside 0 V to VDDHV")
+
+    (vout, iddhv, iref), hysteresis = grid_traces(vectors)
+    if hysteresis > HYSTERESIS_LIMIT:
+        raise RunError(f"VOUT differs by {hysteresis * 1e3:.3f} mV between the rising and the falling ramp, "
+                       f"more than {HYSTERESIS_LIMIT * 1e3:g} mV: the ramp is too fast or the circuit is bistable")
+
+    result, notes = figures(GRID, vout, [-current for current in iddhv], iref)
+    result["hyst_mv"] = hysteresis * 1e3
+    return result, notes
+
+
+def number(value):
+    """value to 10 significant digits in Python's float notation."""
+    return repr(float(f"{value:.10g}"))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        print("usage: python3 -m harlo.figures.hvamp_dc [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("hvamp_dc: no FOLDER given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        vectors = load(folder)
+    except RawError as error:
+        print(f"hvamp_dc: {error}", file=sys.stderr)
+        return 2
+    try:
+        result, notes = measure(vectors)
+    except RunError as error:
+        print(f"hvamp_dc: run not valid: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"hvamp_dc: {note}", file=sys.stderr)
+    for name, value in result.items():
+        print(f"{name} = {number(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Hand calculations of the HARLO blocks."""
