@@ -27,9 +27,14 @@ belongs to a later release names that release, and its row stays in
        4 V, no pfet more than about 5 V unless its n-well is on its own
        source. Output and reference branches use the MP1, MP2, MNC2, MNC1,
        MN16 stack at 7 µA, and IDDHV is budgeted from terminal currents.
-     - Release 0.2: the iddhv row at every corner and at IBIAS ±20 %, a
-       sizing test of the reference current across VOUT, and the SOA check's
-       body-current ratio. Open as ``hvamp:spec:iddhv``.
+     - The iddhv row and the project's iddhv_ibias_high row (IBIAS +20 %) of
+       ``signoff/hvamp.toml``, met on the schematic at the three corners, and
+       its iref_flat row, which holds the reference current within 2 % across
+       the sweep. ``tests/test_sizing_hvamp.py`` holds the sizing code's
+       reference current within 2 % across VOUT and its IDDHV within 15 µA.
+       Open for the layout (release 0.3) as ``hvamp:spec:iddhv``; IBIAS −20 %
+       (crossing study) and the SOA check's body-current ratio are not
+       written yet (``hvamp:spec:soa``).
    * - 2
      - With the whole loop inside hvamp and no port between the string and
        the input, no Tian probe can cut the loop, so neither the pm row nor
@@ -66,10 +71,13 @@ belongs to a later release names that release, and its row stays in
      - medium
      - About 1000 µm² per input pfet (50/20) and 500 µm² per load nfet, for
        about 25 mV at 3σ.
-     - Release 0.2: the offset row over 30 samples and a sizing test that
-       refuses the old sizes. The offset row is a stretch row, which signoff
-       prints as not measured and does not accept as a pending row, so it is
-       named in a comment of ``signoff/pending``.
+     - ``tests/test_sizing_hvamp.py`` refuses the old sizes and passes the
+       chosen ones. The stretch row offset runs over 30 samples and misses
+       on the schematic (mean ± 3σ of −39.8 mV to 35.1 mV), because the
+       figure also holds the string's gain mismatch at 4.75 V; the first
+       stage's part is 25.4 mV at 3σ in the sizing code. signoff refuses a
+       pending row for a stretch row, so the miss is named in a comment of
+       ``signoff/pending``.
    * - 6
      - A DAC ending at 0.82 V needs a gain of at least 10.976 to reach 9.0 V,
        and about 16 % of parts would stop short. Corners carry no mismatch,
@@ -78,7 +86,9 @@ belongs to a later release names that release, and its row stays in
      - The dc sweep runs VIN from 0 V to 0.9 V, vout_mc_low and vout_mc_high
        hold the range in every sample, and the DAC must reach a top code
        high enough for the slowest passing part (second review, case 1).
-     - Release 0.2: the vout_mc rows. Open as ``hvamp:spec:vout_mc_low`` and
+     - The vout_mc_low and vout_mc_high rows, met on the schematic in all 30
+       samples (0.062 V and 9.847 V at worst). Open for the layout
+       (release 0.3) as ``hvamp:spec:vout_mc_low`` and
        ``hvamp:spec:vout_mc_high``.
    * - 7
      - A deep n-well ring is an n+ ring and a p+ ring that never touch, and an
@@ -100,9 +110,9 @@ belongs to a later release names that release, and its row stays in
      - medium
      - The DAC must reach at least 0.830 V after its own errors, which is
        9.029 V divided by 10.89. ``doc/hvamp.rst`` states it in the VIN row.
-     - Release 0.2: the dc bench must show vout_max of 9.0 V or more at
-       VIN = 0.830 V in every sample. Open in the ``hvamp:spec:vout_mc_high``
-       row.
+     - The project's rows vout_top and vout_top_mc: VOUT at VIN = 0.830 V is
+       9.085 V or more in all 30 samples on the schematic. Open for the layout
+       (release 0.3) as ``hvamp:spec:vout_top_mc``.
    * - 2.2
      - Resistors and MIM capacitors vary apart, so high R with low C at
        −40 °C and IBIAS +20 % raises the crossover to about 0.81 of the

@@ -1107,6 +1107,15 @@ trailing zeros.
      - one ``res_xhigh`` line per segment, joined by inner nodes ``mid1``,
        ``mid2`` and so on
 
+Every method takes ``name`` for the device line, and ``res_unit`` names its
+segments ``NAME_0``, ``NAME_1`` and so on; hvamp's schematic uses the device names
+of the HARLO architecture (``XMP1``, ``XR3_1_0``). ``mos(..., mismatch=True)`` adds
+``mult`` equal to the finger count. The kit's models divide a device's
+threshold mismatch by the square root of ``mult``, while ngspice's ``m``
+copies the device with its one mismatch draw, so a schematic that is
+simulated over mismatch needs it; the extraction has one device per finger
+and needs none. netgen deletes ``mult`` before it compares.
+
 The lines carry the sizes that Magic extracts from the drawn cell, which
 LVS holds to 1%. Magic extracts every finger of a transistor as a device of
 its own, with the finger's w and the gate's l. signoff's LVS merges parallel

@@ -88,3 +88,20 @@ def test_writer_matches_magic_extraction(kind, w, l, nf, root, built):
     for _, terminals in magic:
         assert terminals[1] == "G" and terminals[3] == "B"
         assert sorted(terminals[0::2]) == ["D", "S"]
+
+
+def test_mismatch_scales_with_the_fingers():
+    sub = netlist.Subckt("t", ("D", "G", "S", "B"))
+    sub.mos("pfet", "D", "G", "S", "B", 10, 2, 7, name="XMP1", mismatch=True)
+    sub.mos("pfet", "D", "G", "S", "B", 10, 2, 7)
+    assert sub.lines[0] == "XMP1 D G S B sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 m=7 mult=7"
+    assert sub.lines[1].endswith(" m=7")
+
+
+def test_named_unit_segments():
+    sub = netlist.Subckt("t", ("A", "B"))
+    names = sub.res_unit("A", "B", "A", 1.41, 406, 7, prefix="r4_", name="XR4")
+    assert names == [f"XR4_{k}" for k in range(7)]
+    assert sub.lines[0] == "XR4_0 A r4_mid1 A sky130_fd_pr__res_xhigh_po_1p41 l=58"
+    assert sub.lines[-1] == "XR4_6 r4_mid6 B A sky130_fd_pr__res_xhigh_po_1p41 l=58"
+    assert netlist.Subckt("u", ()).res_unit("A", "B", "A", 1.41, 406, 7) == [f"XR{k}" for k in range(7)]

@@ -12,7 +12,7 @@ On a fresh machine, from the repository's root:
 | command | effect |
 | --- | --- |
 | `make` | creates `.venv`, installs the Python packages of `requirements.txt`, and builds every GDS and SPICE netlist of the size grid into `build/` |
-| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`), then the matching check (`make matching`) on the mismatch samples that the first run leaves |
+| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`), then the matching check (`make matching`) on the mismatch samples that the first run leaves and hvamp's hand calculation against its dc bench (`make hvamp-hand`) |
 
 `.ci/run` installs what it needs, runs `make` and then `make test`, and
 prints the drawing paths and `signoff/pending`. After `make`, three more
@@ -35,8 +35,12 @@ every cell of the size grid passes drc, lvs and pex, the transistors and
 cascode stacks pass the drive bench, the passive cells pass the passive bench,
 the matching bench measures every mirror and common-centroid pair, and the
 four planted ring gap patches are each caught. `signoff/hvamp.toml` ends in
-`SIGNOFF OPEN`: every one of its rows is open because hvamp is not designed
-yet. The reference manual (`doc/harlo.rst`) describes the library.
+`SIGNOFF OPEN` at commit f2653f4: hvamp's schematic meets every dc row of the
+specification at the three corners and in 30 mismatch samples, and the
+dropped R3 unit fails gain_min; the rows stay open for the layout (release
+0.3), and the loop, ac, ripple, SOA and start-up rows and two planted faults
+wait for their benches. The reference manual (`doc/harlo.rst`) describes the
+library, and `doc/hvamp.rst` the amplifier.
 
 `signoff run signoff/harlo.toml --release` also ends in `SIGNOFF PASS` (at
 commit 4d81b78), and `signoff/pending` holds no row for harlo. Release 0.1 is
@@ -99,12 +103,15 @@ through both paths and requires an empty XOR of the two GDS files.
 | `harlo/templates/` | the nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1 templates |
 | `harlo/primitives/` | tap guard rings, the deep n-well ring, the resistor-ratio array, the transistor row with the mirror, the common-centroid pair and the cascode stack on it, each template in its own ring |
 | `harlo/netlist.py` | SPICE writer |
-| `harlo/checks/` | the ring check, the array pattern read-back, the matching check against the Pelgrom estimate |
+| `harlo/checks/` | the ring check, the array pattern read-back, the matching check against the Pelgrom estimate, hvamp's hand calculation against its dc bench |
+| `harlo/sizing/` | hvamp's hand calculation and schematic writer, and the kit's body current fitted from `benches/kit_body.sp` |
+| `harlo/figures/` | the post scripts that read the figures of a block bench from its raw file |
+| `blocks/hvamp/` | hvamp's schematic, written by `python -m harlo.sizing.hvamp --netlist` |
 | `harlo/grid.py` | the size grid of release 0.1 |
 | `benches/` | ngspice decks run by signoff, and `pas_deck.py` and `match_deck.py`, which write the passive and the matching deck from the size grid |
 | `studies/` | runs kept outside CI (`make study`) |
 | `signoff/` | configurations, the locked limits, `pending` |
-| `tests/` | pytest suites; `tests/cases/` holds inputs written here, `tests/faults/` the planted ring gap patches |
+| `tests/` | pytest suites; `tests/cases/` holds inputs written here, `tests/faults/` the planted ring gap patches and hvamp's planted faults |
 | `doc/` | the reference manual, its generated table of signed-off cells (`cell_table.py` writes `cells.rst`), the releases, the design review table, block descriptions |
 
 ## Templates
