@@ -462,6 +462,14 @@ disagrees beyond its tolerance.
      - 11.000
      - 10.997
      - 0.5%
+   * - VOUT at VIN = 0.830 V at tt
+     - 9.130 V
+     - 9.129 V
+     - 0.5%
+   * - floating mirror reference at tt
+     - 1.032 µA
+     - 1.014 µA
+     - 10%
    * - gain σ over 30 samples
      - 0.185%
      - 0.181%

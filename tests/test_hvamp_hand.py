@@ -15,19 +15,22 @@ SPREAD = math.sqrt(sum((value - MEAN) ** 2 for value in UNIT) / (len(UNIT) - 1))
 NORMAL = [(value - MEAN) / SPREAD for value in UNIT]
 
 
-def write_run(folder, gain, iddhv_ua, offset_mv, extra=""):
+def write_run(folder, gain, iddhv_ua, offset_mv, vout_top, iref_ua):
     folder.mkdir(parents=True)
     (folder / "post.log").write_text(f"gain_min = {gain - 0.002}\ngain_max = {gain + 0.002}\n"
-                                     f"iddhv_max_ua = {iddhv_ua}\noffset_out_mv = {offset_mv}\n{extra}")
+                                     f"iddhv_max_ua = {iddhv_ua}\noffset_out_mv = {offset_mv}\n"
+                                     f"vout_top = {vout_top}\niref_ua = {iref_ua}\n")
 
 
-def write_bench(path, iddhv=1.0, gain=1.0, gain_sigma=1.0, offset_sigma=1.0, samples=30):
+def write_bench(path, iddhv=1.0, gain=1.0, gain_sigma=1.0, offset_sigma=1.0, vout_top=1.0, iref=1.0, samples=30):
     """A dc folder whose figures are the hand values times the given factors."""
-    write_run(path / "tt", HAND["gain"] * gain, HAND["iddhv_ua"] * iddhv, 0.1)
+    write_run(path / "tt", HAND["gain"] * gain, HAND["iddhv_ua"] * iddhv, 0.1, HAND["vout_top"] * vout_top,
+              HAND["iref_ua"] * iref)
     for k in range(samples):
         spread_gain = HAND["gain"] * (1 + NORMAL[k] * HAND["gain_sigma_pct"] / 100 * gain_sigma)
         offset = NORMAL[(k + 7) % 30] * HAND["offset_sigma_mv"] * offset_sigma
-        write_run(path / f"tt_sample_{k + 1}", spread_gain, HAND["iddhv_ua"], offset)
+        write_run(path / f"tt_sample_{k + 1}", spread_gain, HAND["iddhv_ua"], offset, HAND["vout_top"],
+                  HAND["iref_ua"])
     return path
 
 
@@ -49,6 +52,16 @@ def test_iddhv_tolerance(tmp_path, factor, passes):
 @pytest.mark.parametrize("factor, passes", [(1.004, True), (1.006, False), (0.996, True), (0.994, False), (0.5, False)])
 def test_gain_tolerance(tmp_path, factor, passes):
     assert verdicts(write_bench(tmp_path, gain=factor))["gain at tt, V/V"] is passes
+
+
+@pytest.mark.parametrize("factor, passes", [(1.004, True), (1.006, False), (0.996, True), (0.994, False)])
+def test_vout_top_tolerance(tmp_path, factor, passes):
+    assert verdicts(write_bench(tmp_path, vout_top=factor))["VOUT at VIN = 0.830 V at tt, V"] is passes
+
+
+@pytest.mark.parametrize("factor, passes", [(1.09, True), (1.11, False), (0.91, True), (0.89, False), (0.5, False)])
+def test_reference_tolerance(tmp_path, factor, passes):
+    assert verdicts(write_bench(tmp_path, iref=factor))["mirror reference at tt, uA"] is passes
 
 
 @pytest.mark.parametrize("factor, passes", [(1.35, True), (1.45, False), (0.75, True), (0.69, False), (2.0, False)])

@@ -1,5 +1,6 @@
-"""hvamp's hand calculation against the dc bench: IDDHV and the gain at tt, and
-the spread of gain and offset over the mismatch samples.
+"""hvamp's hand calculation against the dc bench: IDDHV, the gain, VOUT at the
+DAC's top code and the floating mirror's reference at tt, and the spread of
+gain and offset over the mismatch samples.
 
     python -m harlo.checks.hvamp_hand FOLDER
 
@@ -17,16 +18,16 @@ import sys
 
 from ..sizing import hvamp
 
-# IDDHV and the gain are single runs at tt; the two sigmas come from 30
-# samples, whose own spread is about 13% (one sigma)
-IDDHV_TOLERANCE = 0.15
-GAIN_TOLERANCE = 0.005
+# the first four are single runs at tt; the two sigmas come from 30 samples,
+# whose own spread is about 13% (one sigma)
+TOLERANCES = {"iddhv_ua": 0.15, "gain": 0.005, "vout_top": 0.005, "iref_ua": 0.10}
 SIGMA_FACTOR = 1.4
 MIN_SAMPLES = 10
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
-NEEDED = ("gain_min", "gain_max", "iddhv_max_ua", "offset_out_mv")
+VIN_TOP = 0.830
+NEEDED = ("gain_min", "gain_max", "iddhv_max_ua", "offset_out_mv", "vout_top", "iref_ua")
 
 
 class HandError(ValueError):
@@ -77,22 +78,26 @@ def sigma(values):
 def hand_figures():
     iddhv = max(hvamp.operating_point(vout)[1]["iddhv"]
                 for vout in (hvamp.VOUT_LOW, hvamp.VOUT_MID, hvamp.VOUT_HIGH))
-    return {"iddhv_ua": iddhv * 1e6, "gain": hvamp.gain(), "gain_sigma_pct": 100 * hvamp.gain_sigma(),
+    reference = hvamp.operating_point(hvamp.VOUT_MID)[1]["reference"]
+    return {"iddhv_ua": iddhv * 1e6, "gain": hvamp.gain(), "vout_top": hvamp.gain() * VIN_TOP,
+            "iref_ua": reference * 1e6, "gain_sigma_pct": 100 * hvamp.gain_sigma(),
             "offset_sigma_mv": 1e3 * hvamp.output_offset_sigma()}
 
 
 def simulated_figures(typical, samples):
     gains = [(run["gain_min"] + run["gain_max"]) / 2 for run in samples]
     return {"iddhv_ua": typical["iddhv_max_ua"], "gain": (typical["gain_min"] + typical["gain_max"]) / 2,
+            "vout_top": typical["vout_top"], "iref_ua": typical["iref_ua"],
             "gain_sigma_pct": 100 * sigma(gains) / hvamp.gain(),
             "offset_sigma_mv": sigma([run["offset_out_mv"] for run in samples])}
 
 
 def compare(hand, simulated):
-    """[(name, hand, simulated, tolerance text, passes)] for the four pairs."""
+    """[(name, hand, simulated, tolerance text, passes)] for the six pairs."""
     rows = []
-    for name, what in (("iddhv_ua", "IDDHV at tt, uA"), ("gain", "gain at tt, V/V")):
-        tolerance = IDDHV_TOLERANCE if name == "iddhv_ua" else GAIN_TOLERANCE
+    for name, what in (("iddhv_ua", "IDDHV at tt, uA"), ("gain", "gain at tt, V/V"),
+                       ("vout_top", "VOUT at VIN = 0.830 V at tt, V"), ("iref_ua", "mirror reference at tt, uA")):
+        tolerance = TOLERANCES[name]
         error = simulated[name] / hand[name] - 1
         rows.append((what, hand[name], simulated[name], f"within {100 * tolerance:g}%", abs(error) <= tolerance))
     for name, what in (("gain_sigma_pct", "gain sigma over the samples, %"),
