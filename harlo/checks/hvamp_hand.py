@@ -17,6 +17,7 @@ import re
 import sys
 
 from ..sizing import hvamp
+from .matching import FIGURE_LINE, sigma
 
 # the first four are single runs at tt; the two sigmas come from 30 samples,
 # whose own spread is about 13% (one sigma)
@@ -24,7 +25,6 @@ TOLERANCES = {"iddhv_ua": 0.15, "gain": 0.005, "vout_top": 0.005, "iref_ua": 0.1
 SIGMA_FACTOR = 1.4
 MIN_SAMPLES = 10
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
 VIN_TOP = 0.830
 NEEDED = ("gain_min", "gain_max", "iddhv_max_ua", "offset_out_mv", "vout_top", "iref_ua")
@@ -68,11 +68,6 @@ def read_folder(folder):
     if len(samples) < MIN_SAMPLES:
         raise HandError(f"{folder}: {len(samples)} mismatch samples, fewer than {MIN_SAMPLES}")
     return typical, [read_figures(os.path.join(folder, name, "post.log")) for _, name in samples]
-
-
-def sigma(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def hand_figures():
