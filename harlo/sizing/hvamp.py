@@ -266,6 +266,11 @@ def mirror_ratio():
     return BY_NAME["MP1"].nf / BY_NAME["MP1R"].nf
 
 
+def body_ratio(device, vds):
+    """Body over channel current of a device at |vds|, from the fit of its finger geometry."""
+    return body.ratio(device.kind, device.w, device.l, vds)
+
+
 def operating_point(vout, ibias=IBIAS, vddhv=VDDHV):
     """Node voltages, branch currents and the drop of every device at one output level."""
     check_current(ibias, "IBIAS")
@@ -285,8 +290,8 @@ def operating_point(vout, ibias=IBIAS, vddhv=VDDHV):
     for _ in range(20):
         nodes["PG1"] = vddhv - vgs("pfet", reference, aspect(BY_NAME["MP1R"]))
         nodes["PG2"] = nodes["PG1"] - vgs("pfet", reference, aspect(BY_NAME["MP2R"]))
-        lower = body.ratio("nfet", 10, 1, nodes["NR2"] - nodes["NR1"])
-        upper = body.ratio("nfet", 10, 2, nodes["PG2"] - nodes["NR2"])
+        lower = body_ratio(BY_NAME["MNC1R"], nodes["NR2"] - nodes["NR1"])
+        upper = body_ratio(BY_NAME["MNC2R"], nodes["PG2"] - nodes["NR2"])
         reference = sink * (1 + lower) * (1 + upper)
     currents = {"bias": ibias, "tail": tail_current(ibias), "half": tail_current(ibias) / 2, "sink": sink,
                 "reference": reference, "divider": vddhv / divider_resistance(), "string": vout / string_resistance()}
@@ -305,7 +310,7 @@ def operating_point(vout, ibias=IBIAS, vddhv=VDDHV):
     # nfet side: MNC2's body current leaves VOUT for VSS, MN16 takes the rest
     down = output - currents["string"]
     nodes["N2"] = source_follower("nfet", nodes["VMID"], down, aspect(BY_NAME["MNC2"]))
-    cascode_body = body.ratio("nfet", 10, 2, max(vout - nodes["N2"], 0.0))
+    cascode_body = body_ratio(BY_NAME["MNC2"], max(vout - nodes["N2"], 0.0))
     channel = down / (1 + cascode_body)
     nodes["N16"] = source_follower("nfet", nodes["VCASC"], channel, aspect(BY_NAME["MNC1"]))
     if vout <= nodes["N2"]:
@@ -352,7 +357,7 @@ def clamp_nodes(nodes):
 def device_table(ibias=IBIAS):
     low = clamp_nodes(operating_point(VOUT_LOW, ibias)[0])
     high = clamp_nodes(operating_point(VOUT_HIGH, ibias)[0])
-    mid_nodes, currents = operating_point(VOUT_MID, ibias)
+    currents = operating_point(VOUT_MID, ibias)[1]
     rows = []
     for device in DEVICES:
         current = device_current(device, currents)
@@ -378,7 +383,7 @@ def passive_drops():
 def loop_gain_at_top():
     """Loop gain at VOUT = 9.0 V, where MP2 is in triode and MP1's output resistance,
     the string and the nfet cascode load the second stage."""
-    mid_nodes, currents = operating_point(VOUT_HIGH)
+    currents = operating_point(VOUT_HIGH)[1]
     first = 1 / (1 / INTRINSIC["MPIP"] + load_gm_ratio() / INTRINSIC["MNLX"])
     mp1 = BY_NAME["MP1"]
     up = INTRINSIC["MP1"] / gm("pfet", currents["output"], aspect(mp1))
