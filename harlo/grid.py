@@ -18,8 +18,9 @@ RESISTORS = [
 ]
 
 # (w um, l um, plates) of sky130_fd_pr__cap_mim_m3_1: the smallest legal
-# plate; the 2 pF of hvamp, 2 fF/um2 x (w + 0.15)(l + 0.15) on each of two
-# plates; a row of unequal sides; the largest plates four times
+# plate; 2 pF, 2 fF/um2 x (w + 0.15)(l + 0.15) on each of two plates, the
+# first estimate of hvamp's Miller capacitors; a row of unequal sides; the
+# largest plates four times
 CAPACITORS = [(2, 2, 1), (22.2, 22.2, 2), (5, 12.5, 3), (30, 30, 4)]
 
 # (w um, l um, segments, pattern, per-unit n-wells): the smallest legal

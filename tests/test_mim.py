@@ -17,7 +17,7 @@ from harlo.templates import mim
 from test_templates import off_grid
 from tools import extract, floating_nodes
 
-HVAMP = (22.2, 22.2, 2)
+TWO_PF = (22.2, 22.2, 2)
 
 
 def kit_file(*parts):
@@ -278,7 +278,7 @@ def test_grid_cell_in_a_closed_p_ring(w, l, plates, built):
     assert (core - hole.sized(-GENERATOR["ring_clear"])).is_empty()
 
 
-@pytest.mark.parametrize("w, l, plates", [HVAMP, (5, 12.5, 3)])
+@pytest.mark.parametrize("w, l, plates", [TWO_PF, (5, 12.5, 3)])
 def test_writer_line(w, l, plates):
     text = netlist.capacitor(w, l, plates).text()
     name = mim.cell_name(w, l, plates)
@@ -373,12 +373,12 @@ def test_extracted_coupling_within_one_percent(w, l, plates, corner, root, built
     assert wiring <= 0.01 * 1000 * hand_pf(w, l, plates, corner)
 
 
-# the 2 pF of hvamp, from the model's formula and in ngspice with the kit's model
+# the 2 pF cell, from the model's formula and in ngspice with the kit's model
 
 
-def test_hvamp_capacitor_by_hand():
-    assert HVAMP in CAPACITORS
-    assert hand_pf(*HVAMP) == pytest.approx(2.0, rel=0.01)
+def test_two_pf_capacitor_by_hand():
+    assert TWO_PF in CAPACITORS
+    assert hand_pf(*TWO_PF) == pytest.approx(2.0, rel=0.01)
     # square plates from 22.1 um to 22.32 um give 2 pF within 1%; one 5 nm step beyond does not
     for side in (22.1, 22.32):
         assert hand_pf(side, side, 2) == pytest.approx(2.0, rel=0.01)
@@ -397,7 +397,7 @@ def test_kit_corners_by_hand():
         parameter("sw_cap_mim_cb")
 
 
-KIT_DECK = """MiM capacitor of hvamp, kit model alone
+KIT_DECK = """MiM capacitor of 2 pF, kit model alone
 .lib {library} tt
 vdrive c0 0 dc 0 ac 1
 vkit c1 0 0
@@ -412,7 +412,7 @@ echo "c_kit_pf = $&c_kit_pf"
 """
 
 
-def test_hvamp_capacitor_in_the_kit_model():
+def test_two_pf_capacitor_in_the_kit_model():
     deck = KIT_DECK.format(library=kit_file("combined", "sky130.lib.spice"))
     with tempfile.TemporaryDirectory(prefix="harlo_mim_") as work:
         with open(os.path.join(work, ".spiceinit"), "w") as init:
@@ -423,5 +423,5 @@ def test_hvamp_capacitor_in_the_kit_model():
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     match = re.search(rf"^c_kit_pf = ({NUMBER})\s*$", run.stdout, re.M)
     assert match, run.stdout[-2000:]
-    assert float(match[1]) == pytest.approx(hand_pf(*HVAMP), rel=0.01)
+    assert float(match[1]) == pytest.approx(hand_pf(*TWO_PF), rel=0.01)
     assert float(match[1]) == pytest.approx(2.0, rel=0.01)

@@ -8,11 +8,10 @@ the run is not valid and 2 when dc.raw cannot be read.
 """
 
 import bisect
-import math
 import os
-import re
 import sys
-from array import array
+
+from harlo.figures.raw import RawError, read_raw
 
 RAW_FILE = "dc.raw"
 
@@ -50,135 +49,9 @@ HYSTERESIS_LIMIT = 10e-3
 # fail the run.
 RAMP_SLACK = 1e-6
 
-DATA_MARKER = re.compile(rb"^(Binary|Values):[ \t]*\r?\n", re.M)
-
-
-class RawError(ValueError):
-    """The raw file is missing or cannot be read."""
-
 
 class RunError(ValueError):
     """The run gives no valid figures."""
-
-
-def header_number(path, fields, key):
-    text = fields.get(key)
-    if text is None:
-        raise RawError(f"{path}: the header has no '{key}:' line")
-    try:
-        number = int(text)
-    except ValueError:
-        raise RawError(f"{path}: '{key}: {text}' is not a whole number") from None
-    if number < 1:
-        raise RawError(f"{path}: '{key}: {text}' is not positive")
-    return number
-
-
-def parse_header(path, header):
-    """(vector names in lower case, number of points) from the text before Binary: or Values:."""
-    fields, variables = {}, None
-    for line in header.splitlines():
-        if not line.strip():
-            continue
-        if variables is not None:
-            variables.append(line.split())
-            continue
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise RawError(f"{path}: header line {line!r} is not 'key: value'")
-        if key.strip() == "Variables":
-            variables = [value.split()] if value.strip() else []
-        else:
-            fields[key.strip()] = value.strip()
-
-    flags = fields.get("Flags", "").split()
-    if "real" not in flags:
-        raise RawError(f"{path}: flags {fields.get('Flags')!r} do not mark real data")
-    count = header_number(path, fields, "No. Variables")
-    points = header_number(path, fields, "No. Points")
-    if variables is None:
-        raise RawError(f"{path}: the header has no 'Variables:' section")
-    if len(variables) != count:
-        raise RawError(f"{path}: {len(variables)} variable lines for 'No. Variables: {count}'")
-
-    names = []
-    for index, entry in enumerate(variables):
-        if len(entry) < 3 or entry[0] != str(index):
-            raise RawError(f"{path}: variable line {index} reads {' '.join(entry)!r}")
-        names.append(entry[1].lower())
-    if len(set(names)) != len(names):
-        raise RawError(f"{path}: a vector name appears twice")
-    return names, points
-
-
-def binary_values(path, data, count, points):
-    size = 8 * count * points
-    if len(data) < size:
-        raise RawError(f"{path} is truncated: {len(data)} bytes of data where {points} points "
-                       f"of {count} vectors take {size}")
-    if len(data) > size:
-        raise RawError(f"{path} holds {len(data)} bytes of data, more than the {points} points "
-                       f"of {count} vectors declared take ({size})")
-    values = array("d")
-    values.frombytes(data)
-    if sys.byteorder == "big":
-        values.byteswap()
-    return values
-
-
-def ascii_values(path, data, count, points):
-    tokens = data.split()
-    size = (count + 1) * points
-    if len(tokens) < size:
-        raise RawError(f"{path} is truncated: {len(tokens)} numbers where {points} points "
-                       f"of {count} vectors take {size}")
-    if len(tokens) > size:
-        raise RawError(f"{path} holds {len(tokens)} numbers, more than the {points} points "
-                       f"of {count} vectors declared take ({size})")
-    values = array("d")
-    for point in range(points):
-        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
-        if row[0] != str(point).encode():
-            raise RawError(f"{path}: point {point} is numbered {row[0].decode(errors='replace')!r}")
-        try:
-            values.extend(float(token) for token in row[1:])
-        except ValueError:
-            raise RawError(f"{path}: point {point} holds a value that is not a real number") from None
-    return values
-
-
-def read_raw(path):
-    """{name: values} of every vector of a real ngspice raw file, binary or ascii, names in lower case."""
-    try:
-        with open(path, "rb") as raw:
-            content = raw.read()
-    except OSError as error:
-        raise RawError(f"cannot read {path}: {error.strerror}") from None
-    if not content:
-        raise RawError(f"{path} is empty")
-
-    marker = DATA_MARKER.search(content)
-    if not marker:
-        raise RawError(f"{path} has no 'Binary:' or 'Values:' line")
-    try:
-        header = content[:marker.start()].decode()
-    except UnicodeDecodeError:
-        raise RawError(f"{path}: the header is not text") from None
-    names, points = parse_header(path, header)
-
-    data = content[marker.end():]
-    if marker.group(1) == b"Binary":
-        values = binary_values(path, data, len(names), points)
-    else:
-        values = ascii_values(path, data, len(names), points)
-    vectors = {name: values[index::len(names)] for index, name in enumerate(names)}
-
-    if not all(map(math.isfinite, values)):
-        for name, trace in vectors.items():
-            for point, value in enumerate(trace):
-                if not math.isfinite(value):
-                    raise RawError(f"{path}: {name} is {value} at point {point}")
-    return vectors
 
 
 def load(folder):
@@ -188,7 +61,7 @@ def load(folder):
     path = os.path.join(folder, RAW_FILE)
     if not os.path.isfile(path):
         raise RawError(f"no {RAW_FILE} in {folder}")
-    vectors = read_raw(path)
+    vectors = read_raw(path, kinds=("real",))
     missing = [name for name in REQUIRED if name not in vectors]
     if missing:
         raise RawError(f"{path} has no vector {', '.join(missing)}")

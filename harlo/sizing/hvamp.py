@@ -42,8 +42,9 @@ RES_MISMATCH = 4.64
 # VMID divider, VDDHV halved
 DIVIDER_W, DIVIDER_L, DIVIDER_SEGMENTS = 0.35, 1400, 4
 
-# Miller capacitors, two 22.2 um plates each (2 pF)
-CC_W, CC_L, CC_PLATES = 22.2, 22.2, 2
+# Miller capacitors, two 23.83 um plates each (2.3 pF), the choice of
+# python -m harlo.sizing.loop
+CC_W, CC_L, CC_PLATES = 23.83, 23.83, 2
 MIM_DENSITY = 2e-15
 
 # EKV constants fitted to the kit's tt operating points of the dc bench at
@@ -172,14 +173,15 @@ def triode_drop(kind, current, ratio, overdrive):
 
 # resistors
 
-def segment_resistance(w, segment_l):
-    """One res_xhigh_po body and its two heads, from the kit's model equations at 2000 ohm/sq."""
+def segment_resistance(w, segment_l, sheet=2000.0, head_factor=1.0, body_scale=1.0, head_scale=1.0):
+    """One res_xhigh_po body and its two heads, from the kit's model equations; sheet in ohm/sq,
+    the head factor of the kit's res corner and the temperature scales of body and heads."""
     check_size(w, segment_l, "res_xhigh_po segment")
     crowding = 0.0672 * max(0.69 - w, 0.0)
     leff = segment_l - 0.0592
     weff = w - 0.056
-    head = 188.2 / (weff - crowding + 1.41)
-    return 2000.0 * leff / (weff - crowding) + 2 * head
+    head = 188.2 / (weff - crowding + 1.41) * head_factor * head_scale
+    return sheet * leff / (weff - crowding) * body_scale + 2 * head
 
 
 def unit_resistance(w=UNIT_W, l=UNIT_L, segments=UNIT_SEGMENTS):
