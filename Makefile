@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := signoff/harlo.toml signoff/hvamp.toml
 PENDING := signoff/pending
 
-.PHONY: all setup gds test pytest signoff matching hvamp-hand ring-check pending study clean
+.PHONY: all setup gds test pytest signoff matching hvamp-hand loop-hand ring-check pending study clean
 
 all: gds
 
@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 gds: setup
 	$(PY) -m harlo.build --out $(BUILD)
 
-test: pytest signoff matching hvamp-hand
+test: pytest signoff matching hvamp-hand loop-hand
 
 pytest: gds
 	$(PY) -m pytest -q tests
@@ -43,15 +43,22 @@ matching:
 hvamp-hand:
 	$(PY) -m harlo.checks.hvamp_hand $(BUILD)/signoff/hvamp/spec/dc
 
+# hvamp's small-signal model against the loop bench at tt and VOUT = 4.75 V;
+# run after signoff
+loop-hand:
+	$(PY) -m harlo.checks.loop_hand $(BUILD)/signoff/hvamp/spec/loop
+
 # the ring check on every built GDS; run make first
 ring-check:
 	@status=0; for gds in $(BUILD)/gds/*.gds; do \
 		$(PY) -m harlo.checks.rings $$gds || status=1; \
 	done; exit $$status
 
-# runs kept outside CI: the source-column extraction study of the 20/4 nfet
+# runs kept outside CI: the source-column extraction study of the 20/4 nfet,
+# and the loop bench against the Miller capacitance
 study: gds
 	PYTHON=$(PY) sh studies/source_columns/run.sh .
+	$(PY) studies/hvamp_cc/run.py .
 
 # the open items without comments and blank lines; 'none' when the list is empty
 pending:

@@ -28,7 +28,7 @@ belongs to a later release names that release, and its row stays in
        source. Output and reference branches use the MP1, MP2, MNC2, MNC1,
        MN16 stack at 7 µA, and IDDHV is budgeted from terminal currents.
      - The iddhv row and the project's iddhv_ibias_high row (IBIAS +20 %) of
-       ``signoff/hvamp.toml``, met on the schematic at the three corners, and
+       ``signoff/hvamp.toml``, met on the schematic at the four corners, and
        its iref_flat row, which holds the reference current within 2 % across
        the sweep. ``tests/test_sizing_hvamp.py`` holds the sizing code's
        reference current within 2 % across VOUT and its IDDHV within 15 µA.
@@ -42,8 +42,12 @@ belongs to a later release names that release, and its row stays in
      - high
      - FB and INN are ports. The parent straps them, benches join them with a
        0 V source, and the loop bench puts its probe between them.
-     - The ports are listed in ``signoff/hvamp.toml``. Release 0.2: the loop
-       bench on the schematic and the extraction. Open as ``hvamp:spec:pm``.
+     - The ports are listed in ``signoff/hvamp.toml``. The loop bench
+       (``benches/hvamp_loop.sp``) puts its Tian probe between FB and INN and
+       meets the pm row on the schematic at four corners and three levels
+       (57.4° at worst). ``make loop-hand`` holds the small-signal model to
+       the bench at tt. Open for the extraction (release 0.3) as
+       ``hvamp:spec:pm``.
    * - 3
      - The body capacitance of each string unit sits across the unit, and the
        Miller taps at 4/11 and 8/11 add zeros near 11 and 15 kHz, so the
@@ -51,10 +55,13 @@ belongs to a later release names that release, and its row stays in
        planted fault cannot fail.
      - high
      - Phase margin is taken from a simulation of the tapped network. CC is
-       set from a sweep for 60° to 65° at the worst corner (about 2 pF each)
-       and never lowered to make the fault show.
-     - Release 0.2: the loop bench at CC and CC/2 at three corners and the
-       Miller fault entry. Open as ``hvamp:faults:miller_half``.
+       set from a sweep for 60° to 65° at the worst corner and never lowered
+       to make the fault show. The sweep of ``harlo/sizing/loop.py`` chose
+       2.3 pF per capacitor, which the crossing of row 2.2 sets.
+     - The ``miller_half`` fault of ``signoff/hvamp.toml`` halves CC and
+       fails the pm row at every corner and level (30.9° to 45.2°).
+       ``studies/hvamp_cc/run.py`` runs the loop bench at 2.2 pF to 2.5 pF
+       and at CC/2.
    * - 4
      - laygo2 0.6.9 writes GDS only through gdspy, which drops instance
        transforms and arrays and port labels, so its GDS cannot match the
@@ -121,8 +128,12 @@ belongs to a later release names that release, and its row stays in
      - medium
      - The loop bench also runs at high res with low cap at −40 °C with IBIAS
        at +20 %, and CC is chosen so that this case holds 55° too.
-     - Release 0.2: the loop bench at that crossing. Open in the
-       ``hvamp:spec:pm`` row.
+     - signoff's corners take res and cap apart, so the crossing is the
+       fourth corner of ``signoff/hvamp.toml`` (res_high_cap_low_cold) and
+       every row holds there on the schematic, the pm row with 57.4°. The
+       kit's res_xhigh_po loses its temperature coefficient in ngspice; the
+       small-signal model puts it back and still gives 55.6° at the chosen
+       CC. Open for the extraction (release 0.3) as ``hvamp:spec:pm``.
    * - 8
      - A tap ring signed off alone holds no device, and signoff's LVS refuses
        a schematic without one, so the eight bare ring cells stood as

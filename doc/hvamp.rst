@@ -5,10 +5,11 @@ hvamp is a non-inverting amplifier with a resistor-set gain of 11. It lifts
 the output of the resistor-string DAC to 0.5 V to 9.0 V from the 10 V charge
 pump rail and drives the quadrature-compensation electrodes of the gyroscope.
 One DAC step of 2.6 mV gives 28.6 mV at the output. The schematic
-(release 0.2) meets every dc row of the specification at the three corners
-and in 30 mismatch samples; the layout is release 0.3, and the loop, ripple,
-step, start-up and SOA rows wait for their benches. The open items are listed
-in ``signoff/pending``.
+(release 0.2) meets every dc row, the phase margin and the bandwidth of the
+specification at the three corners and at a fourth corner of high res and
+low cap at −40 °C, and the dc rows in 30 mismatch samples. The layout is
+release 0.3, and the ripple, step, start-up and SOA rows wait for their
+benches. The open items are listed in ``signoff/pending``.
 
 Ports
 -----
@@ -92,9 +93,10 @@ when MN16 is off.
 The feedback string is eleven res_xhigh_po units of 1.41 µm by 406 µm in
 seven segments, each unit in its own n-well on its lower end: R4 from VSS to
 FB and R3_1 to R3_10 from FB to VOUT. The Miller capacitors CC1 (VOUT to M2),
-CC2 (M2 to M1) and CC3 (M1 to X) are 2 pF each, two 22.2 µm plates, with the
-taps M1 and M2 at 4/11 and 8/11 of VOUT and each bottom plate on the lower
-impedance node. Their value is provisional: the loop bench chooses it.
+CC2 (M2 to M1) and CC3 (M1 to X) are 2.3 pF each, two 23.83 µm plates, with
+the taps M1 and M2 at 4/11 and 8/11 of VOUT and each bottom plate on the lower
+impedance node. The value comes from the phase-margin sweep of the section
+Loop stability.
 
 .. list-table:: Devices (``python -m harlo.sizing.hvamp``): W is the finger width, m the finger count
    :header-rows: 1
@@ -213,11 +215,11 @@ impedance node. Their value is provisional: the loop bench chooses it.
      - VMID divider, 10.3 MΩ each
    * - CC1 to CC3
      - cap_mim_m3_1
-     - 22.2
-     - 22.2
+     - 23.83
+     - 23.83
      - 2
      -
-     - Miller capacitors, 2 pF each
+     - Miller capacitors, 2.3 pF each
 
 Body current
 ------------
@@ -499,9 +501,226 @@ interface figure is checked apart from it.
 Loop stability
 --------------
 
-Resistors and MIM capacitors vary independently, so the phase margin is
-lowest with high resistance, low capacitance and high bias current, where
-the crossover moves closest to the inverting-input pole. The loop bench runs
-at the three corners of the specification and, besides them, with high res
-and low cap at −40 °C and IBIAS at +20 %. The Miller capacitors are chosen
-so that this case also holds 55°.
+The loop bench (``benches/hvamp_loop.sp``) breaks the loop between FB and
+INN with a Tian probe, a 0 V source from FB to INN and a current source into
+FB. One ac run drives the voltage source and a second the current source.
+With Tv = −v(FB)/v(INN) of the first run and Ti = −1/i(vprobe) − 1 of the
+second, the loop gain is T = (Tv · Ti − 1)/(Tv + Ti + 2), which holds the
+string's loading of the input and the input's loading of the string. The
+bench runs at VOUT = 0.5 V, 4.75 V and 9.0 V (the ``at`` of the pm row) with
+VIN = VOUT/11, from a nodeset at that level. Its post script
+(``python3 -m harlo.figures.hvamp_loop``) fails the run when a node of the
+operating point lies more than 0.1 V outside 0 V to VDDHV or VOUT more than
+0.1 V from its level, and prints pm_deg, ugf_hz and the gain margin gm_db.
+Where |T| crosses 1 more than once, the crossing with the least phase margin
+is reported. The closed-loop bench (``benches/hvamp_ac.sp``) drives VIN with
+FB and INN joined at the same three levels and prints bw_hz, the smallest
+−3 dB frequency against the low-frequency gain, and peaking_db, the largest
+peaking.
+
+Resistors and MIM capacitors vary apart in the kit, and high res with low
+cap at −40 °C and IBIAS at +20 % brings the crossover closest to the
+inverting-input pole. signoff's sky130 corners take the res and cap sections
+separately, so ``signoff/hvamp.toml`` adds this case as the corner
+res_high_cap_low_cold (tt transistors, VDD 3.3 V), and every row, the pm row
+among them, holds there.
+
+Small-signal model
+~~~~~~~~~~~~~~~~~~
+
+``harlo/sizing/loop.py`` is the tapped network as a nodal admittance model:
+the input pair with its mirror load and tail, MN16 with the two nfet
+cascodes, the floating mirror's output pair MP1 and MP2, the eleven string
+units as seven segments each with the kit's poly-to-substrate capacitance on
+the unit's lower node, the Miller stack with its taps at 4/11 and 8/11 of
+VOUT, and the 10 pF load. It reads the loop gain through the same Tian probe
+as the bench. Transconductances come from the sizing code's EKV model at the
+corner's temperature and IBIAS, with kp following temperature to an exponent
+fitted to the kit's gm at −40 °C and 125 °C (−1.5 for the nfet, −0.5 for the
+pfet). Gate capacitances, output conductances and the drain's share of the
+gate charge come from the kit's tt operating point at VOUT = 4.75 V. MP2 is
+modelled in triode where its drop falls below four thermal voltages.
+
+Two properties of the kit set the model's accuracy:
+
+- The L = 20 µm input pair and load have transit frequencies below 1 MHz.
+  In the kit's quasi-static charge model the drain takes 28 % (pfet) to 34 %
+  (nfet) of the gate charge, which feeds each gate forward to its drain and
+  puts a right-half-plane zero near gm/(0.28 Cgg) ≈ 1.7 MHz at tt. It costs
+  about 3° of phase margin at the crossover, and the model carries it.
+- The kit's res_xhigh_po body depends on its own voltage, so ngspice treats it
+  as a behavioural resistor and does not apply the model's tc1 and tc2. Every
+  simulation of the kit therefore holds a string unit at 600.0 kΩ (tt),
+  690.0 kΩ (res high) or 509.9 kΩ (res low) at any temperature. The silicon's
+  own coefficient would raise the string by a further 18 % at −40 °C. The
+  model follows the simulator by default and repeats the crossing with the
+  coefficient in place, and the choice of CC must hold 55° in both.
+
+The sweep (``python -m harlo.sizing.loop``, commit MODELCOMMIT) gives the
+smallest phase margin over the three levels:
+
+.. list-table:: Phase margin of the model against CC per capacitor
+   :header-rows: 1
+
+   * - CC
+     - worst of tt, ss_cold, ff_hot
+     - crossing as simulated
+     - crossing with the string's tc
+   * - 1.8 pF
+     - 56.6° (ff_hot, 9.0 V)
+     - 49.6°
+     - 47.4°
+   * - 2.0 pF
+     - 59.7° (ff_hot, 9.0 V)
+     - 53.2°
+     - 51.1°
+   * - 2.1 pF
+     - 61.1° (ff_hot, 9.0 V)
+     - 54.8°
+     - 52.7°
+   * - 2.2 pF
+     - 62.3° (ff_hot, 9.0 V)
+     - 56.3°
+     - 54.2°
+   * - 2.3 pF
+     - 63.5° (ff_hot, 9.0 V)
+     - 57.6°
+     - 55.6°
+   * - 2.4 pF
+     - 64.5° (ff_hot, 9.0 V)
+     - 58.9°
+     - 56.9°
+   * - 2.5 pF
+     - 65.5° (ff_hot, 9.0 V)
+     - 60.0°
+     - 58.1°
+
+The smallest CC whose worst corner lies within 60° to 65° and whose crossing
+holds 55° in both forms is 2.3 pF, two plates of 23.83 µm. The crossing,
+not the corners, sets the choice: 2.1 pF and 2.2 pF already put the worst
+corner inside the band.
+
+Loop bench at the chosen CC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/hvamp.toml`` at commit RUNCOMMIT gives, on the
+schematic:
+
+.. list-table:: Phase margin, crossover and gain margin at VOUT = 0.5 / 4.75 / 9.0 V
+   :header-rows: 1
+
+   * - Corner
+     - pm_deg
+     - ugf_hz
+     - gm_db
+   * - tt
+     - 64.8 / 64.8 / 64.0
+     - 71.1 / 71.1 / 67.2 kHz
+     - 14.4 / 14.1 / 13.3
+   * - ss_cold
+     - 66.1 / 66.1 / 65.3
+     - 73.8 / 73.4 / 69.5 kHz
+     - 15.3 / 15.1 / 14.2
+   * - ff_hot
+     - 63.5 / 63.7 / 63.2
+     - 64.9 / 65.9 / 62.2 kHz
+     - 13.8 / 13.3 / 12.8
+   * - res_high_cap_low_cold
+     - 58.0 / 58.1 / 57.4
+     - 107.4 / 107.2 / 102.0 kHz
+     - 12.8 / 12.6 / 11.9
+
+.. list-table:: Closed-loop bandwidth and peaking, worst of the three levels
+   :header-rows: 1
+
+   * - Corner
+     - bw_hz
+     - peaking_db
+   * - tt
+     - 136 kHz
+     - 0.21 dB
+   * - ss_cold
+     - 139 kHz
+     - 0.32 dB
+   * - ff_hot
+     - 125 kHz
+     - 0.05 dB
+   * - res_high_cap_low_cold
+     - 213 kHz
+     - 0.99 dB
+
+The worst corner of the specification is ff_hot at 9.0 V (63.2°), and the
+crossing holds 57.4°. The margin is lowest at 9.0 V at every corner, where
+MP2 is in triode, by 0.3° to 0.8° against the other two levels. The bandwidth is twelve times the 10 kHz
+limit at its lowest. Below the range the margin changes: at ss_cold it is
+71.7° at VOUT = 0.1 V and 50.3° at 0.05 V with a 22 kHz crossover, where the
+output cascodes leave saturation (``signoff sim signoff/hvamp.toml loop
+--schematic --corner ss_cold --at vout=0.2,0.1,0.05`` at commit RUNCOMMIT).
+This matches the few cycles of ringing with which the dc bench's output
+leaves its floor below VIN = 2.5 mV.
+
+The study ``studies/hvamp_cc/run.py`` (run by ``make study``) repeats the
+loop bench through ``signoff sim`` on copies of the schematic with other
+capacitors and writes ``studies/hvamp_cc/results.txt`` beside the model's
+figures (commit STUDYCOMMIT):
+
+.. list-table:: Loop bench against CC per capacitor, worst over the three levels
+   :header-rows: 1
+
+   * - CC
+     - worst of tt, ss_cold, ff_hot
+     - crossing
+   * - 2.2 pF
+     - 62.1° (ff_hot, 9.0 V)
+     - 56.1°
+   * - 2.3 pF
+     - 63.2° (ff_hot, 9.0 V)
+     - 57.4°
+   * - 2.4 pF
+     - 64.3° (ff_hot, 9.0 V)
+     - 58.7°
+   * - 2.5 pF
+     - 65.3° (ff_hot, 9.0 V)
+     - 59.9°
+   * - 1.15 pF (one plate each)
+     - 39.6° (ff_hot, 9.0 V)
+     - 30.9°
+
+For 2.2 pF to 2.5 pF the model's phase margin lies between 0.1° below and
+2.6° above the bench's in every run, and within 0.5° at 9.0 V, and its
+crossover within −3 % and +5 %. It reads highest at ff_hot at 0.5 V and
+4.75 V. With the halved capacitors it reads up to 3.6° high.
+
+Miller fault
+~~~~~~~~~~~~
+
+The planted fault ``miller_half`` (``tests/faults/hvamp_miller_half.patch``)
+keeps one plate of each Miller capacitor, which halves CC to 1.15 pF. It
+fails the pm row at every corner and level, worst at the crossing at 9.0 V
+with 30.9° and best at ss_cold at 0.5 V with 45.2° (``signoff run
+signoff/hvamp.toml`` at commit RUNCOMMIT).
+
+Model against the bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-hand`` runs ``python -m harlo.checks.loop_hand`` on the loop
+bench's run at tt and VOUT = 4.75 V and fails when the phase margins differ
+by more than 5° or the crossovers by more than 20 %. A crossover off by a
+factor of two, or a pole moved from half the crossover to twice it (37°),
+falls outside both.
+
+.. list-table:: Model against the loop bench, tt, VOUT = 4.75 V (commit RUNCOMMIT)
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Loop bench
+     - Tolerance
+   * - phase margin
+     - 66.2°
+     - 64.8°
+     - 5°
+   * - crossover
+     - 69.9 kHz
+     - 71.1 kHz
+     - 20 %

@@ -34,7 +34,7 @@ class HandError(ValueError):
     """The bench's results cannot be read."""
 
 
-def read_figures(path):
+def read_figures(path, needed=NEEDED):
     if not os.path.isfile(path):
         raise HandError(f"{path}: no such file")
     found = {}
@@ -52,7 +52,7 @@ def read_figures(path):
             if not math.isfinite(value):
                 raise HandError(f"{path}:{number}: {match.group(1)} is {value}")
             found[match.group(1)] = value
-    missing = [name for name in NEEDED if name not in found]
+    missing = [name for name in needed if name not in found]
     if missing:
         raise HandError(f"{path}: no {', '.join(missing)}")
     return found

@@ -88,9 +88,8 @@ def gate_cap(name):
     return GATE_CAP[name] * hvamp.area(hvamp.BY_NAME[name])
 
 
-def mim_cap(side, plates, cap):
-    grown = side + MIM_GROWTH[cap]
-    return MIM_AREA[cap] * grown * grown * plates
+def mim_cap(w, l, plates, cap):
+    return MIM_AREA[cap] * (w + MIM_GROWTH[cap]) * (l + MIM_GROWTH[cap]) * plates
 
 
 def string_segment(corner, body_tc=False):
@@ -308,10 +307,6 @@ def margins(corner, vout, cc, body_tc=False):
     return figures.margins(freq, gain)
 
 
-def cc_value(side, plates=2, cap="typical"):
-    return mim_cap(side, plates, cap)
-
-
 def side_for(cc_pf, plates=2):
     """Plate side in um, on the 0.01 um grid, that gives cc_pf per capacitor at typical cap."""
     per_plate = cc_pf * 1e-12 / plates
@@ -326,7 +321,7 @@ def worst(cc_pf, corners, body_tc=False, freq=None):
     for name in corners:
         corner = BY_CORNER[name]
         for vout in LEVELS:
-            loop = loop_gain(corner, vout, mim_cap(side, 2, corner.cap), freq, body_tc)
+            loop = loop_gain(corner, vout, mim_cap(side, side, 2, corner.cap), freq, body_tc)
             rows.append((figures.margins(*loop)["pm_deg"], name, vout))
     return min(rows)
 
@@ -356,7 +351,7 @@ def main(argv=None):
         print(f"CC {args.cc:g} pF: two {side:g} um plates per capacitor")
         for corner in CORNERS:
             for vout in LEVELS:
-                result = margins(corner, vout, mim_cap(side, 2, corner.cap))
+                result = margins(corner, vout, mim_cap(side, side, 2, corner.cap))
                 print(f"{corner.name:22s} VOUT {vout:4.2f} V  pm {result['pm_deg']:5.1f} deg  "
                       f"ugf {result['ugf_hz'] / 1e3:6.1f} kHz")
         return 0

@@ -12,7 +12,7 @@ On a fresh machine, from the repository's root:
 | command | effect |
 | --- | --- |
 | `make` | creates `.venv`, installs the Python packages of `requirements.txt`, and builds every GDS and SPICE netlist of the size grid into `build/` |
-| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`), then the matching check (`make matching`) on the mismatch samples that the first run leaves and hvamp's hand calculation against its dc bench (`make hvamp-hand`) |
+| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`), then the matching check (`make matching`) on the mismatch samples that the first run leaves, hvamp's hand calculation against its dc bench (`make hvamp-hand`) and its small-signal model against the loop bench (`make loop-hand`) |
 
 `.ci/run` installs what it needs, runs `make` and then `make test`, and
 prints the drawing paths and `signoff/pending`. After `make`, three more
@@ -35,11 +35,12 @@ every cell of the size grid passes drc, lvs and pex, the transistors and
 cascode stacks pass the drive bench, the passive cells pass the passive bench,
 the matching bench measures every mirror and common-centroid pair, and the
 four planted ring gap patches are each caught. `signoff/hvamp.toml` ends in
-`SIGNOFF OPEN` at commit f2653f4: hvamp's schematic meets every dc row of the
-specification at the three corners and in 30 mismatch samples, and the
-dropped R3 unit fails gain_min; the rows stay open for the layout (release
-0.3), and the loop, ac, ripple, SOA and start-up rows and two planted faults
-wait for their benches. The reference manual (`doc/harlo.rst`) describes the
+`SIGNOFF OPEN` at commit 428a3a0. hvamp's schematic meets every dc row of the
+specification, the phase margin and the bandwidth at the three corners and at
+a fourth of high res with low cap at −40 °C, and the dc rows in 30 mismatch
+samples. The dropped R3 unit fails gain_min and the halved Miller capacitors
+fail pm. The rows stay open for the layout (release 0.3), and the ripple,
+SOA and start-up rows and the cascode-gate fault wait for their benches. The reference manual (`doc/harlo.rst`) describes the
 library, and `doc/hvamp.rst` the amplifier.
 
 `signoff run signoff/harlo.toml --release` also ends in `SIGNOFF PASS` (at
