@@ -556,7 +556,7 @@ Two properties of the kit set the model's accuracy:
   model follows the simulator by default and repeats the crossing with the
   coefficient in place, and the choice of CC must hold 55° in both.
 
-The sweep (``python -m harlo.sizing.loop``, commit MODELCOMMIT) gives the
+The sweep (``python -m harlo.sizing.loop``, commit 128d7d9) gives the
 smallest phase margin over the three levels:
 
 .. list-table:: Phase margin of the model against CC per capacitor
@@ -603,7 +603,7 @@ corner inside the band.
 Loop bench at the chosen CC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/hvamp.toml`` at commit RUNCOMMIT gives, on the
+``signoff run signoff/hvamp.toml`` at commit 428a3a0 gives, on the
 schematic:
 
 .. list-table:: Phase margin, crossover and gain margin at VOUT = 0.5 / 4.75 / 9.0 V
@@ -655,14 +655,14 @@ MP2 is in triode, by 0.3° to 0.8° against the other two levels. The bandwidth 
 limit at its lowest. Below the range the margin changes: at ss_cold it is
 71.7° at VOUT = 0.1 V and 50.3° at 0.05 V with a 22 kHz crossover, where the
 output cascodes leave saturation (``signoff sim signoff/hvamp.toml loop
---schematic --corner ss_cold --at vout=0.2,0.1,0.05`` at commit RUNCOMMIT).
+--schematic --corner ss_cold --at vout=0.2,0.1,0.05`` at commit 428a3a0).
 This matches the few cycles of ringing with which the dc bench's output
 leaves its floor below VIN = 2.5 mV.
 
 The study ``studies/hvamp_cc/run.py`` (run by ``make study``) repeats the
 loop bench through ``signoff sim`` on copies of the schematic with other
 capacitors and writes ``studies/hvamp_cc/results.txt`` beside the model's
-figures (commit STUDYCOMMIT):
+figures (commit 128d7d9):
 
 .. list-table:: Loop bench against CC per capacitor, worst over the three levels
    :header-rows: 1
@@ -698,7 +698,7 @@ The planted fault ``miller_half`` (``tests/faults/hvamp_miller_half.patch``)
 keeps one plate of each Miller capacitor, which halves CC to 1.15 pF. It
 fails the pm row at every corner and level, worst at the crossing at 9.0 V
 with 30.9° and best at ss_cold at 0.5 V with 45.2° (``signoff run
-signoff/hvamp.toml`` at commit RUNCOMMIT).
+signoff/hvamp.toml`` at commit 428a3a0).
 
 Model against the bench
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -709,7 +709,7 @@ by more than 5° or the crossovers by more than 20 %. A crossover off by a
 factor of two, or a pole moved from half the crossover to twice it (37°),
 falls outside both.
 
-.. list-table:: Model against the loop bench, tt, VOUT = 4.75 V (commit RUNCOMMIT)
+.. list-table:: Model (commit 128d7d9) against the loop bench (commit 428a3a0), tt, VOUT = 4.75 V
    :header-rows: 1
 
    * - Figure
