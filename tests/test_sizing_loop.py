@@ -1,5 +1,6 @@
 import cmath
 import math
+import os
 import subprocess
 import sys
 
@@ -208,3 +209,19 @@ def test_margin_of_the_model_uses_the_worst_level():
     assert found[0] == pytest.approx(min(levels))
     assert found[2] == loop.LEVELS[levels.index(min(levels))]
     assert cmath.isfinite(complex(found[0]))
+
+
+def test_model_corners_follow_the_configuration(root):
+    import tomllib
+    corners = {}
+    for name in ("signoff/hvamp.limits.toml", "signoff/hvamp.toml"):
+        with open(os.path.join(root, name), "rb") as config:
+            for corner in tomllib.load(config).get("corner", []):
+                corners[corner["name"]] = corner
+    assert sorted(corners) == sorted(loop.BY_CORNER)
+    for name, corner in corners.items():
+        model = loop.BY_CORNER[name]
+        assert model.temp == corner["temp"]
+        assert model.res == corner.get("res", "typical")
+        assert model.cap == corner.get("cap", "typical")
+        assert model.ibias == corner["params"]["ibias"]

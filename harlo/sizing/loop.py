@@ -28,8 +28,8 @@ LEVELS = (hvamp.VOUT_LOW, hvamp.VOUT_MID, hvamp.VOUT_HIGH)
 PM_LIMIT = 55.0
 PM_TARGET = (60.0, 65.0)
 
-# corners of signoff/hvamp.toml: process, VDD, temperature, res and cap
-# sections of the kit, IBIAS
+# the corners of signoff/hvamp.toml as the model sees them: temperature, the
+# kit's res and cap sections, IBIAS
 Corner = namedtuple("Corner", "name temp res cap ibias")
 CORNERS = (
     Corner("tt", 27.0, "typical", "typical", 1.0e-6),
@@ -42,7 +42,8 @@ SIGNOFF_CORNERS = ("tt", "ss_cold", "ff_hot")
 CROSSING = "res_high_cap_low_cold"
 
 # the kit's res and cap sections: res_xhigh_po sheet and head factor, MIM
-# density and edge growth, poly-to-substrate factor
+# density in F/um2 and edge growth in um, poly-to-substrate factor; the poly
+# over field oxide in F/um2
 SHEET = {"typical": 2000.0, "high": 2300.0, "low": 1700.0}
 HEAD = {"typical": 1.0, "high": 1.125, "low": 0.875}
 MIM_AREA = {"typical": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
@@ -52,8 +53,8 @@ POLY_SUB = 0.106e-15
 RES_TNOM = 25.0
 HEAD_TC = (-4.3e-4, -1.3e-5)
 
-# gate capacitance per um2 of gate (cgs + cgb) and gm/gds, from the kit's tt
-# operating point at VOUT = 4.75 V
+# gate capacitance cgg per um2 of gate, the drain's share of the gate charge
+# (cdg/cgg) and gm/gds, from the kit's tt operating point at VOUT = 4.75 V
 GATE_CAP = {"MPIP": 1.40e-15, "MPIN": 1.40e-15, "MNLD": 2.10e-15, "MNLX": 2.10e-15, "MN16": 2.08e-15,
             "MNC1": 1.84e-15, "MNC2": 1.91e-15, "MP2": 1.69e-15, "MP1": 1.38e-15}
 DRAIN_SHARE = {"MPIP": 0.277, "MPIN": 0.277, "MNLD": 0.339, "MNLX": 0.339, "MN16": 0.340}
@@ -113,7 +114,7 @@ def string_segment(corner, body_tc=False):
 
 
 class Network:
-    """Nodal admittances at one frequency, ground being node None."""
+    """Nodal conductances, capacitances and controlled sources, ground being node None."""
 
     def __init__(self):
         self.nodes = {}
