@@ -27,8 +27,9 @@ belongs to a later release names that release, and its row stays in
        4 V, no pfet more than about 5 V unless its n-well is on its own
        source. Output and reference branches use the MP1, MP2, MNC2, MNC1,
        MN16 stack at 7 µA, and IDDHV is budgeted from terminal currents.
-     - The iddhv row and the project's iddhv_ibias_high row (IBIAS +20 %) of
-       ``signoff/hvamp.toml``, met on the schematic at the four corners, and
+     - The iddhv row of ``signoff/hvamp.toml`` at the four corners, the
+       fourth at IBIAS +20 %, and the project's iddhv_ibias_high row at
+       IBIAS +20 % at the other three, met on the schematic, and
        its iref_flat row, which holds the reference current within 2 % across
        the sweep. ``tests/test_sizing_hvamp.py`` holds the sizing code's
        reference current within 2 % across VOUT and its IDDHV within 15 µA.

@@ -10,6 +10,7 @@ import pytest
 
 from harlo.figures import hvamp_dc
 from harlo.figures.hvamp_dc import DAC_CODES, DAC_STEP, GRID, IREF, RawError, RunError
+from harlo.figures.raw import read_raw
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -336,7 +337,7 @@ def test_monotonic_runs_skip_holds():
 
 
 def test_ascii_case_reads():
-    vectors = hvamp_dc.read_raw(os.path.join(CASES, "hvamp_dc_values.txt"))
+    vectors = read_raw(os.path.join(CASES, "hvamp_dc_values.txt"))
     assert list(vectors) == ["time", "v(vin)", "i(vddhv)"]
     assert list(vectors["v(vin)"]) == [0.4316, 0.429442, 0.427284]
     assert list(vectors["i(vddhv)"]) == [-8.475e-05, -8.451e-05, -8.428e-05]
@@ -344,8 +345,8 @@ def test_ascii_case_reads():
 
 def test_binary_and_ascii_read_alike(tmp_path):
     vectors = bench()
-    binary = hvamp_dc.read_raw(write_raw(tmp_path / "binary.raw", vectors))
-    text = hvamp_dc.read_raw(write_raw(tmp_path / "ascii.raw", vectors, binary=False))
+    binary = read_raw(write_raw(tmp_path / "binary.raw", vectors))
+    text = read_raw(write_raw(tmp_path / "ascii.raw", vectors, binary=False))
     assert list(binary) == list(text) == list(vectors)
     for name in vectors:
         assert list(binary[name]) == vectors[name]

@@ -11,9 +11,9 @@ exit code is 1 when the run is not valid and 2 when a file cannot be read.
 import os
 import sys
 
-from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, load, number
+from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, number
 from .loop import LoopError, closed_loop
-from .raw import RawError
+from .raw import RawError, read_run
 
 LEVELS = (("low", 0.5), ("mid", 4.75), ("high", 9.0))
 AC_VECTORS = ("frequency", "v(vout)", "v(vin)")
@@ -67,8 +67,8 @@ def main(argv=None):
         return 2
 
     try:
-        runs = {name: (load(folder, f"ac_op_{name}.raw", ("real",), OP_VECTORS),
-                       load(folder, f"ac_{name}.raw", ("complex",), AC_VECTORS))
+        runs = {name: (read_run(folder, f"ac_op_{name}.raw", ("real",), OP_VECTORS),
+                       read_run(folder, f"ac_{name}.raw", ("complex",), AC_VECTORS))
                 for name, _ in LEVELS}
     except RawError as error:
         print(f"hvamp_ac: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ import bisect
 import os
 import sys
 
-from harlo.figures.raw import RawError, read_raw
+from harlo.figures.raw import RawError, read_run
 
 RAW_FILE = "dc.raw"
 
@@ -56,16 +56,7 @@ class RunError(ValueError):
 
 def load(folder):
     """The vectors of FOLDER/dc.raw; every vector that the figures need must be there."""
-    if not os.path.isdir(folder):
-        raise RawError(f"no run folder {folder}")
-    path = os.path.join(folder, RAW_FILE)
-    if not os.path.isfile(path):
-        raise RawError(f"no {RAW_FILE} in {folder}")
-    vectors = read_raw(path, kinds=("real",))
-    missing = [name for name in REQUIRED if name not in vectors]
-    if missing:
-        raise RawError(f"{path} has no vector {', '.join(missing)}")
-    return vectors
+    return read_run(folder, RAW_FILE, ("real",), REQUIRED)
 
 
 def rail_violation(vectors):

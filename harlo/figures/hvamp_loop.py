@@ -11,7 +11,7 @@ import os
 import sys
 
 from .loop import LoopError, margins, tian_loop_gain
-from .raw import RawError, read_raw
+from .raw import RawError, read_run
 
 OP_FILE = "op.raw"
 LOOP_FILE = "loop.raw"
@@ -27,20 +27,6 @@ LEVEL_TOLERANCE = 0.1
 
 class RunError(ValueError):
     """The run gives no valid figures."""
-
-
-def load(folder, name, kinds, required):
-    """The vectors of FOLDER/name; every one in required must be there."""
-    if not os.path.isdir(folder):
-        raise RawError(f"no run folder {folder}")
-    path = os.path.join(folder, name)
-    if not os.path.isfile(path):
-        raise RawError(f"no {name} in {folder}")
-    vectors = read_raw(path, kinds=kinds)
-    missing = [vector for vector in required if vector not in vectors]
-    if missing:
-        raise RawError(f"{path} has no vector {', '.join(missing)}")
-    return vectors
 
 
 def check_operating_point(vectors, what="the operating point"):
@@ -99,8 +85,8 @@ def main(argv=None):
         return 2
 
     try:
-        op = load(folder, OP_FILE, ("real",), OP_VECTORS)
-        loop = load(folder, LOOP_FILE, ("complex",), (FREQUENCY,) + LOOP_VECTORS)
+        op = read_run(folder, OP_FILE, ("real",), OP_VECTORS)
+        loop = read_run(folder, LOOP_FILE, ("complex",), (FREQUENCY,) + LOOP_VECTORS)
     except RawError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 2

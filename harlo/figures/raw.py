@@ -1,6 +1,7 @@
 """Reader of the raw files that ngspice writes, binary or ascii, real or complex."""
 
 import cmath
+import os
 import re
 import sys
 from array import array
@@ -166,4 +167,18 @@ def read_raw(path, kinds=KINDS):
             for point, value in enumerate(trace):
                 if not cmath.isfinite(value):
                     raise RawError(f"{path}: {name} is {value} at point {point}")
+    return vectors
+
+
+def read_run(folder, name, kinds, required):
+    """The vectors of FOLDER/name, of one of kinds; every vector in required must be there."""
+    if not os.path.isdir(folder):
+        raise RawError(f"no run folder {folder}")
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise RawError(f"no {name} in {folder}")
+    vectors = read_raw(path, kinds=kinds)
+    missing = [vector for vector in required if vector not in vectors]
+    if missing:
+        raise RawError(f"{path} has no vector {', '.join(missing)}")
     return vectors

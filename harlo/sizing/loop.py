@@ -308,7 +308,7 @@ def margins(corner, vout, cc, body_tc=False):
     return figures.margins(freq, gain)
 
 
-def side_for(cc_pf, plates=2):
+def side_for(cc_pf, plates=hvamp.CC_PLATES):
     """Plate side in um, on the 0.01 um grid, that gives cc_pf per capacitor at typical cap."""
     per_plate = cc_pf * 1e-12 / plates
     return round(math.sqrt(per_plate / MIM_AREA["typical"]) - MIM_GROWTH["typical"], 2)
@@ -322,7 +322,7 @@ def worst(cc_pf, corners, body_tc=False, freq=None):
     for name in corners:
         corner = BY_CORNER[name]
         for vout in LEVELS:
-            loop = loop_gain(corner, vout, mim_cap(side, side, 2, corner.cap), freq, body_tc)
+            loop = loop_gain(corner, vout, mim_cap(side, side, hvamp.CC_PLATES, corner.cap), freq, body_tc)
             rows.append((figures.margins(*loop)["pm_deg"], name, vout))
     return min(rows)
 
@@ -349,10 +349,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.cc:
         side = side_for(args.cc)
-        print(f"CC {args.cc:g} pF: two {side:g} um plates per capacitor")
+        print(f"CC {args.cc:g} pF: {hvamp.CC_PLATES} plates of {side:g} um per capacitor")
         for corner in CORNERS:
             for vout in LEVELS:
-                result = margins(corner, vout, mim_cap(side, side, 2, corner.cap))
+                result = margins(corner, vout, mim_cap(side, side, hvamp.CC_PLATES, corner.cap))
                 print(f"{corner.name:22s} VOUT {vout:4.2f} V  pm {result['pm_deg']:5.1f} deg  "
                       f"ugf {result['ugf_hz'] / 1e3:6.1f} kHz")
         return 0
@@ -364,7 +364,7 @@ def main(argv=None):
         print(f"{cc:6.1f}  {signoff[0]:5.1f} deg {signoff[1]:>8s} {signoff[2]:4.2f} V  {crossing[0]:8.1f}  "
               f"{crossing_tc[0]:8.1f}")
     cc = choose(rows)
-    print(f"chosen: {cc:g} pF per capacitor, two plates of {side_for(cc):g} um")
+    print(f"chosen: {cc:g} pF per capacitor, {hvamp.CC_PLATES} plates of {side_for(cc):g} um")
     return 0
 
 
