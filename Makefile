@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := signoff/harlo.toml signoff/hvamp.toml
 PENDING := signoff/pending
 
-.PHONY: all setup gds test pytest signoff matching hvamp-hand loop-hand ring-check pending study clean
+.PHONY: all setup gds test pytest signoff matching hvamp-hand loop-hand psrr-hand ring-check pending study plots clean
 
 all: gds
 
@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 gds: setup
 	$(PY) -m harlo.build --out $(BUILD)
 
-test: pytest signoff matching hvamp-hand loop-hand
+test: pytest signoff matching hvamp-hand loop-hand psrr-hand
 
 pytest: gds
 	$(PY) -m pytest -q tests
@@ -47,6 +47,16 @@ hvamp-hand:
 # run after signoff
 loop-hand:
 	$(PY) -m harlo.checks.loop_hand $(BUILD)/signoff/hvamp/spec/loop
+
+# hvamp's 2 MHz VDDHV rejection from the mirror gate's lag against the psrr
+# bench at tt, VOUT = 4.75 V and 9.0 V; run after signoff
+psrr-hand:
+	$(PY) -m harlo.checks.psrr_hand $(BUILD)/signoff/hvamp/spec/psrr
+
+# the step and start-up plots of doc/hvamp.rst from the waveforms that
+# signoff run leaves; run after signoff, outside CI
+plots:
+	$(PY) doc/hvamp_plots.py $(BUILD)/signoff/hvamp/spec
 
 # the ring check on every built GDS; run make first
 ring-check:

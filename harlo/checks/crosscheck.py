@@ -1,0 +1,205 @@
+"""Cross-checks of the hvamp benches, run by signoff as the command bench crosscheck.
+
+    python3 -m harlo.checks.crosscheck
+
+The command runs the ac, step, ripple (psrr) and ripple-transient decks on
+$SIGNOFF_NETLIST with the models and parameters of $SIGNOFF_HEADER, each in
+its own folder under $SIGNOFF_DIR, and reads them with the benches' own
+post-script code. It compares the closed-loop bandwidth of the ac bench with
+0.35 divided by the one-code step's 10-90% rise time at each output level,
+and the 1 kHz VDDHV rejection of the psrr bench at VOUT = 9.0 V with the
+rejection read by a Fourier transform from a transient with 100 mV of 1 kHz
+sine on VDDHV. Both pairs and every bench figure are printed as
+`name = number` lines. The exit code is 1 when a pair disagrees or a run is
+not valid, and 2 when a deck cannot be run or a file cannot be read.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+from harlo.figures import hvamp_ac, hvamp_psrr, hvamp_step
+from harlo.figures.hvamp_loop import OP_VECTORS, RunError, check_operating_point, number
+from harlo.figures.raw import RawError, read_run
+from harlo.figures.tone import ToneError, rejection_db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+DECKS = {
+    "ac": "benches/hvamp_ac.sp",
+    "step": "benches/hvamp_step.sp",
+    "psrr": "benches/hvamp_psrr.sp",
+    "ripple": "benches/hvamp_ripple.sp",
+}
+
+# a first-order response rises from 10% to 90% in 2.2 time constants
+RISE_FACTOR = 0.35
+BW_TOLERANCE_PCT = 20.0
+PSRR_TOLERANCE_DB = 2.0
+
+RIPPLE_FREQUENCY = 1e3
+RIPPLE_PERIODS = 3
+RIPPLE_VECTORS = ("time", "v(vout)", "v(vddhv)")
+# the level at which the ripple transient runs, as psrr names it
+RIPPLE_LEVEL = "high"
+TRANSIENT_MARGIN = 0.5
+
+# lines of an ngspice log that void its run
+SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                         r"interrupted due to error|Timestep too small|no such command|"
+                         r"^Undefined parameter|Unable to open input file", re.M)
+
+
+class CheckError(RuntimeError):
+    """A deck could not be run."""
+
+
+def compose(deck, header, netlist):
+    """The text of a runnable deck: the bench's title, the header and netlist includes, then the bench's body."""
+    lines = deck.split("\n")
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise CheckError("the bench deck has no title line")
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:], ".end", ""])
+
+
+def run_deck(name, header, netlist, folder):
+    """Run one bench deck in folder/name; return the run folder. Raises CheckError when ngspice fails."""
+    try:
+        with open(os.path.join(ROOT, DECKS[name])) as source:
+            deck = source.read()
+    except OSError as error:
+        raise CheckError(f"cannot read the {name} deck: {error.strerror}") from None
+    place = os.path.join(folder, name)
+    os.makedirs(place, exist_ok=True)
+    with open(os.path.join(place, "run.sp"), "w") as target:
+        target.write(compose(deck, header, netlist))
+    log_path = os.path.join(place, "run.log")
+    try:
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise CheckError(f"cannot start ngspice: {error.strerror}") from None
+    with open(log_path, errors="replace") as log:
+        text = log.read()
+    found = SPICE_ERROR.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())]
+        raise CheckError(f"the {name} run failed: {line.strip()}; see {log_path}")
+    if done.returncode:
+        raise CheckError(f"ngspice exited {done.returncode} on the {name} deck; see {log_path}")
+    return place
+
+
+def load_ac(place):
+    return {name: (read_run(place, f"ac_op_{name}.raw", ("real",), OP_VECTORS),
+                   read_run(place, f"ac_{name}.raw", ("complex",), hvamp_ac.AC_VECTORS))
+            for name, _ in hvamp_ac.LEVELS}
+
+
+def load_step(place):
+    return (read_run(place, "step_op.raw", ("real",), OP_VECTORS),
+            read_run(place, "step.raw", ("real",), ("time", "v(vin)", "v(vout)", "v(vddhv)")))
+
+
+def load_psrr(place):
+    return {name: (read_run(place, f"psrr_op_{name}.raw", ("real",), OP_VECTORS),
+                   read_run(place, f"psrr_hv_{name}.raw", ("complex",), ("frequency", "v(vout)", "v(vddhv)")),
+                   read_run(place, f"psrr_vdd_{name}.raw", ("complex",), ("frequency", "v(vout)", "v(vdd)")))
+            for name, _ in hvamp_ac.LEVELS}
+
+
+def load_ripple(place):
+    return (read_run(place, "ripple_op.raw", ("real",), OP_VECTORS),
+            read_run(place, "ripple.raw", ("real",), RIPPLE_VECTORS))
+
+
+def ripple_rejection(op, tran):
+    """VDDHV rejection at the ripple frequency in dB, from the tones of VDDHV and VOUT in the transient."""
+    check_operating_point(op, "the ripple transient's operating point")
+    rail = tran["v(vddhv)"]
+    for name, trace in tran.items():
+        if not name.startswith("v("):
+            continue
+        for value, top, moment in zip(trace, rail, tran["time"]):
+            if value < -TRANSIENT_MARGIN or value > top + TRANSIENT_MARGIN:
+                raise RunError(f"the ripple transient: {name} = {value:.6g} V at {moment:.6g} s, more than "
+                               f"{TRANSIENT_MARGIN:g} V outside 0 V to VDDHV")
+    try:
+        return rejection_db(tran["time"], tran["v(vddhv)"], tran["v(vout)"], RIPPLE_FREQUENCY, RIPPLE_PERIODS)
+    except ToneError as error:
+        raise RunError(f"the ripple transient: {error}") from None
+
+
+def bandwidth_deviation_pct(bw_hz, rise_us):
+    """Percent by which 0.35 / rise time differs from the ac bandwidth, unsigned."""
+    if bw_hz <= 0 or rise_us <= 0:
+        raise RunError(f"a bandwidth of {bw_hz:.6g} Hz or a rise time of {rise_us:.6g} us cannot be compared")
+    return abs(RISE_FACTOR / (rise_us * 1e-6) / bw_hz - 1) * 100
+
+
+def compare(ac, step, psrr, ripple_db):
+    """({figure: value}, [disagreement]) from the ac, step and psrr figures and the transient's rejection."""
+    result, disagreements = {}, []
+    deviations = []
+    for name, _ in hvamp_ac.LEVELS:
+        bw, rise = ac[f"bw_{name}_hz"], step[f"rise_small_{name}_us"]
+        deviation = bandwidth_deviation_pct(bw, rise)
+        result[f"bw_ac_{name}_hz"] = bw
+        result[f"bw_step_{name}_hz"] = RISE_FACTOR / (rise * 1e-6)
+        result[f"bw_dev_{name}_pct"] = deviation
+        deviations.append(deviation)
+        if deviation > BW_TOLERANCE_PCT:
+            disagreements.append(f"at VOUT {name} the bandwidth is {bw:.6g} Hz from the ac bench and "
+                                 f"{RISE_FACTOR / (rise * 1e-6):.6g} Hz from the {rise:.6g} us rise time, "
+                                 f"{deviation:.3g}% apart, more than {BW_TOLERANCE_PCT:g}%")
+    result["bw_dev_pct"] = max(deviations)
+
+    ac_db = psrr[f"hv_1k_{RIPPLE_LEVEL}_db"]
+    result["psrr_ac_db"] = ac_db
+    result["psrr_tran_db"] = ripple_db
+    result["psrr_dev_db"] = abs(ac_db - ripple_db)
+    if result["psrr_dev_db"] > PSRR_TOLERANCE_DB:
+        disagreements.append(f"the 1 kHz VDDHV rejection at 9.0 V is {ac_db:.4g} dB from the ac bench and "
+                             f"{ripple_db:.4g} dB from the transient, more than {PSRR_TOLERANCE_DB:g} dB apart")
+    return result, disagreements
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python3 -m harlo.checks.crosscheck (reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)",
+              file=sys.stderr)
+        return 2
+    settings = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("header", "netlist", "dir")}
+    missing = [f"SIGNOFF_{key.upper()}" for key, value in settings.items() if not value]
+    if missing:
+        print(f"crosscheck: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+
+    try:
+        places = {name: run_deck(name, settings["header"], settings["netlist"], settings["dir"]) for name in DECKS}
+        ac_runs, step_run = load_ac(places["ac"]), load_step(places["step"])
+        psrr_runs, ripple_run = load_psrr(places["psrr"]), load_ripple(places["ripple"])
+    except (CheckError, RawError) as error:
+        print(f"crosscheck: {error}", file=sys.stderr)
+        return 2
+    try:
+        ac = hvamp_ac.measure(ac_runs)
+        step = hvamp_step.measure(*step_run)
+        psrr = hvamp_psrr.measure(psrr_runs)
+        ripple_db = ripple_rejection(*ripple_run)
+        result, disagreements = compare(ac, step, psrr, ripple_db)
+    except RunError as error:
+        print(f"crosscheck: run not valid: {error}", file=sys.stderr)
+        return 1
+
+    for figures in (ac, step, psrr, result):
+        for figure, value in figures.items():
+            print(f"{figure} = {number(value)}")
+    for text in disagreements:
+        print(f"crosscheck: {text}", file=sys.stderr)
+    return 1 if disagreements else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
