@@ -65,10 +65,12 @@ ring-check:
 	done; exit $$status
 
 # runs kept outside CI: the source-column extraction study of the 20/4 nfet,
-# and the loop bench against the Miller capacitance
+# the loop bench against the Miller capacitance, and the 2 MHz VDDHV
+# rejection against the mirror-gate bypass
 study: gds
 	PYTHON=$(PY) sh studies/source_columns/run.sh .
 	$(PY) studies/hvamp_cc/run.py .
+	$(PY) studies/hvamp_psrr_2meg/run.py .
 
 # the open items without comments and blank lines; 'none' when the list is empty
 pending:

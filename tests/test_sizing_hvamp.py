@@ -165,3 +165,17 @@ def test_tables_print(capsys):
     assert hvamp.main([]) == 0
     out = capsys.readouterr().out
     assert "MP2" in out and "IDDHV, IBIAS 1.2 uA" in out
+
+
+@pytest.mark.parametrize("vout", [0.5, hvamp.VOUT_MID, 9.0])
+def test_bypass_stays_inside_the_mim_rating(vout):
+    nodes, _ = hvamp.operating_point(vout, 1e-6)
+    assert 1.0 < nodes["VDDHV"] - nodes["PG2"] < 5.0
+
+
+def test_bypass_bottom_plate_on_vddhv(root):
+    with open(os.path.join(root, SCHEMATIC)) as netlist:
+        lines = [line.split() for line in netlist if line.startswith("XCB ")]
+    assert len(lines) == 1
+    assert lines[0][1:4] == ["PG2", "VDDHV", "sky130_fd_pr__cap_mim_m3_1"]
+    assert f"w={hvamp.CB_W:g}" in lines[0] and f"m={hvamp.CB_PLATES}" in lines[0]

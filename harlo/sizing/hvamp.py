@@ -47,6 +47,12 @@ DIVIDER_W, DIVIDER_L, DIVIDER_SEGMENTS = 0.35, 1400, 4
 CC_W, CC_L, CC_PLATES = 23.83, 23.83, 2
 MIM_DENSITY = 2e-15
 
+# VDDHV bypass of the mirror's cascode gate PG2, one 22.2 um plate (1 pF).
+# Without it PG2 and PG1 lag VDDHV ripple at 2 MHz, most at VOUT = 9.0 V where
+# MP2 in triode loads PG2 with its whole gate, and MP1 turns the lag into
+# output current (studies/hvamp_psrr_2meg)
+CB_W, CB_L, CB_PLATES = 22.2, 22.2, 1
+
 # EKV constants fitted to the kit's tt operating points of the dc bench at
 # VOUT = 4.75 V: vgs within 13 mV and gm/Id within 7% for the bias, load,
 # input and output devices; the body factor from the two cascodes at
@@ -459,6 +465,7 @@ def schematic():
     sub.mim("M2", "VOUT", CC_W, CC_L, CC_PLATES, name="XCC1")
     sub.mim("M1", "M2", CC_W, CC_L, CC_PLATES, name="XCC2")
     sub.mim("X", "M1", CC_W, CC_L, CC_PLATES, name="XCC3")
+    sub.mim("PG2", "VDDHV", CB_W, CB_L, CB_PLATES, name="XCB")
     return sub
 
 
