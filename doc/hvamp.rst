@@ -8,8 +8,10 @@ One DAC step of 2.6 mV gives 28.6 mV at the output. The schematic
 (release 0.2) meets every dc row, the phase margin and the bandwidth of the
 specification at the three corners and at a fourth corner of high res and
 low cap at −40 °C, and the dc rows in 30 mismatch samples. The layout is
-release 0.3, and the ripple, step, start-up and SOA rows wait for their
-benches. The open items are listed in ``signoff/pending``.
+release 0.3. The schematic also meets the ripple and start-up rows at every
+corner and output level, and both stretch rows of supply rejection. The SOA
+row waits for its check, and the stretch row offset is missed. The open items
+are listed in ``signoff/pending``.
 
 Ports
 -----
@@ -88,7 +90,10 @@ its gate on VMID, VDDHV halved by the res_xhigh_po divider RM1, RM2 of about
 stack at 1 µA: the diodes MP1R and MP2R (own n-well), the cascodes MNC2R at
 VMID and MNC1R at VCASC, and the sink MNR mirrored from MNB0. The diodes
 MN17 to MN20 in series keep MN16's drain within four diode drops of VSS
-when MN16 is off.
+when MN16 is off. The bypass CB, one 22.2 µm plate of cap_mim_m3_1 (1 pF)
+with its bottom plate on VDDHV, holds the cascode gate PG2 to VDDHV at high
+frequency. It holds about 2.3 V, and the section Supply rejection gives its
+reason.
 
 The feedback string is eleven res_xhigh_po units of 1.41 µm by 406 µm in
 seven segments, each unit in its own n-well on its lower end: R4 from VSS to
@@ -358,7 +363,7 @@ vout_top (VOUT at VIN = 0.830 V), iref_dev_pct (the largest change of the
 floating mirror's reference current, read from MP1R's drain current, against
 its value at mid-range), iref_ua and hyst_mv.
 
-.. list-table:: DC figures on the schematic (``signoff run signoff/hvamp.toml`` at commit f2653f4)
+.. list-table:: DC figures on the schematic (``signoff run signoff/hvamp.toml`` at commit a08a9e8)
    :header-rows: 1
 
    * - Figure
@@ -366,66 +371,79 @@ its value at mid-range), iref_ua and hyst_mv.
      - tt
      - ss_cold
      - ff_hot
+     - res_high_cap_low_cold
      - 30 samples at tt
    * - gain_min (V/V)
      - ≥ 10.89
      - 10.9945
      - 10.9948
      - 10.9931
-     - 10.954 to 11.024
+     - 10.9954
+     - 10.944 to 11.036
    * - gain_max (V/V)
      - ≤ 11.11
      - 10.9994
      - 10.9996
      - 10.9990
-     - 10.959 to 11.029
+     - 10.9998
+     - 10.949 to 11.041
    * - vout_min (V)
      - ≤ 0.5
-     - 0.032
-     - 0.030
+     - 0.031
+     - 0.058
      - 0.089
-     - 0.018 to 0.062
+     - 0.059
+     - 0.027 to 0.073
    * - vout_max (V)
      - ≥ 9.0
      - 9.894
      - 9.895
      - 9.893
-     - 9.847 to 9.926
+     - 9.894
+     - 9.838 to 9.938
    * - vout_top (V)
      - ≥ 9.0
      - 9.129
      - 9.129
      - 9.129
-     - 9.085 to 9.160
+     - 9.129
+     - 9.077 to 9.170
    * - iddhv_max_ua (µA)
      - ≤ 15
      - 8.63
-     - 8.45
+     - 8.44
      - 8.92
-     - 7.56 to 9.36
+     - 10.08
+     - 7.55 to 9.35
    * - iddhv_max_ua, IBIAS 1.2 µA (µA)
      - ≤ 15
      - 10.26
-     - 10.06
+     - 10.07
      - 10.57
+     -
      -
    * - iref_dev_pct (%)
      - ≤ 2
-     - 0.002
-     - 0.017
+     - 0.003
+     - 0.074
      - 0.001
-     - 0.001 to 0.011
+     - 0.063
+     - 0.001 to 0.013
    * - offset_out_mv (mV)
      - 3σ ≤ 29 (stretch)
      - −0.09
      - 0.03
      - −0.18
-     - mean −2.35, σ 12.48
+     - −0.26
+     - mean 1.39, σ 11.70
 
 vout_max is the end of the sweep at VIN = 0.8996 V in every run: the gain
 holds up to 9.89 V, because near the top the output branch has to source only
-the string's 1.5 µA. The whole hvamp run of ``signoff run`` took 78 s on 8
-cores and 6.6 core-minutes.
+the string's 1.5 µA. The IBIAS 1.2 µA row is not run at
+res_high_cap_low_cold, whose own run is at 1.2 µA. Adding the bypass CB changed
+the mismatch samples, because the same seeds now draw different values: at
+commit f2653f4, before it, the 30 samples gave gain_min down to 10.954,
+vout_max down to 9.847 V and an offset σ of 12.48 mV.
 
 Offset
 ------
@@ -438,8 +456,8 @@ code (12 mV·µm over √1000 µm² for each input pfet and 8.2 mV·µm over
 bench reports, VOUT − 11 · VIN at mid-range, also holds the gain's mismatch
 times 4.75 V: the string's σ of 0.185% makes 8.8 mV of σ alone, so the sizing
 code expects 12.2 mV of σ and 36.6 mV at 3σ. The 30 samples give a σ of
-12.48 mV and mean ± 3σ of −39.8 mV to 35.1 mV, so the stretch row offset
-misses on the schematic. The row gates nothing and stays printed on every
+11.70 mV and mean ± 3σ of −33.7 mV to 36.5 mV (commit a08a9e8), so the
+stretch row offset misses on the schematic. The row gates nothing and stays printed on every
 run; a smaller σ needs longer or wider string units.
 
 Hand calculation against the bench
@@ -603,8 +621,8 @@ corner inside the band.
 Loop bench at the chosen CC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/hvamp.toml`` at commit 428a3a0 gives, on the
-schematic:
+``signoff run signoff/hvamp.toml`` at commit a08a9e8, with the bypass CB,
+gives on the schematic:
 
 .. list-table:: Phase margin, crossover and gain margin at VOUT = 0.5 / 4.75 / 9.0 V
    :header-rows: 1
@@ -614,21 +632,21 @@ schematic:
      - ugf_hz
      - gm_db
    * - tt
-     - 64.8 / 64.8 / 64.0
-     - 71.1 / 71.1 / 67.2 kHz
-     - 14.4 / 14.1 / 13.3
+     - 64.8 / 64.8 / 64.1
+     - 71.1 / 71.1 / 67.1 kHz
+     - 14.4 / 14.1 / 13.5
    * - ss_cold
-     - 66.1 / 66.1 / 65.3
-     - 73.8 / 73.4 / 69.5 kHz
-     - 15.3 / 15.1 / 14.2
+     - 66.1 / 66.1 / 65.4
+     - 73.8 / 73.4 / 69.4 kHz
+     - 15.3 / 15.1 / 14.5
    * - ff_hot
-     - 63.5 / 63.7 / 63.2
-     - 64.9 / 65.9 / 62.2 kHz
-     - 13.8 / 13.3 / 12.8
+     - 63.6 / 63.7 / 63.3
+     - 64.9 / 65.9 / 62.1 kHz
+     - 13.9 / 13.4 / 12.9
    * - res_high_cap_low_cold
-     - 58.0 / 58.1 / 57.4
-     - 107.4 / 107.2 / 102.0 kHz
-     - 12.8 / 12.6 / 11.9
+     - 58.0 / 58.1 / 57.5
+     - 107.4 / 107.2 / 101.8 kHz
+     - 12.8 / 12.6 / 12.2
 
 .. list-table:: Closed-loop bandwidth and peaking, worst of the three levels
    :header-rows: 1
@@ -640,19 +658,22 @@ schematic:
      - 136 kHz
      - 0.21 dB
    * - ss_cold
-     - 139 kHz
+     - 138 kHz
      - 0.32 dB
    * - ff_hot
      - 125 kHz
      - 0.05 dB
    * - res_high_cap_low_cold
-     - 213 kHz
+     - 212 kHz
      - 0.99 dB
 
-The worst corner of the specification is ff_hot at 9.0 V (63.2°), and the
-crossing holds 57.4°. The margin is lowest at 9.0 V at every corner, where
-MP2 is in triode, by 0.3° to 0.8° against the other two levels. The bandwidth is twelve times the 10 kHz
-limit at its lowest. Below the range the margin changes: at ss_cold it is
+The worst corner of the specification is ff_hot at 9.0 V (63.3°), and the
+crossing holds 57.5°. The margin is lowest at 9.0 V at every corner, where
+MP2 is in triode, by 0.3° to 0.7° against the other two levels. Without the
+bypass CB (commit 428a3a0) the phase margins were within 0.1° of these, the
+crossovers within 0.2 kHz and the gain margins within 0.3 dB, and the
+crossing held 57.4°. The bandwidth is twelve times the 10 kHz limit
+at its lowest. Below the range the margin changes: at ss_cold it is
 71.7° at VOUT = 0.1 V and 50.3° at 0.05 V with a 22 kHz crossover, where the
 output cascodes leave saturation (``signoff sim signoff/hvamp.toml loop
 --schematic --corner ss_cold --at vout=0.2,0.1,0.05`` at commit 428a3a0).
@@ -662,7 +683,7 @@ leaves its floor below VIN = 2.5 mV.
 The study ``studies/hvamp_cc/run.py`` (run by ``make study``) repeats the
 loop bench through ``signoff sim`` on copies of the schematic with other
 capacitors and writes ``studies/hvamp_cc/results.txt`` beside the model's
-figures (commit 128d7d9):
+figures (commit 128d7d9, before the bypass CB):
 
 .. list-table:: Loop bench against CC per capacitor, worst over the three levels
    :header-rows: 1
@@ -697,8 +718,8 @@ Miller fault
 The planted fault ``miller_half`` (``tests/faults/hvamp_miller_half.patch``)
 keeps one plate of each Miller capacitor, which halves CC to 1.15 pF. It
 fails the pm row at every corner and level, worst at the crossing at 9.0 V
-with 30.9° and best at ss_cold at 0.5 V with 45.2° (``signoff run
-signoff/hvamp.toml`` at commit 428a3a0).
+with 31.4° and best at ss_cold at 0.5 V with 45.3°, and 39.8° at ff_hot at
+9.0 V (``signoff run signoff/hvamp.toml`` at commit a08a9e8).
 
 Model against the bench
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -724,3 +745,313 @@ falls outside both.
      - 69.9 kHz
      - 71.1 kHz
      - 20 %
+
+Supply rejection
+----------------
+
+The ripple bench ``benches/hvamp_psrr.sp`` joins FB and INN, loads VOUT with
+10 pF, and reaches the operating point at VOUT = 0.5 V, 4.75 V and 9.0 V from
+a nodeset at that level. At each level it runs two ac sweeps from 10 Hz to
+100 MHz, one with the ac source on VDDHV and one on VDD.
+``python3 -m harlo.figures.hvamp_psrr`` fails the run when an operating
+point lies off its level or outside the rails, as the loop bench does, and
+prints the rejection −20 log10 \|VOUT / supply\| at 1 kHz and 2 MHz,
+interpolated in log frequency, for each level and as the worst of the three.
+``signoff run signoff/hvamp.toml`` at commit a08a9e8 gives, on the
+schematic:
+
+.. list-table:: Rejection in dB at VOUT = 0.5 / 4.75 / 9.0 V
+   :header-rows: 1
+
+   * - Corner
+     - VDDHV, 1 kHz (≥ 40)
+     - VDDHV, 2 MHz (≥ 20, stretch)
+     - VDD, 1 kHz (≥ 40, stretch)
+   * - tt
+     - 79.4 / 81.1 / 66.5
+     - 50.0 / 53.9 / 25.2
+     - 75.2 / 75.4 / 75.1
+   * - ss_cold
+     - 82.8 / 83.8 / 65.8
+     - 51.5 / 54.9 / 24.5
+     - 75.4 / 75.1 / 74.4
+   * - ff_hot
+     - 71.0 / 75.6 / 64.8
+     - 48.4 / 52.8 / 28.7
+     - 72.8 / 74.3 / 74.2
+   * - res_high_cap_low_cold
+     - 82.7 / 83.8 / 67.0
+     - 48.8 / 52.3 / 23.1
+     - 76.3 / 76.2 / 75.8
+
+Every VDDHV figure is worst at 9.0 V, where MP2 is in triode. The binding
+row psrr_hv_1k holds with 64.8 dB at worst (ff_hot), the VDD row with
+72.8 dB, and the 2 MHz row with 23.1 dB (res_high_cap_low_cold).
+
+At 2 MHz the loop gain is below 0.05, so VOUT is the 10 pF load (8 kΩ)
+charged by whatever VDDHV injects. The budget of the HARLO architecture
+(hvamp, Budgets) takes MP2's drain capacitance against the load as the path. MP2's gate-drain overlap is 5.5 fF
+(the kit's cgdo over 28 µm of width), which gives 65 dB at mid-range. The
+path that sets the figure is MP1's current instead. The mirror gate PG1
+follows VDDHV only through the diode MP1R, and the charge drawn from the
+cascode gate PG2 passes through MP2R and MP1R, so PG1 lags VDDHV and
+gm1 = 102 µS turns the lag into output current. At 9.0 V MP2's channel
+joins P1 to VOUT, and its whole gate (0.19 pF) then lies between PG2 and an
+output that does not follow VDDHV. PG2 and PG1 lag far more, and without a
+bypass the 2 MHz rejection fell to 17.7 dB to 21.6 dB. The divider with
+MP2's whole gate would still give 35 dB, so it does not explain that figure
+either.
+
+The bypass CB (1 pF, VDDHV to PG2) supplies that charge, so PG2 and PG1
+follow VDDHV. The study ``studies/hvamp_psrr_2meg/run.py`` (``make study``)
+runs the psrr, loop and startup benches through ``signoff sim`` with the
+bypass taken out and with other values, and writes
+``studies/hvamp_psrr_2meg/results.txt`` (commit a08a9e8):
+
+.. list-table:: VDDHV rejection at 2 MHz and VOUT = 9.0 V against the bypass
+   :header-rows: 1
+
+   * - Bypass
+     - tt
+     - ss_cold
+     - ff_hot
+     - res_high_cap_low_cold
+     - phase margin at 9.0 V, worst
+   * - none
+     - 18.4 dB
+     - 17.7 dB
+     - 21.6 dB
+     - 17.8 dB
+     - 57.4°
+   * - 0.5 pF to PG2
+     - 22.3 dB
+     - 21.7 dB
+     - 25.7 dB
+     - 20.7 dB
+     - 57.5°
+   * - 1 pF to PG2 (CB)
+     - 25.2 dB
+     - 24.5 dB
+     - 28.7 dB
+     - 23.1 dB
+     - 57.5°
+   * - 2 pF to PG2
+     - 28.3 dB
+     - 27.6 dB
+     - 32.0 dB
+     - 26.3 dB
+     - 57.6°
+   * - 1 pF to PG1
+     - 21.0 dB
+     - 20.3 dB
+     - 24.5 dB
+     - 19.5 dB
+     - 57.5°
+
+Without a bypass the row missed by up to 2.3 dB (ss_cold). A bypass on PG2
+works better than one on PG1, because it supplies the charge before it
+reaches the reference diodes. 1 pF holds the row with 3.1 dB of margin at
+every corner, where 0.5 pF leaves 0.7 dB at the crossing. The bypass leaves the 1 kHz
+figures, the phase margin (within 0.1°) and the start-up error unchanged.
+
+``make psrr-hand`` runs ``python -m harlo.checks.psrr_hand`` on the psrr
+bench's run at tt. It computes VOUT / VDDHV = gm1 (VDDHV − PG1) / (jω · 10 pF)
+with gm1 from the sizing model and the lag of PG1 from the bench, prints the
+divider of MP2 beside it, and fails when the first differs from the bench by
+more than 3 dB at 4.75 V or 9.0 V. A factor of two in gm1 or in the load is
+6 dB.
+
+.. list-table:: 2 MHz rejection at tt (``make psrr-hand`` at commit 4c2f1e0)
+   :header-rows: 1
+
+   * - VOUT
+     - PG1 lag
+     - gm1 (VDDHV − PG1) into 10 pF
+     - psrr bench
+     - MP2 divider alone
+   * - 4.75 V
+     - 0.30 %
+     - 52.2 dB
+     - 53.9 dB
+     - 65.1 dB (5.5 fF)
+   * - 9.0 V
+     - 6.5 %
+     - 25.6 dB
+     - 25.2 dB
+     - 34.6 dB (189 fF)
+
+Step response
+-------------
+
+The step bench ``benches/hvamp_step.sp`` drives VIN with 10 ns edges: from
+VOUT = 0.5 V a step to 9.0 V and back, each held 100 µs, then a one-code step
+of 2.6 mV (28.6 mV at VOUT) at 0.5 V, 4.75 V and 9.0 V, each held 50 µs.
+``python3 -m harlo.figures.hvamp_step`` finds the edges in v(vin) and fails
+the run when one is missing, when VOUT does not move by 11 times the VIN
+step within 20 %, when a step has not settled before the next edge, or when a
+node leaves the rails by more than 0.5 V. The Miller capacitors couple the
+string a few hundred millivolts below ground on the large steps (FB reaches
+−0.145 V at tt on the rising step), and a false solution lies volts away.
+The figures are the 10 % to 90 % rise time of the one-code step
+(rise_small_us, the slowest level), the slew rate between 20 % and 80 % of
+the large step in each direction, the time for the large step to stay within
+one DAC step (28.6 mV) of its final value (settle_us), and the overshoot of
+the one-code step (overshoot_pct, the largest level). No row of the
+specification reads them. The cross-check runs the deck at every corner and
+prints them (``signoff run signoff/hvamp.toml`` at commit a08a9e8):
+
+.. list-table:: Step figures on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - one-code rise, 0.5 / 4.75 / 9.0 V
+     - overshoot, 0.5 / 4.75 / 9.0 V
+     - slew up / down
+     - settle up / down
+     - large-step overshoot up / down
+   * - tt
+     - 2.42 / 2.43 / 2.47 µs
+     - 5.1 / 4.8 / 6.3 %
+     - 0.57 / 0.56 V/µs
+     - 25.6 / 22.0 µs
+     - 0.0 / 4.3 %
+   * - ss_cold
+     - 2.35 / 2.37 / 2.39 µs
+     - 5.5 / 5.2 / 6.8 %
+     - 0.52 / 0.50 V/µs
+     - 22.3 / 27.7 µs
+     - 0.5 / 4.3 %
+   * - ff_hot
+     - 2.67 / 2.65 / 2.72 µs
+     - 4.6 / 4.0 / 4.9 %
+     - 0.57 / 0.62 V/µs
+     - 27.1 / 19.8 µs
+     - 3.7 / 4.0 %
+   * - res_high_cap_low_cold
+     - 1.51 / 1.52 / 1.55 µs
+     - 13.9 / 13.6 / 15.6 %
+     - 0.71 / 0.77 V/µs
+     - 29.5 / 16.7 µs
+     - 7.5 / 5.6 %
+
+The large step is slew-limited at 0.50 V/µs to 0.77 V/µs, near the
+0.65 V/µs that the first stage's 0.5 µA tail gives into the series Miller
+capacitance of 0.77 pF at tt, and settles within 30 µs at every corner. The one-code step is linear. The crossing, with the
+least phase margin, rises fastest and overshoots most.
+
+.. figure:: hvamp_step.png
+
+   The large step at the four corners (``make plots`` after ``signoff run``
+   at commit a08a9e8).
+
+Start-up and supply sequencing
+------------------------------
+
+The start-up bench ``benches/hvamp_startup.sp`` first solves the operating
+point with every source at its final value, which gives the output that the
+ramp must reach. Its transient then starts with every supply at 0 V: VDD,
+VIN (mid code) and IBIAS rise in 10 µs, VDDHV ramps from 0 V to 10 V between
+20 µs and 120 µs, and from 1.2 ms VDD, VIN and IBIAS fall to 0 V in 10 µs
+while VDDHV holds. ``python3 -m harlo.figures.hvamp_startup`` reads the
+events from the waveforms and prints settle_err_mv, the distance of VOUT 1 ms
+after the ramp from the operating point, and, for the collapse, the lowest
+and highest VOUT and the largest excursion from the value before it. It fails
+the run when a node leaves 0 V to the higher supply by more than 0.5 V.
+``signoff run signoff/hvamp.toml`` at commit a08a9e8 gives:
+
+.. list-table:: Start-up and VDD collapse on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - settle_err_mv (≤ 29)
+     - highest VOUT during the ramp
+     - VOUT after the collapse, highest / lowest
+     - largest excursion
+   * - tt
+     - below 10⁻⁶ mV
+     - 5.17 V
+     - 4.75 / 0.13 V
+     - 4.62 V
+   * - ss_cold
+     - below 10⁻⁶ mV
+     - 5.20 V
+     - 4.75 / 0.18 V
+     - 4.58 V
+   * - ff_hot
+     - below 10⁻⁶ mV
+     - 5.15 V
+     - 4.75 / 0.11 V
+     - 4.64 V
+   * - res_high_cap_low_cold
+     - below 10⁻⁶ mV
+     - 5.13 V
+     - 4.75 / 0.15 V
+     - 4.60 V
+
+VOUT stays at 0 V until VDDHV reaches about 2.5 V to 3 V and the floating
+mirror turns on. It then follows VDDHV, with X and with it MN16 held off,
+passes its target by about 0.4 V while the first stage brings X back up, and
+settles before the ramp ends,
+so the error 1 ms later is at the level of the solver. When VDD falls,
+IBIAS and VCASC collapse, the reference current stops, PG1 rises towards
+VDDHV and MP1 turns off. VOUT then discharges through the string towards
+0.1 V and never rises above its value before the collapse. The SOA check
+(release 0.2, not written yet) will hold every device to its limits through
+both.
+
+.. figure:: hvamp_startup.png
+
+   The VDDHV ramp and the VDD collapse at the four corners (``make plots``
+   after ``signoff run`` at commit a08a9e8).
+
+Cross-checks
+------------
+
+``harlo/checks/crosscheck.py`` is the command bench crosscheck of
+``signoff/hvamp.toml``. At every corner it runs the ac, step and psrr decks
+and the ripple transient ``benches/hvamp_ripple.sp`` on the netlist that
+signoff gives it, reads them with the benches' own post-script code, and
+compares two pairs. The closed-loop bandwidth of the ac bench is compared
+with 0.35 divided by the one-code rise time at the same level, within 20 %
+(row crosscheck_bw). The 1 kHz VDDHV rejection at 9.0 V is compared with a
+transient of 100 mV of 1 kHz sine on VDDHV, within 2 dB (row
+crosscheck_psrr). ``harlo/figures/tone.py`` reads each tone by a
+least-squares fit of the tone and its first four harmonics over the last
+three whole periods, which equals the Fourier transform's bins on a uniform
+record, and fails when the tone stands less than 20 dB above the rest. The
+transient runs with reltol 10⁻⁷, because VOUT's tone is about 47 µV on
+9 V. The command exits 1 when a pair disagrees.
+
+.. list-table:: Cross-check pairs (``signoff run signoff/hvamp.toml`` at commit a08a9e8)
+   :header-rows: 1
+
+   * - Corner
+     - ac bandwidth, 0.5 / 4.75 / 9.0 V
+     - 0.35 / rise time
+     - largest difference
+     - 1 kHz rejection, ac / transient
+   * - tt
+     - 138.3 / 138.6 / 135.5 kHz
+     - 144.5 / 144.3 / 142.0 kHz
+     - 4.8 %
+     - 66.51 / 66.54 dB
+   * - ss_cold
+     - 141.2 / 140.6 / 138.1 kHz
+     - 148.9 / 148.0 / 146.5 kHz
+     - 6.1 %
+     - 65.79 / 65.80 dB
+   * - ff_hot
+     - 126.7 / 128.7 / 124.7 kHz
+     - 131.2 / 132.3 / 128.6 kHz
+     - 3.6 %
+     - 64.85 / 64.88 dB
+   * - res_high_cap_low_cold
+     - 218.4 / 218.3 / 212.3 kHz
+     - 231.5 / 230.8 / 226.5 kHz
+     - 6.7 %
+     - 66.99 / 67.00 dB
+
+The rise time gives a bandwidth 2.8 % to 6.7 % above the ac bench's, as a
+response with 4 % to 16 % overshoot does. The closed-loop bandwidth is about
+twice the loop's crossover at every corner (136 kHz against 67 kHz at tt and
+9.0 V), and the step confirms it.

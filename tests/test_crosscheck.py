@@ -281,3 +281,14 @@ def test_hand_check_missing_inputs(tmp_path):
 def test_hand_check_outside_the_sweep(tmp_path):
     with pytest.raises(psrr_hand.HandError):
         psrr_hand.at_frequency({"frequency": [1e3, 1e5], "v(vout)": [1, 1]}, "v(vout)", 2e6)
+
+
+def test_divider_rejection():
+    mp2 = hvamp.BY_NAME["MP2"]
+    overlap = 1.9771e-10 * mp2.w * 1e-6 * mp2.nf
+    db, coupling = psrr_hand.divider_rejection("mid")
+    assert coupling == pytest.approx(overlap)
+    assert db == pytest.approx(20 * math.log10((10e-12 + overlap) / overlap))
+    db, coupling = psrr_hand.divider_rejection("high")
+    assert coupling == pytest.approx(loop.gate_cap("MP2"))
+    assert 30 < db < 40

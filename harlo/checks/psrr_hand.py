@@ -10,7 +10,9 @@ injection is MP1's change of current, gm1 (VDDHV - PG1), because the mirror
 gate PG1 follows VDDHV only through the reference diode. gm1 comes from the
 sizing model and the lag of PG1 from the bench, so the check tests the path
 and the load, not the lag. It fails when the two differ by more than 3 dB at
-VOUT = 4.75 V or 9.0 V.
+VOUT = 4.75 V or 9.0 V. Beside it the check prints the capacitive divider of
+MP2 against the load: its gate-drain overlap at 4.75 V, and its whole gate at
+9.0 V, where MP2 is in triode and its channel joins P1 to VOUT.
 """
 
 import cmath
@@ -31,6 +33,9 @@ VECTORS = ("frequency", "v(vout)", "v(vddhv)", "v(xdut.pg1)")
 # a factor of two in gm1 or in the load is 6 dB
 TOLERANCE_DB = 3.0
 
+# gate-drain overlap of pfet_g5v0d10v5 per metre of width, the kit model's cgdo
+PFET_CGDO = 1.9771e-10
+
 
 def at_frequency(vectors, name, frequency):
     """The complex value of a vector at frequency, interpolated linearly in log frequency."""
@@ -49,6 +54,14 @@ def hand_rejection(gm1, lag, frequency=FREQUENCY, load=LOAD):
     if gain <= 0:
         raise HandError("the mirror gate follows VDDHV exactly, so the path carries nothing")
     return -20 * math.log10(gain)
+
+
+def divider_rejection(name):
+    """Rejection in dB of MP2's coupling capacitance against the load at level name."""
+    mp2 = hvamp.BY_NAME["MP2"]
+    overlap = PFET_CGDO * mp2.w * 1e-6 * mp2.nf
+    coupling = overlap if name == "mid" else loop.gate_cap("MP2")
+    return 20 * math.log10((LOAD + coupling) / coupling), coupling
 
 
 def compare(folder):
@@ -87,10 +100,12 @@ def main(argv=None):
         return 2
     print(f"VDDHV rejection at {FREQUENCY / 1e6:g} MHz, tt: gm1 (VDDHV - PG1) into {LOAD * 1e12:g} pF "
           f"against the psrr bench, within {TOLERANCE_DB:g} dB")
-    print(f"{'VOUT, V':>8s} {'gm1, uS':>9s} {'PG1 lag, %':>11s} {'lag, deg':>9s} {'hand, dB':>9s} {'bench, dB':>10s}")
+    print(f"{'VOUT, V':>8s} {'gm1, uS':>9s} {'PG1 lag, %':>11s} {'lag, deg':>9s} {'hand, dB':>9s} {'bench, dB':>10s}"
+          f" {'MP2 C, fF':>10s} {'divider, dB':>12s}")
     for name, vout, gm1, lag, hand, simulated, passes in rows:
+        divider, coupling = divider_rejection(name)
         print(f"{vout:8.2f} {gm1 * 1e6:9.2f} {abs(lag) * 100:11.3f} {math.degrees(cmath.phase(lag)):9.1f} "
-              f"{hand:9.2f} {simulated:10.2f}{'' if passes else '  FAILS'}")
+              f"{hand:9.2f} {simulated:10.2f} {coupling * 1e15:10.1f} {divider:12.2f}{'' if passes else '  FAILS'}")
     return 0 if all(row[-1] for row in rows) else 1
 
 
