@@ -3,7 +3,8 @@ Design review findings
 
 The plan of HARLO and hvamp was reviewed once before design work began, and a
 second review of the plan and the specification added two cases. Row 8 was
-found in the first sign-off runs of the library. Each row
+found in the first sign-off runs of the library, and rows 9 to 12 by a
+schematic-level trial of the plan's topology. Each row
 below gives the failing case in short, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. A finding whose test
 belongs to a later release names that release, and its row stays in
@@ -46,7 +47,7 @@ belongs to a later release names that release, and its row stays in
      - The ports are listed in ``signoff/hvamp.toml``. The loop bench
        (``benches/hvamp_loop.sp``) puts its Tian probe between FB and INN and
        meets the pm row on the schematic at four corners and three levels
-       (57.4° at worst). ``make loop-hand`` holds the small-signal model to
+       (57.5° at worst). ``make loop-hand`` holds the small-signal model to
        the bench at tt. Open for the extraction (release 0.3) as
        ``hvamp:spec:pm``.
    * - 3
@@ -60,7 +61,7 @@ belongs to a later release names that release, and its row stays in
        to make the fault show. The sweep of ``harlo/sizing/loop.py`` chose
        2.3 pF per capacitor, which the crossing of row 2.2 sets.
      - The ``miller_half`` fault of ``signoff/hvamp.toml`` halves CC and
-       fails the pm row at every corner and level (30.9° to 45.2°).
+       fails the pm row at every corner and level (31.4° to 45.3°).
        ``studies/hvamp_cc/run.py`` runs the loop bench at 2.2 pF to 2.5 pF
        and at CC/2.
    * - 4
@@ -81,7 +82,7 @@ belongs to a later release names that release, and its row stays in
        about 25 mV at 3σ.
      - ``tests/test_sizing_hvamp.py`` refuses the old sizes and passes the
        chosen ones. The stretch row offset runs over 30 samples and misses
-       on the schematic (mean ± 3σ of −39.8 mV to 35.1 mV), because the
+       on the schematic (mean ± 3σ of −33.7 mV to 36.5 mV), because the
        figure also holds the string's gain mismatch at 4.75 V; the first
        stage's part is 25.4 mV at 3σ in the sizing code. signoff refuses a
        pending row for a stretch row, so the miss is named in a comment of
@@ -95,7 +96,7 @@ belongs to a later release names that release, and its row stays in
        hold the range in every sample, and the DAC must reach a top code
        high enough for the slowest passing part (second review, case 1).
      - The vout_mc_low and vout_mc_high rows, met on the schematic in all 30
-       samples (0.062 V and 9.847 V at worst). Open for the layout
+       samples (0.073 V and 9.838 V at worst). Open for the layout
        (release 0.3) as ``hvamp:spec:vout_mc_low`` and
        ``hvamp:spec:vout_mc_high``.
    * - 7
@@ -119,7 +120,7 @@ belongs to a later release names that release, and its row stays in
      - The DAC must reach at least 0.830 V after its own errors, which is
        9.029 V divided by 10.89. ``doc/hvamp.rst`` states it in the VIN row.
      - The project's rows vout_top and vout_top_mc: VOUT at VIN = 0.830 V is
-       9.085 V or more in all 30 samples on the schematic. Open for the layout
+       9.077 V or more in all 30 samples on the schematic. Open for the layout
        (release 0.3) as ``hvamp:spec:vout_top_mc``.
    * - 2.2
      - Resistors and MIM capacitors vary apart, so high R with low C at
@@ -131,7 +132,7 @@ belongs to a later release names that release, and its row stays in
        at +20 %, and CC is chosen so that this case holds 55° too.
      - signoff's corners take res and cap apart, so the crossing is the
        fourth corner of ``signoff/hvamp.toml`` (res_high_cap_low_cold) and
-       every row holds there on the schematic, the pm row with 57.4°. The
+       every row holds there on the schematic, the pm row with 57.5°. The
        kit's res_xhigh_po loses its temperature coefficient in ngspice; the
        small-signal model puts it back and still gives 55.6° at the chosen
        CC. Open for the extraction (release 0.3) as ``hvamp:spec:pm``.
@@ -147,3 +148,63 @@ belongs to a later release names that release, and its row stays in
      - The drc, lvs and pex rows of the eight transistor cells, and the ring
        check on every built GDS (``tests/test_rings.py``, which also requires
        that no bare ring is built). Runs in CI.
+   * - 9
+     - Plain dc sweeps of the schematic converge to false operating points
+       near the long res_xhigh_po string (VOUT of −0.86 V, or 11.8 V on a
+       10 V rail, with FB above 1 kV), and a bench that reads such a sweep
+       reports nonsense as a figure.
+     - high
+     - Every bench reaches its operating points from a guided start: the dc
+       bench by a slow VIN ramp, the loop, ac, psrr, step, start-up and
+       ripple decks by a nodeset at their level. Each post script fails the
+       run when a node of an operating point lies more than 0.1 V outside
+       0 V to VDDHV or VOUT more than 0.1 V off its level, and when a node of
+       a transient leaves the rails by more than 0.1 V (dc) or 0.5 V (step,
+       start-up and ripple, where the Miller capacitors couple the string a
+       few hundred millivolts below ground).
+     - The rail and level checks of the post scripts in ``harlo/figures``
+       and of ``harlo/checks/crosscheck.py``, each with tests just past and
+       just inside its limit; ``tests/test_hvamp_dc.py`` also fails a run
+       holding the values of the false solution that was seen (VOUT 11.8 V,
+       FB −1234 V). The checks run on every bench in CI.
+   * - 10
+     - The phase margin is lowest at VOUT = 9.0 V, where MP2 leaves
+       saturation. With 2 pF per Miller capacitor the trial gave 54.6° at tt
+       and 44.8° at the crossing.
+     - high
+     - CC comes from a sweep over the three levels and the crossing, not
+       from the first review's 2 pF. ``harlo/sizing/loop.py`` chose 2.3 pF.
+     - The pm row at VOUT = 0.5, 4.75 and 9.0 V at the four corners, the
+       fourth being the crossing: 9.0 V is the lowest level at every corner,
+       and the worst is 57.5° (crossing) and 63.3° (ff_hot) on the
+       schematic. Open for the extraction (release 0.3) as
+       ``hvamp:spec:pm``.
+   * - 11
+     - VDDHV rejection at VOUT = 9.0 V is far below mid-range (12 dB to
+       18 dB at 2 MHz against 36 dB to 38 dB, and 66 dB against 79 dB at
+       1 kHz), so a ripple bench at mid code reports the best case.
+     - medium
+     - Every ripple figure is the worst of VOUT = 0.5, 4.75 and 9.0 V. The
+       2 MHz path turned out to be MP1's current through the lag of the
+       mirror gate PG1, not MP2's drain capacitance, so the bypass CB
+       (1 pF, VDDHV to PG2) was added.
+     - The psrr bench at three levels: 9.0 V is the worst level at every
+       corner, 64.8 dB at 1 kHz (row psrr_hv_1k) and 23.1 dB at 2 MHz
+       (stretch row psrr_hv_2meg; 17.7 dB without the bypass). The
+       cross-check holds the 1 kHz figure to a ripple transient within 2 dB,
+       and ``make psrr-hand`` holds the 2 MHz figure at tt to the hand
+       calculation of the mirror-gate path within 3 dB. Open for the layout
+       (release 0.3) as ``hvamp:spec:psrr_hv_1k``.
+   * - 12
+     - MNC2 holds 5.6 V at VOUT = 9.0 V with 17 % body current, not 4.9 V
+       and 10 %, and its Vgs reaches 4.97 V near VOUT = 0 V, so VDDHV above
+       about 11 V would take it past 5.5 V.
+     - high
+     - The budgets take the trial's figures, and the SOA check's stimuli
+       include the largest VDDHV that the limiter allows (10.5 V).
+     - Not covered yet. The SOA check and its command bench, with the
+       cascode-gate fault, are not written (``hvamp:spec:soa`` and
+       ``hvamp:faults:cascode_gate_vddhv`` in ``signoff/pending``). The
+       sizing code prints MNC2's drop and body current
+       (``python -m harlo.sizing.hvamp``), and no test holds them to a
+       limit yet.

@@ -861,7 +861,7 @@ divider of MP2 beside it, and fails when the first differs from the bench by
 more than 3 dB at 4.75 V or 9.0 V. A factor of two in gm1 or in the load is
 6 dB.
 
-.. list-table:: 2 MHz rejection at tt (``make psrr-hand`` at commit 4c2f1e0)
+.. list-table:: 2 MHz rejection at tt (``make psrr-hand`` at commit 1e709a1 on the run of commit a08a9e8)
    :header-rows: 1
 
    * - VOUT

@@ -12,13 +12,15 @@ On a fresh machine, from the repository's root:
 | command | effect |
 | --- | --- |
 | `make` | creates `.venv`, installs the Python packages of `requirements.txt`, and builds every GDS and SPICE netlist of the size grid into `build/` |
-| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`), then the matching check (`make matching`) on the mismatch samples that the first run leaves, hvamp's hand calculation against its dc bench (`make hvamp-hand`) and its small-signal model against the loop bench (`make loop-hand`) |
+| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`), then the matching check (`make matching`) on the mismatch samples that the first run leaves, hvamp's hand calculation against its dc bench (`make hvamp-hand`), its small-signal model against the loop bench (`make loop-hand`) and its 2 MHz VDDHV rejection against the ripple bench (`make psrr-hand`) |
 
 `.ci/run` installs what it needs, runs `make` and then `make test`, and
 prints the drawing paths and `signoff/pending`. After `make`, three more
 targets serve the work. `make ring-check` runs the ring check on every built
-GDS, `make pending` prints the open items (`none` when the list is empty), and
-`make study` runs the studies that are kept outside CI.
+GDS, `make pending` prints the open items (`none` when the list is empty),
+`make study` runs the studies that are kept outside CI, and `make plots`
+redraws the step and start-up plots of `doc/hvamp.rst` from the waveforms
+that `signoff run signoff/hvamp.toml` leaves.
 
 ## Sign-off
 
@@ -35,12 +37,13 @@ every cell of the size grid passes drc, lvs and pex, the transistors and
 cascode stacks pass the drive bench, the passive cells pass the passive bench,
 the matching bench measures every mirror and common-centroid pair, and the
 four planted ring gap patches are each caught. `signoff/hvamp.toml` ends in
-`SIGNOFF OPEN` at commit 428a3a0. hvamp's schematic meets every dc row of the
-specification, the phase margin and the bandwidth at the three corners and at
-a fourth of high res with low cap at −40 °C, and the dc rows in 30 mismatch
-samples. The dropped R3 unit fails gain_min and the halved Miller capacitors
-fail pm. The rows stay open for the layout (release 0.3), and the ripple,
-SOA and start-up rows and the cascode-gate fault wait for their benches. The reference manual (`doc/harlo.rst`) describes the
+`SIGNOFF OPEN` at commit a08a9e8. hvamp's schematic meets every dc row of the
+specification, the phase margin, the bandwidth, the ripple and start-up rows
+and the project's two cross-check rows at the three corners and at a fourth
+of high res with low cap at −40 °C, and the dc rows in 30 mismatch samples.
+The dropped R3 unit fails gain_min and the halved Miller capacitors fail pm.
+The rows stay open for the layout (release 0.3), and the SOA row and the
+cascode-gate fault wait for the SOA check. The reference manual (`doc/harlo.rst`) describes the
 library, and `doc/hvamp.rst` the amplifier.
 
 `signoff run signoff/harlo.toml --release` also ends in `SIGNOFF PASS` (at
@@ -104,9 +107,9 @@ through both paths and requires an empty XOR of the two GDS files.
 | `harlo/templates/` | the nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1 templates |
 | `harlo/primitives/` | tap guard rings, the deep n-well ring, the resistor-ratio array, the transistor row with the mirror, the common-centroid pair and the cascode stack on it, each template in its own ring |
 | `harlo/netlist.py` | SPICE writer |
-| `harlo/checks/` | the ring check, the array pattern read-back, the matching check against the Pelgrom estimate, hvamp's hand calculation against its dc bench |
+| `harlo/checks/` | the ring check, the array pattern read-back, the matching check against the Pelgrom estimate, hvamp's hand checks against its dc, loop and ripple benches, and hvamp's cross-check command bench |
 | `harlo/sizing/` | hvamp's hand calculation and schematic writer, and the kit's body current fitted from `benches/kit_body.sp` |
-| `harlo/figures/` | the post scripts that read the figures of a block bench from its raw file |
+| `harlo/figures/` | the post scripts that read the figures of a block bench from its raw files, and the raw reader, loop, step and tone measurements that they share |
 | `blocks/hvamp/` | hvamp's schematic, written by `python -m harlo.sizing.hvamp --netlist` |
 | `harlo/grid.py` | the size grid of release 0.1 |
 | `benches/` | ngspice decks run by signoff, and `pas_deck.py` and `match_deck.py`, which write the passive and the matching deck from the size grid |
