@@ -353,7 +353,7 @@ there, also with a ten times finer step. The transient ramp cannot reach such
 a state. Where VIN meets 0 V the output sits on its floor, and at ss_cold it
 leaves the floor with a few cycles of ringing of about 50 µs period, in which
 the string taps swing to 65 mV below ground. That region lies below the DAC
-range and outside the figures; the loop bench will have to look at it.
+range and outside the figures, and the section Loop stability looks at it.
 
 The figures are gain_min and gain_max (incremental gain over windows of 16
 DAC codes with both ends inside VOUT = 0.5 V to 9.0 V), vout_min and vout_max
@@ -505,6 +505,11 @@ Known limits
 The reference current is read from the schematic's device MP1R
 (``@m.xdut.xmp1r...[id]``). An extracted netlist renumbers its devices, so at
 release 0.3 the row iref_flat needs a probe that the extraction keeps.
+
+The schematic's transistors carry no drain and source areas, so their
+junction capacitance appears only in the extracted netlist (release 0.3).
+The 2 MHz ripple figures and the step's overshoot are the figures that such
+capacitance on VOUT, P1 and X can move.
 
 DAC interface
 -------------
