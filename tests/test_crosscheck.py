@@ -1,6 +1,5 @@
 import math
 import os
-import struct
 
 import pytest
 
@@ -8,25 +7,9 @@ from harlo.checks import crosscheck, psrr_hand
 from harlo.figures.hvamp_loop import RunError
 from harlo.sizing import hvamp, loop
 
+from tools import write_raw
+
 VDDHV = 10.0
-
-
-def write_raw(path, vectors, kind="real"):
-    """An ngspice binary raw file of {name: values}; for complex data the first vector is the scale."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: * hvamp bench", f"Plotname: {'AC Analysis' if kind == 'complex' else 'Transient Analysis'}",
-             f"Flags: {kind}", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    for index, name in enumerate(names):
-        unit = "frequency" if kind == "complex" and index == 0 else "time" if name == "time" else "voltage"
-        lines.append(f"\t{index}\t{name}\t{unit}")
-    if kind == "complex":
-        values = [part for point in range(points) for name in names
-                  for part in (complex(vectors[name][point]).real, complex(vectors[name][point]).imag)]
-    else:
-        values = [float(vectors[name][point]) for point in range(points) for name in names]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
-    return path
 
 
 def operating_point(vout):

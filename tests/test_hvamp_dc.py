@@ -2,48 +2,22 @@ import bisect
 import math
 import os
 import re
-import struct
 import subprocess
 import sys
 
 import pytest
 
-from harlo.figures import hvamp_dc
+from harlo.figures import hvamp_dc, hvamp_loop
 from harlo.figures.hvamp_dc import DAC_CODES, DAC_STEP, GRID, IREF, RawError, RunError
 from harlo.figures.raw import read_raw
+
+from tools import write_raw
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 # VIN of benches/hvamp_dc.sp as (time, volts)
 PWL = ((0, 0.4316), (2e-3, 0), (2.5e-3, 0), (20.5e-3, 0.9), (21e-3, 0.9), (39e-3, 0))
 RAIL = 10.0
-
-
-def kind(name):
-    if name == "time":
-        return "time"
-    return "voltage" if name.startswith("v(") else "current"
-
-
-def write_raw(path, vectors, binary=True):
-    """An ngspice raw file of {name: values}, the first vector being the scale."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: * hvamp dc bench", "Date: Mon Dec 21 00:21:02  2026", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{kind(name)}" for index, name in enumerate(names)]
-    header = "\n".join(lines) + "\n"
-    if binary:
-        values = [vectors[name][point] for point in range(points) for name in names]
-        path.write_bytes((header + "Binary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
-    else:
-        body = []
-        for point in range(points):
-            body.append(f" {point}\t{vectors[names[0]][point]:.15e}")
-            body += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
-            body.append("")
-        path.write_text(header + "Values:\n" + "\n".join(body) + "\n")
-    return path
 
 
 def linear(vin, direction):
@@ -199,9 +173,9 @@ def test_figures_refuse_uneven_lists():
 
 
 def test_numbers_keep_ten_digits():
-    assert hvamp_dc.number(10.888912345678) == "10.88891235"
-    assert hvamp_dc.number(9.999999999999998) == "10.0"
-    assert float(hvamp_dc.number(-0.0866058800412)) == pytest.approx(-0.08660588004, abs=1e-14)
+    assert hvamp_loop.number(10.888912345678) == "10.88891235"
+    assert hvamp_loop.number(9.999999999999998) == "10.0"
+    assert float(hvamp_loop.number(-0.0866058800412)) == pytest.approx(-0.08660588004, abs=1e-14)
 
 
 def test_bench_run_averages_both_ramps():
@@ -218,7 +192,7 @@ def test_bench_run_averages_both_ramps():
 @pytest.mark.parametrize("binary", [True, False])
 def test_module_prints_the_figures(tmp_path, root, binary):
     vectors = bench()
-    write_raw(tmp_path / "dc.raw", vectors, binary)
+    write_raw(tmp_path / "dc.raw", vectors, binary=binary)
     run = run_module(root, tmp_path)
     assert run.returncode == 0, run.stderr
     expected, _ = hvamp_dc.measure(vectors)

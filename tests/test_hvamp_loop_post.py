@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import struct
 import subprocess
 import sys
 
@@ -9,6 +8,8 @@ import pytest
 
 from harlo.figures import hvamp_ac, hvamp_loop
 from harlo.figures.loop import tian_loop_gain
+
+from tools import write_raw
 
 VDDHV = 10.0
 TARGET = 4.75
@@ -18,28 +19,6 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 def decades(low, high, per_decade):
     """Frequencies from 10**low to 10**high Hz, per_decade points a decade."""
     return [10 ** (low + k / per_decade) for k in range(round((high - low) * per_decade) + 1)]
-
-
-def write_raw(path, vectors, kind="real"):
-    """An ngspice binary raw file of {name: values}; for complex data the first vector is the scale."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: * hvamp bench", f"Plotname: {'AC Analysis' if kind == 'complex' else 'Operating Point'}",
-             f"Flags: {kind}", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    for index, name in enumerate(names):
-        if kind == "complex" and index == 0:
-            unit = "frequency"
-        else:
-            unit = "current" if name.startswith("i(") else "voltage"
-        lines.append(f"\t{index}\t{name}\t{unit}")
-
-    if kind == "complex":
-        values = [part for point in range(points) for name in names
-                  for part in (complex(vectors[name][point]).real, complex(vectors[name][point]).imag)]
-    else:
-        values = [float(vectors[name][point]) for point in range(points) for name in names]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
-    return path
 
 
 def operating_point(vout, changes=None):

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import struct
 import subprocess
 import sys
 
@@ -9,6 +8,8 @@ import pytest
 
 from harlo.figures import hvamp_startup
 from harlo.figures.hvamp_loop import RunError
+
+from tools import write_raw
 
 VDDHV = 10.0
 VDD = 3.3
@@ -19,28 +20,6 @@ FIGURES = ("vout_op_v", "ramp_end_us", "collapse_us", "settle_err_mv", "vout_ram
 NODES = ("v(vin)", "v(fb)", "v(xdut.x)", "v(xdut.n16)", "v(xdut.n2)", "v(xdut.m1)", "v(xdut.m2)", "v(xdut.p1)",
          "v(xdut.vmid)", "v(xdut.pg1)", "v(xdut.pg2)", "v(xdut.vcasc)")
 US = 1e-6
-
-
-def write_raw(path, vectors, kind="real"):
-    """An ngspice binary raw file of {name: values}; for complex data the first vector is the scale."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: * hvamp bench", f"Plotname: {'AC Analysis' if kind == 'complex' else 'Transient Analysis'}",
-             f"Flags: {kind}", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    for index, name in enumerate(names):
-        if index == 0:
-            unit = "frequency" if kind == "complex" else "time"
-        else:
-            unit = "current" if name.startswith("i(") else "voltage"
-        lines.append(f"\t{index}\t{name}\t{unit}")
-
-    if kind == "complex":
-        values = [part for point in range(points) for name in names
-                  for part in (complex(vectors[name][point]).real, complex(vectors[name][point]).imag)]
-    else:
-        values = [float(vectors[name][point]) for point in range(points) for name in names]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
-    return path
 
 
 def operating_point(vout=SETTLED):
@@ -245,7 +224,7 @@ def test_rails(tmp_path, capsys, node, moment, value, passes):
     else:
         assert code == 1
         assert out == ""
-        assert f"{node} = {value:.6g} V at {moment:.6g} s" in err
+        assert f"{node} = {value:.6g} V at {moment * 1e6:.6g} us" in err
 
 
 def test_settled_vout_off_target_is_not_valid(tmp_path, capsys):

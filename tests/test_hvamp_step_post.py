@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import struct
 import subprocess
 import sys
 
@@ -10,6 +9,8 @@ import pytest
 
 from harlo.figures import hvamp_step
 from harlo.figures.hvamp_loop import RunError
+
+from tools import write_raw
 
 US = 1e-6
 VDDHV = 10.0
@@ -23,20 +24,6 @@ FIGURES = ["rise_small_low_us", "rise_small_mid_us", "rise_small_high_us", "rise
            "settle_up_us", "settle_down_us", "settle_us", "overshoot_up_pct", "overshoot_down_pct"]
 NODES = {"v(xdut.x)": 0.8, "v(xdut.n16)": 0.35, "v(xdut.n2)": 0.5, "v(xdut.m1)": 0.2, "v(xdut.m2)": 3.0,
          "v(xdut.p1)": 8.9, "v(xdut.vmid)": 5.0}
-
-
-def write_raw(path, vectors, plot="Transient Analysis"):
-    """An ngspice binary raw file of real {name: values}."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: * hvamp step bench", f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(names)}",
-             f"No. Points: {points}", "Variables:"]
-    for index, name in enumerate(names):
-        unit = "time" if name == "time" else "current" if name.startswith("i(") else "voltage"
-        lines.append(f"\t{index}\t{name}\t{unit}")
-    values = [float(vectors[name][point]) for point in range(points) for name in names]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
-    return path
 
 
 def operating_point(vout=0.5, changes=None):
@@ -125,7 +112,7 @@ def tran_vectors(schedule=SCHEDULE, responses=None):
 
 def step_folder(folder, tran=None, op=None):
     folder.mkdir(parents=True, exist_ok=True)
-    write_raw(folder / "step_op.raw", op or operating_point(), "Operating Point")
+    write_raw(folder / "step_op.raw", op or operating_point())
     write_raw(folder / "step.raw", tran_vectors() if tran is None else tran)
     return folder
 

@@ -1,6 +1,7 @@
 import os
 import re
 import shutil
+import struct
 import subprocess
 
 import pytest
@@ -79,3 +80,37 @@ def floating_nodes(text, ports):
             words = words[:3]
         nodes.update(words[1:])
     return {node for node in nodes if re.sub(r"__.*$", "", node) not in ports and node != "0"}
+
+
+def write_raw(path, vectors, kind="real", binary=True):
+    """An ngspice raw file of {name: values}, the first vector being the scale; complex data is binary only."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    plot = "AC Analysis" if kind == "complex" else "Transient Analysis" if names[0] == "time" else "Operating Point"
+    lines = ["Title: * hvamp bench", f"Plotname: {plot}", f"Flags: {kind}", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    for index, name in enumerate(names):
+        if index == 0 and kind == "complex":
+            unit = "frequency"
+        else:
+            unit = "time" if name == "time" else "current" if name.startswith("i(") else "voltage"
+        lines.append(f"\t{index}\t{name}\t{unit}")
+    header = "\n".join(lines) + "\n"
+
+    if kind == "complex":
+        values = [part for point in range(points) for name in names
+                  for part in (complex(vectors[name][point]).real, complex(vectors[name][point]).imag)]
+    else:
+        values = [float(vectors[name][point]) for point in range(points) for name in names]
+    if binary:
+        path.write_bytes((header + "Binary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
+    elif kind == "complex":
+        raise ValueError("the ascii form is written for real data only")
+    else:
+        body = []
+        for point in range(points):
+            body.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+            body += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+            body.append("")
+        path.write_text(header + "Values:\n" + "\n".join(body) + "\n")
+    return path

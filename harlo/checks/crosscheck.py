@@ -20,7 +20,7 @@ import subprocess
 import sys
 
 from harlo.figures import hvamp_ac, hvamp_psrr, hvamp_step
-from harlo.figures.hvamp_loop import OP_VECTORS, RunError, check_operating_point, number
+from harlo.figures.hvamp_loop import OP_VECTORS, RunError, check_operating_point, check_transient, number
 from harlo.figures.raw import RawError, read_run
 from harlo.figures.tone import ToneError, rejection_db
 
@@ -42,7 +42,6 @@ RIPPLE_PERIODS = 3
 RIPPLE_VECTORS = ("time", "v(vout)", "v(vddhv)")
 # the level at which the ripple transient runs, as psrr names it
 RIPPLE_LEVEL = "high"
-TRANSIENT_MARGIN = 0.5
 
 # lines of an ngspice log that void its run
 SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -90,24 +89,6 @@ def run_deck(name, header, netlist, folder):
     return place
 
 
-def load_ac(place):
-    return {name: (read_run(place, f"ac_op_{name}.raw", ("real",), OP_VECTORS),
-                   read_run(place, f"ac_{name}.raw", ("complex",), hvamp_ac.AC_VECTORS))
-            for name, _ in hvamp_ac.LEVELS}
-
-
-def load_step(place):
-    return (read_run(place, "step_op.raw", ("real",), OP_VECTORS),
-            read_run(place, "step.raw", ("real",), ("time", "v(vin)", "v(vout)", "v(vddhv)")))
-
-
-def load_psrr(place):
-    return {name: (read_run(place, f"psrr_op_{name}.raw", ("real",), OP_VECTORS),
-                   read_run(place, f"psrr_hv_{name}.raw", ("complex",), ("frequency", "v(vout)", "v(vddhv)")),
-                   read_run(place, f"psrr_vdd_{name}.raw", ("complex",), ("frequency", "v(vout)", "v(vdd)")))
-            for name, _ in hvamp_ac.LEVELS}
-
-
 def load_ripple(place):
     return (read_run(place, "ripple_op.raw", ("real",), OP_VECTORS),
             read_run(place, "ripple.raw", ("real",), RIPPLE_VECTORS))
@@ -116,14 +97,7 @@ def load_ripple(place):
 def ripple_rejection(op, tran):
     """VDDHV rejection at the ripple frequency in dB, from the tones of VDDHV and VOUT in the transient."""
     check_operating_point(op, "the ripple transient's operating point")
-    rail = tran["v(vddhv)"]
-    for name, trace in tran.items():
-        if not name.startswith("v("):
-            continue
-        for value, top, moment in zip(trace, rail, tran["time"]):
-            if value < -TRANSIENT_MARGIN or value > top + TRANSIENT_MARGIN:
-                raise RunError(f"the ripple transient: {name} = {value:.6g} V at {moment:.6g} s, more than "
-                               f"{TRANSIENT_MARGIN:g} V outside 0 V to VDDHV")
+    check_transient(tran, "the ripple transient")
     try:
         return rejection_db(tran["time"], tran["v(vddhv)"], tran["v(vout)"], RIPPLE_FREQUENCY, RIPPLE_PERIODS)
     except ToneError as error:
@@ -178,8 +152,8 @@ def main(argv=None):
 
     try:
         places = {name: run_deck(name, settings["header"], settings["netlist"], settings["dir"]) for name in DECKS}
-        ac_runs, step_run = load_ac(places["ac"]), load_step(places["step"])
-        psrr_runs, ripple_run = load_psrr(places["psrr"]), load_ripple(places["ripple"])
+        ac_runs, step_run = hvamp_ac.load(places["ac"]), hvamp_step.load(places["step"])
+        psrr_runs, ripple_run = hvamp_psrr.load(places["psrr"]), load_ripple(places["ripple"])
     except (CheckError, RawError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 2

@@ -8,12 +8,11 @@ the largest peaking of the three; each level's figures are printed too. The
 exit code is 1 when the run is not valid and 2 when a file cannot be read.
 """
 
-import os
 import sys
 
-from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, number
+from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, run_post
 from .loop import LoopError, closed_loop
-from .raw import RawError, read_run
+from .raw import read_run
 
 LEVELS = (("low", 0.5), ("mid", 4.75), ("high", 9.0))
 AC_VECTORS = ("frequency", "v(vout)", "v(vin)")
@@ -56,32 +55,15 @@ def measure(runs):
     return result
 
 
+def load(folder):
+    """{level name: (op vectors, ac vectors)} of an ac bench run."""
+    return {name: (read_run(folder, f"ac_op_{name}.raw", ("real",), OP_VECTORS),
+                   read_run(folder, f"ac_{name}.raw", ("complex",), AC_VECTORS))
+            for name, _ in LEVELS}
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m harlo.figures.hvamp_ac [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("hvamp_ac: no FOLDER given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        runs = {name: (read_run(folder, f"ac_op_{name}.raw", ("real",), OP_VECTORS),
-                       read_run(folder, f"ac_{name}.raw", ("complex",), AC_VECTORS))
-                for name, _ in LEVELS}
-    except RawError as error:
-        print(f"hvamp_ac: {error}", file=sys.stderr)
-        return 2
-    try:
-        result = measure(runs)
-    except RunError as error:
-        print(f"hvamp_ac: run not valid: {error}", file=sys.stderr)
-        return 1
-
-    for figure, value in result.items():
-        print(f"{figure} = {number(value)}")
-    return 0
+    return run_post("hvamp_ac", argv, load, lambda runs: (measure(runs), []))
 
 
 if __name__ == "__main__":

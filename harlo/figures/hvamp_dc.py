@@ -8,9 +8,9 @@ the run is not valid and 2 when dc.raw cannot be read.
 """
 
 import bisect
-import os
 import sys
 
+from harlo.figures.hvamp_loop import run_post
 from harlo.figures.raw import RawError, read_run
 
 RAW_FILE = "dc.raw"
@@ -256,37 +256,8 @@ def measure(vectors):
     return result, notes
 
 
-def number(value):
-    """value to 10 significant digits in Python's float notation."""
-    return repr(float(f"{value:.10g}"))
-
-
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m harlo.figures.hvamp_dc [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("hvamp_dc: no FOLDER given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        vectors = load(folder)
-    except RawError as error:
-        print(f"hvamp_dc: {error}", file=sys.stderr)
-        return 2
-    try:
-        result, notes = measure(vectors)
-    except RunError as error:
-        print(f"hvamp_dc: run not valid: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        print(f"hvamp_dc: {note}", file=sys.stderr)
-    for name, value in result.items():
-        print(f"{name} = {number(value)}")
-    return 0
+    return run_post("hvamp_dc", argv, load, measure, invalid=RunError)
 
 
 if __name__ == "__main__":

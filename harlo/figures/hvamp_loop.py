@@ -7,6 +7,7 @@ printed as `name = number` lines. The exit code is 1 when the run is not
 valid and 2 when a file cannot be read.
 """
 
+import math
 import os
 import sys
 
@@ -23,6 +24,10 @@ OP_VECTORS = ("v(vout)", "v(target)", "v(vddhv)")
 # away from the level that VIN asks for; a sample's offset is under 50 mV.
 RAIL_MARGIN = 0.1
 LEVEL_TOLERANCE = 0.1
+
+# In a transient a node couples a few hundred millivolts past a rail through
+# the Miller capacitors, while a false solution lies volts away.
+TRANSIENT_MARGIN = 0.5
 
 
 class RunError(ValueError):
@@ -44,6 +49,22 @@ def check_operating_point(vectors, what="the operating point"):
         raise RunError(f"{what}: VOUT = {vout:.6g} V, more than {LEVEL_TOLERANCE * 1e3:g} mV from its "
                        f"target {target:.6g} V")
     return vout
+
+
+def check_transient(vectors, what, supplies=("v(vddhv)",), margin=TRANSIENT_MARGIN):
+    """Raise RunError at the first node, in file order, that lies more than margin outside 0 V to the
+    highest of supplies at some time point, or that is not a finite number there."""
+    time = vectors["time"]
+    tops = [max(values) for values in zip(*(vectors[supply] for supply in supplies))]
+    for name, trace in vectors.items():
+        if not name.startswith("v("):
+            continue
+        if len(trace) != len(time):
+            raise RunError(f"{what}: {name} has {len(trace)} points for {len(time)} time points")
+        for value, top, moment in zip(trace, tops, time):
+            if not math.isfinite(value) or value < -margin or value > top + margin:
+                raise RunError(f"{what}: {name} = {value:.6g} V at {moment * 1e6:.6g} us, more than "
+                               f"{margin:g} V outside 0 V to {top:.6g} V")
 
 
 def measure(op, loop):
@@ -73,8 +94,15 @@ def number(value):
     return repr(float(f"{value:.10g}"))
 
 
-def main(argv=None):
-    name = "hvamp_loop"
+def run_post(name, argv, load, figures, invalid=RunError):
+    """Exit code of a post script's command `python3 -m harlo.figures.NAME [FOLDER]`.
+
+    FOLDER is $SIGNOFF_DIR by default. load(folder) reads the run's files and
+    figures(loaded) returns ({figure: value}, [note]). The figures are printed
+    as `name = number` lines and the notes on stderr. The exit code is 1 when
+    figures raises invalid (the run is not valid) and 2 when a file cannot be
+    read.
+    """
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) > 1:
         print(f"usage: python3 -m harlo.figures.{name} [FOLDER]", file=sys.stderr)
@@ -85,14 +113,13 @@ def main(argv=None):
         return 2
 
     try:
-        op = read_run(folder, OP_FILE, ("real",), OP_VECTORS)
-        loop = read_run(folder, LOOP_FILE, ("complex",), (FREQUENCY,) + LOOP_VECTORS)
+        loaded = load(folder)
     except RawError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 2
     try:
-        result, notes = measure(op, loop)
-    except RunError as error:
+        result, notes = figures(loaded)
+    except invalid as error:
         print(f"{name}: run not valid: {error}", file=sys.stderr)
         return 1
 
@@ -101,6 +128,16 @@ def main(argv=None):
     for figure, value in result.items():
         print(f"{figure} = {number(value)}")
     return 0
+
+
+def load(folder):
+    """(op vectors, loop vectors) of a loop bench run."""
+    return (read_run(folder, OP_FILE, ("real",), OP_VECTORS),
+            read_run(folder, LOOP_FILE, ("complex",), (FREQUENCY,) + LOOP_VECTORS))
+
+
+def main(argv=None):
+    return run_post("hvamp_loop", argv, load, lambda run: measure(*run))
 
 
 if __name__ == "__main__":

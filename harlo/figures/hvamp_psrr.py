@@ -12,13 +12,12 @@ cannot be read.
 
 import bisect
 import math
-import os
 import sys
 
 from .hvamp_ac import LEVELS
-from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, number
+from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, run_post
 from .loop import LoopError, band
-from .raw import RawError, read_run
+from .raw import read_run
 
 HV_VECTORS = ("frequency", "v(vout)", "v(vddhv)")
 VDD_VECTORS = ("frequency", "v(vout)", "v(vdd)")
@@ -77,34 +76,16 @@ def measure(runs):
     return result
 
 
+def load(folder):
+    """{level name: (op vectors, VDDHV sweep, VDD sweep)} of a ripple bench run."""
+    return {level: (read_run(folder, f"psrr_op_{level}.raw", ("real",), OP_VECTORS),
+                    read_run(folder, f"psrr_hv_{level}.raw", ("complex",), HV_VECTORS),
+                    read_run(folder, f"psrr_vdd_{level}.raw", ("complex",), VDD_VECTORS))
+            for level, _ in LEVELS}
+
+
 def main(argv=None):
-    name = "hvamp_psrr"
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print(f"usage: python3 -m harlo.figures.{name} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"{name}: no FOLDER given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        runs = {level: (read_run(folder, f"psrr_op_{level}.raw", ("real",), OP_VECTORS),
-                        read_run(folder, f"psrr_hv_{level}.raw", ("complex",), HV_VECTORS),
-                        read_run(folder, f"psrr_vdd_{level}.raw", ("complex",), VDD_VECTORS))
-                for level, _ in LEVELS}
-    except RawError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 2
-    try:
-        result = measure(runs)
-    except RunError as error:
-        print(f"{name}: run not valid: {error}", file=sys.stderr)
-        return 1
-
-    for figure, value in result.items():
-        print(f"{figure} = {number(value)}")
-    return 0
+    return run_post("hvamp_psrr", argv, load, lambda runs: (measure(runs), []))
 
 
 if __name__ == "__main__":

@@ -13,11 +13,10 @@ when a file cannot be read.
 """
 
 import bisect
-import os
 import sys
 
-from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, number
-from .raw import RawError, read_run
+from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, check_transient, run_post
+from .raw import read_run
 
 OP_FILE = "startup_op.raw"
 TRAN_FILE = "startup.raw"
@@ -27,9 +26,6 @@ RAMP_FRACTION = 0.999
 READ_DELAY = 1e-3
 COLLAPSE_FRACTION = 0.99
 
-# In a transient a node can couple a few hundred millivolts past a rail, and
-# VDD is up before VDDHV, so the bound is the higher supply plus this margin.
-RAIL_MARGIN = 0.5
 
 
 def check_time(tran):
@@ -45,18 +41,6 @@ def check_time(tran):
         if len(trace) != len(time):
             raise RunError(f"the start-up transient has {len(trace)} points of {name} for {len(time)} time points")
     return time
-
-
-def check_rails(tran):
-    """Raise RunError at the first node that lies more than RAIL_MARGIN outside 0 V to the higher supply."""
-    tops = [max(vdd, vddhv) for vdd, vddhv in zip(tran["v(vdd)"], tran["v(vddhv)"])]
-    for name, trace in tran.items():
-        if not name.startswith("v("):
-            continue
-        for value, top, moment in zip(trace, tops, tran["time"]):
-            if value < -RAIL_MARGIN or value > top + RAIL_MARGIN:
-                raise RunError(f"the start-up transient: {name} = {value:.6g} V at {moment:.6g} s, more than "
-                               f"{RAIL_MARGIN:g} V outside 0 V to the higher supply ({top:.6g} V)")
 
 
 def value_at(time, trace, moment):
@@ -107,7 +91,8 @@ def measure(op, tran):
     """{figure: value} of a start-up run; raises RunError when the run is not valid."""
     settled = check_operating_point(op, "the settled operating point")
     time = check_time(tran)
-    check_rails(tran)
+    # VDD is up before VDDHV, so the bound is the higher supply
+    check_transient(tran, "the start-up transient", supplies=("v(vdd)", "v(vddhv)"))
     ramp_end, readout, collapse = events(tran)
     vout = tran["v(vout)"]
 
@@ -125,32 +110,13 @@ def measure(op, tran):
             "collapse_excursion_v": max(abs(value - pre) for value in after)}
 
 
+def load(folder):
+    """(settled op vectors, transient vectors) of a start-up bench run."""
+    return (read_run(folder, OP_FILE, ("real",), OP_VECTORS), read_run(folder, TRAN_FILE, ("real",), TRAN_VECTORS))
+
+
 def main(argv=None):
-    name = "hvamp_startup"
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print(f"usage: python3 -m harlo.figures.{name} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"{name}: no FOLDER given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        op = read_run(folder, OP_FILE, ("real",), OP_VECTORS)
-        tran = read_run(folder, TRAN_FILE, ("real",), TRAN_VECTORS)
-    except RawError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 2
-    try:
-        result = measure(op, tran)
-    except RunError as error:
-        print(f"{name}: run not valid: {error}", file=sys.stderr)
-        return 1
-
-    for figure, value in result.items():
-        print(f"{figure} = {number(value)}")
-    return 0
+    return run_post("hvamp_startup", argv, load, lambda run: (measure(*run), []))
 
 
 if __name__ == "__main__":

@@ -18,15 +18,12 @@ throughout. The figures are printed as `name = number` lines. The exit code
 is 1 when the run is not valid and 2 when a file cannot be read.
 """
 
-import os
 import sys
 
-import numpy as np
-
-from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, number
-from .raw import RawError, read_run
+from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, check_transient, run_post
+from .raw import read_run
 from .step import (StepError, check_held, final_value, find_edges, overshoot, rise_time, settling_time,
-                   slew_rate, value_at, waveform, windows)
+                   slew_rate, value_at, windows)
 
 OP_FILE = "step_op.raw"
 STEP_FILE = "step.raw"
@@ -56,27 +53,7 @@ FLAT_TIME = 1e-6
 # dead or clipped output gives no figures.
 STEP_TOLERANCE = 0.2
 
-# In a transient a node couples a few hundred millivolts past a rail through
-# the Miller capacitors, while a false solution of the resistor string lies
-# volts away.
-RAIL_MARGIN = 0.5
-
 MICRO = 1e6
-
-
-def check_rails(tran):
-    """RunError naming the first node, in file order, that leaves -RAIL_MARGIN to VDDHV + RAIL_MARGIN."""
-    try:
-        time, rail = waveform(tran[TIME], tran[VDDHV], VDDHV)
-        nodes = {name: waveform(time, values, name)[1] for name, values in tran.items() if name.startswith("v(")}
-    except StepError as error:
-        raise RunError(str(error)) from None
-    for name, values in nodes.items():
-        outside = np.flatnonzero((values < -RAIL_MARGIN) | (values > rail + RAIL_MARGIN))
-        if outside.size:
-            k = outside[0]
-            raise RunError(f"{name} = {values[k]:.6g} V at {time[k] * MICRO:.6g} us, more than "
-                           f"{RAIL_MARGIN * 1e3:g} mV outside 0 V to VDDHV = {rail[k]:.6g} V")
 
 
 def nearest_level(vin):
@@ -155,7 +132,7 @@ def measure(op, tran):
     if missing:
         raise RunError(f"the run has no vector {', '.join(missing)}")
     check_operating_point(op, "the operating point before the step")
-    check_rails(tran)
+    check_transient(tran, "the step transient")
     time, vout = tran[TIME], tran[VOUT]
     try:
         steps = classify(time, find_edges(time, tran[VIN], FLAT_TOLERANCE, FLAT_TIME))
@@ -192,32 +169,13 @@ def measure(op, tran):
     return result
 
 
+def load(folder):
+    """(op vectors, transient vectors) of a step bench run."""
+    return (read_run(folder, OP_FILE, ("real",), OP_VECTORS), read_run(folder, STEP_FILE, ("real",), STEP_VECTORS))
+
+
 def main(argv=None):
-    name = "hvamp_step"
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print(f"usage: python3 -m harlo.figures.{name} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"{name}: no FOLDER given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        op = read_run(folder, OP_FILE, ("real",), OP_VECTORS)
-        tran = read_run(folder, STEP_FILE, ("real",), STEP_VECTORS)
-    except RawError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 2
-    try:
-        result = measure(op, tran)
-    except RunError as error:
-        print(f"{name}: run not valid: {error}", file=sys.stderr)
-        return 1
-
-    for figure, value in result.items():
-        print(f"{figure} = {number(value)}")
-    return 0
+    return run_post("hvamp_step", argv, load, lambda run: (measure(*run), []))
 
 
 if __name__ == "__main__":
