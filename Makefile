@@ -71,6 +71,7 @@ study: gds
 	PYTHON=$(PY) sh studies/source_columns/run.sh .
 	$(PY) studies/hvamp_cc/run.py .
 	$(PY) studies/hvamp_psrr_2meg/run.py .
+	$(PY) studies/hvamp_crossings/run.py .
 
 # the open items without comments and blank lines; 'none' when the list is empty
 pending:
