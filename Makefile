@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := signoff/harlo.toml signoff/hvamp.toml
 PENDING := signoff/pending
 
-.PHONY: all setup gds test pytest signoff matching hvamp-hand loop-hand psrr-hand ring-check pending study plots clean
+.PHONY: all setup gds test pytest signoff matching hvamp-hand loop-hand psrr-hand soa-hand ring-check pending study plots clean
 
 all: gds
 
@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 gds: setup
 	$(PY) -m harlo.build --out $(BUILD)
 
-test: pytest signoff matching hvamp-hand loop-hand psrr-hand
+test: pytest signoff matching hvamp-hand loop-hand psrr-hand soa-hand
 
 pytest: gds
 	$(PY) -m pytest -q tests
@@ -52,6 +52,11 @@ loop-hand:
 # bench at tt, VOUT = 4.75 V and 9.0 V; run after signoff
 psrr-hand:
 	$(PY) -m harlo.checks.psrr_hand $(BUILD)/signoff/hvamp/spec/psrr
+
+# the drops across hvamp's output cascodes MNC2 and MP2 from the sizing code
+# against the SOA check's dc run at tt; run after signoff
+soa-hand:
+	$(PY) -m harlo.checks.soa_hand $(BUILD)/signoff/hvamp/spec/soa/tt
 
 # the step and start-up plots of doc/hvamp.rst from the waveforms that
 # signoff run leaves; run after signoff, outside CI

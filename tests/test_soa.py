@@ -186,9 +186,6 @@ def test_worst_stimulus(tmp_path, first, second):
     assert record_rows(tmp_path, result)[0]["stimulus"] == "peak_high"
 
 
-@pytest.mark.xfail(strict=True, reason="scale_of takes every scale whose name starts with 'v(' for a node, so each "
-                                       "point of a dc sweep (scale v(v-sweep), as ngspice writes it) is reported "
-                                       "as the operating point and the sweep value is lost")
 def test_worst_point_of_a_dc_sweep(tmp_path):
     devices = cell_devices()
     vectors = {"v(v-sweep)": [0.0, 1.0, 2.0]}
@@ -371,9 +368,6 @@ def test_wrong_node_count_fails(netlist):
         soa.devices_of(netlist, deck)
 
 
-@pytest.mark.xfail(strict=True, reason="deck_instances drops the first card after the comment lines, not the "
-                                       "title line, so a deck whose title starts with '*' loses its first "
-                                       "instance and that instance's devices go unchecked")
 def test_deck_with_a_comment_title_keeps_every_instance():
     deck = ("* soa bench of two cells\n"
             "xone nd ng ns nb pd pg ps pb c0 c1 r0 r1 well soa_cell\n"
@@ -577,6 +571,42 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, signoff, capsys):
     with open(signoff / soa.RECORD, newline="") as record:
         first = next(csv.DictReader(record))
     assert (first["device"], first["limit"], first["from"], first["to"]) == ("XMN", "vds", "nd", "ns")
+
+
+@pytest.mark.parametrize("device, nodes, limit, higher, lower", [
+    ("xmn", {"nd": 10.51, "ns": 0.3}, "vdg", "nd", "ng"),
+    ("xmn", {"ng": 5.6, "ns": 0.0}, "vgs", "ng", "ns"),
+    ("xmp", {"pd": MIRROR - 10.51, "pg": MIRROR, "ps": MIRROR - 0.3, "pb": MIRROR}, "vdg", "pg", "pd"),
+    ("xmp", {"pg": MIRROR - 5.6, "ps": MIRROR, "pb": MIRROR, "pd": MIRROR}, "vgs", "ps", "pg"),
+])
+def test_record_names_the_higher_net_first(tmp_path, device, nodes, limit, higher, lower):
+    devices = cell_devices()
+    result = check(tmp_path, devices, [("op", waveforms(devices, {name: [value] for name, value in nodes.items()}))])
+    worst = result.margin()
+    assert (worst.device.name.lower(), worst.limit) == (device, limit)
+    assert worst.nets == (higher, lower)
+    assert f"from {higher} to {lower}" in soa.describe(worst)
+
+
+def test_two_stimuli_in_one_folder_fail(tmp_path, monkeypatch, signoff):
+    on_path(monkeypatch, fake_ngspice(tmp_path / "bin", raw=cell_raw(tmp_path, {"nd": 1.0})))
+    assert soa.main(["--supply", "hi", BENCH, BENCH]) == 2
+
+
+def test_raw_file_of_an_earlier_run_is_not_read(tmp_path, monkeypatch, signoff):
+    place = signoff / "soa_bench"
+    place.mkdir(parents=True)
+    cell_raw(place, {"nd": 11.0})
+    (place / "recorded.raw").rename(place / "earlier.raw")
+    on_path(monkeypatch, fake_ngspice(tmp_path / "bin", raw=cell_raw(tmp_path, {"nd": 1.0})))
+    assert soa.main(["--supply", "hi", BENCH]) == 0
+    assert sorted(os.listdir(place)) == ["run.log", "run.sp", "soa.raw"]
+
+
+@pytest.mark.parametrize("argument", [":vddhv=10.5", " :vddhv=10.5", ""])
+def test_stimulus_argument_without_deck_fails(argument):
+    with pytest.raises(CheckError, match="names no deck"):
+        soa.stimulus_arguments(argument)
 
 
 def test_main_node_outside_the_rails_exits_1(tmp_path, monkeypatch, signoff):

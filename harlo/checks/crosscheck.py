@@ -15,10 +15,9 @@ not valid, and 2 when a deck cannot be run or a file cannot be read.
 """
 
 import os
-import re
-import subprocess
 import sys
 
+from harlo.checks.deck import CheckError, compose, read_deck, run
 from harlo.figures import hvamp_ac, hvamp_psrr, hvamp_step
 from harlo.figures.hvamp_loop import OP_VECTORS, RunError, check_operating_point, check_transient, number
 from harlo.figures.raw import RawError, read_run
@@ -43,50 +42,11 @@ RIPPLE_VECTORS = ("time", "v(vout)", "v(vddhv)")
 # the level at which the ripple transient runs, as psrr names it
 RIPPLE_LEVEL = "high"
 
-# lines of an ngspice log that void its run
-SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                         r"interrupted due to error|Timestep too small|no such command|"
-                         r"^Undefined parameter|Unable to open input file", re.M)
-
-
-class CheckError(RuntimeError):
-    """A deck could not be run."""
-
-
-def compose(deck, header, netlist):
-    """The text of a runnable deck: the bench's title, the header and netlist includes, then the bench's body."""
-    lines = deck.split("\n")
-    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
-        raise CheckError("the bench deck has no title line")
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:], ".end", ""])
-
 
 def run_deck(name, header, netlist, folder):
     """Run one bench deck in folder/name; return the run folder. Raises CheckError when ngspice fails."""
-    try:
-        with open(os.path.join(ROOT, DECKS[name])) as source:
-            deck = source.read()
-    except OSError as error:
-        raise CheckError(f"cannot read the {name} deck: {error.strerror}") from None
-    place = os.path.join(folder, name)
-    os.makedirs(place, exist_ok=True)
-    with open(os.path.join(place, "run.sp"), "w") as target:
-        target.write(compose(deck, header, netlist))
-    log_path = os.path.join(place, "run.log")
-    try:
-        with open(log_path, "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise CheckError(f"cannot start ngspice: {error.strerror}") from None
-    with open(log_path, errors="replace") as log:
-        text = log.read()
-    found = SPICE_ERROR.search(text)
-    if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())]
-        raise CheckError(f"the {name} run failed: {line.strip()}; see {log_path}")
-    if done.returncode:
-        raise CheckError(f"ngspice exited {done.returncode} on the {name} deck; see {log_path}")
-    return place
+    text = compose(read_deck(os.path.join(ROOT, DECKS[name]), name), header, netlist)
+    return run(text, os.path.join(folder, name), name)
 
 
 def load_ripple(place):
