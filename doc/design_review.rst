@@ -34,9 +34,12 @@ belongs to a later release names that release, and its row stays in
        its iref_flat row, which holds the reference current within 2 % across
        the sweep. ``tests/test_sizing_hvamp.py`` holds the sizing code's
        reference current within 2 % across VOUT and its IDDHV within 15 µA.
-       Open for the layout (release 0.3) as ``hvamp:spec:iddhv``; IBIAS −20 %
-       (crossing study) and the SOA check's body-current ratio are not
-       written yet (``hvamp:spec:soa``).
+       The crossing study (``doc/crossings.rst``) gives 7.0 µA at
+       IBIAS −20 % and 10.3 µA at IBIAS +20 % (tt). The SOA check prints the
+       largest body-to-channel current ratio of any transistor at every
+       corner: MP2's, 0.81 to 0.92 at the output floor with VDDHV = 10.5 V,
+       which returns to MP2's own source. Open for the layout (release 0.3)
+       as ``hvamp:spec:iddhv``.
    * - 2
      - With the whole loop inside hvamp and no port between the string and
        the input, no Tian probe can cut the loop, so neither the pm row nor
@@ -135,7 +138,9 @@ belongs to a later release names that release, and its row stays in
        every row holds there on the schematic, the pm row with 57.5°. The
        kit's res_xhigh_po loses its temperature coefficient in ngspice; the
        small-signal model puts it back and still gives 55.6° at the chosen
-       CC. Open for the extraction (release 0.3) as ``hvamp:spec:pm``.
+       CC. The crossing study (``doc/crossings.rst``) runs the same case at
+       IBIAS 1.0 µA and gives 58.8°. Open for the extraction (release 0.3)
+       as ``hvamp:spec:pm``.
    * - 8
      - A tap ring signed off alone holds no device, and signoff's LVS refuses
        a schematic without one, so the eight bare ring cells stood as
@@ -202,9 +207,11 @@ belongs to a later release names that release, and its row stays in
      - high
      - The budgets take the trial's figures, and the SOA check's stimuli
        include the largest VDDHV that the limiter allows (10.5 V).
-     - Not covered yet. The SOA check and its command bench, with the
-       cascode-gate fault, are not written (``hvamp:spec:soa`` and
-       ``hvamp:faults:cascode_gate_vddhv`` in ``signoff/pending``). The
-       sizing code prints MNC2's drop and body current
-       (``python -m harlo.sizing.hvamp``), and no test holds them to a
-       limit yet.
+     - The soa row, met on the schematic at the four corners by the
+       command bench soa (``harlo/checks/soa.py``), whose dc ramp also runs
+       at VDDHV = 10.5 V: MNC2's Vgs reaches 5.23 V to 5.25 V there at the
+       output floor (4.99 V at 10.0 V, tt), a margin of 0.249 V at worst.
+       The planted fault cascode_gate_vddhv fails the row at every corner.
+       ``make soa-hand`` holds MNC2's 5.6 V at VOUT = 9.0 V and MP2's drops
+       from the sizing code to the SOA check's record. Open for the layout
+       (release 0.3) as ``hvamp:spec:soa``.

@@ -24,7 +24,9 @@ Two commands serve a fresh checkout, run from the repository's root.
    * - ``make test``
      - runs the pytest suites, then ``signoff run`` on
        ``signoff/harlo.toml`` and ``signoff/hvamp.toml``, then the matching
-       check on the mismatch samples of the first run
+       check on the mismatch samples of the first run and hvamp's four hand
+       checks (``make hvamp-hand``, ``loop-hand``, ``psrr-hand`` and
+       ``soa-hand``)
 
 ``make gds`` rebuilds the cells alone (``python -m harlo.build --out build``,
 with ``--backend laygo2|klayout`` to force a path). ``make ring-check`` runs
@@ -906,6 +908,72 @@ missing or none is named among several, and when no ring is found.
 one kind of ring in its generator (p+ tap ring, n+ tap ring, the deep n-well
 ring's n-well, its inner p+ tap), and ``signoff/harlo.toml`` requires
 ``open ring`` from ``make ring-check`` on each patched build.
+
+Safe-operating-area check
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``harlo/checks/soa.py`` holds every device of a netlist to the kit's voltage
+limits at every time point of a set of bench runs. signoff runs it as a
+command bench on the netlist that it gives (the schematic now, the
+extraction later):
+
+``python3 -m harlo.checks.soa --supply NODE [--supply NODE ...] DECK[:PARAM=VALUE] ...``
+
+Each DECK is a bench deck of the block. The check runs it on
+``$SIGNOFF_NETLIST`` with ``$SIGNOFF_HEADER``, each in its own folder under
+``$SIGNOFF_DIR``, after adding a ``.save`` of every node and of each
+transistor's channel and body currents, making every ``write`` of the deck
+write all saved vectors, and setting PARAM to VALUE by ``alterparam`` before
+the first analysis. It then reads every raw file that the run wrote. The
+devices come from the netlist: the deck's instances of the netlist's
+subcircuits are flattened, and every element must be a device whose limits
+the check knows, or the wiring resistance and capacitance of an extraction.
+Any other model or element (a diode, a source, an ``.include``) stops the
+check.
+
+.. list-table:: Limits (SkyWater SKY130 PDK documentation, Device details)
+   :header-rows: 1
+
+   * - Model
+     - Quantity
+     - Limit
+   * - ``sky130_fd_pr__nfet_g5v0d10v5``, ``sky130_fd_pr__pfet_g5v0d10v5``
+     - \|Vgs\|, \|Vds\|, reverse body bias of the source, gate below
+       the drain (nfet) or above it (pfet), gate beyond the drain the other
+       way
+     - 5.5 V, 10.5 V, 5.5 V, 10.5 V, 5.5 V
+   * - ``sky130_fd_pr__cap_mim_m3_1``
+     - \|Vc0 − Vc1\|
+     - 5.0 V
+   * - ``sky130_fd_pr__res_xhigh_po`` and its five widths
+     - either end of the body to the substrate terminal
+     - 12 V
+
+At each time point a transistor's source is the diffusion nearer its body's
+rail (the lower one of an nfet), so the result does not depend on the order in
+which a netlist writes drain and source. The model of res_xhigh_po clamps its
+substrate term at 12 V of substrate above the body and states no other
+bound, so 12 V either way is taken as the range that it was fitted for.
+
+The figures are ``soa_margin_v``, the smallest distance to any limit
+(negative when one is crossed), ``soa_violations``, the number of device
+and limit pairs crossed at some point, the smallest margin of each device
+kind, ``body_ratio_max``, the largest ratio of body current (the model's
+impact ionisation and gate-induced leakage at either diffusion, read from
+the model's own currents, so that no charging current enters) to channel
+current of any transistor carrying at least 10 nA, and the number of
+devices and points read. It prints the worst device with its terminal
+pair, stimulus and time, every crossed limit, and the device of the largest
+body ratio, and writes the worst point of every device and limit to
+``soa.csv`` in its folder, beside a copy of the netlist. A terminal node of
+a device more than 0.5 V outside 0 V to the highest supply of the run
+voids the run (exit 1), because a false solution of a long resistor string
+lies volts outside the rails. The rail is the run's highest supply and not
+the supply at each moment, since a node that floats while the supplies ramp
+couples some hundred millivolts above them. A deck that cannot run, a
+missing or unreadable raw file and an unknown device exit with 2.
+``tests/test_soa.py`` holds it to cases just past and just inside every
+limit.
 
 Array pattern check
 ~~~~~~~~~~~~~~~~~~~

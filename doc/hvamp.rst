@@ -9,9 +9,10 @@ One DAC step of 2.6 mV gives 28.6 mV at the output. The schematic
 specification at the three corners and at a fourth corner of high res and
 low cap at −40 °C, and the dc rows in 30 mismatch samples. The layout is
 release 0.3. The schematic also meets the ripple and start-up rows at every
-corner and output level, and both stretch rows of supply rejection. The SOA
-row waits for its check, and the stretch row offset is missed. The open items
-are listed in ``signoff/pending``.
+corner and output level, both stretch rows of supply rejection and the SOA
+row, and the dc and loop rows at the seven crossings of ``doc/crossings.rst``.
+The stretch row offset is missed. The open items are listed in
+``signoff/pending``.
 
 Ports
 -----
@@ -1001,13 +1002,115 @@ so the error 1 ms later is at the level of the solver. When VDD falls,
 IBIAS and VCASC collapse, the reference current stops, PG1 rises towards
 VDDHV and MP1 turns off. VOUT then discharges through the string towards
 0.1 V and never rises above its value before the collapse. The SOA check
-(release 0.2, not written yet) will hold every device to its limits through
-both.
+(Safe operating area, below) holds every device to its limits through both.
 
 .. figure:: hvamp_startup.png
 
    The VDDHV ramp and the VDD collapse at the four corners (``make plots``
    after ``signoff run`` at commit a08a9e8).
+
+Safe operating area
+-------------------
+
+The command bench soa of ``signoff/hvamp.toml`` runs the library's SOA check
+(HARLO reference manual, Safe-operating-area check) on the netlist that
+signoff gives it, at every corner. Its stimuli are the dc bench's VIN ramp
+at VDDHV = 10.0 V and again at 10.5 V, the highest rail that any device may
+hold, the step bench (0.5 V to 9.0 V and back, and the one-code steps) and
+the start-up bench (the VDDHV ramp after VDD, then VDD collapsing while VDDHV
+holds). The run at 10.5 V is there because MNC2's gate follows VDDHV through
+VMID, so its Vgs near VOUT = 0 V grows with the rail. Every one of the 113
+devices is held at every point, about 12 000 to 15 000 points per corner.
+``signoff run signoff/hvamp.toml --only spec,faults`` at commit 9c0cb80
+gives:
+
+.. list-table:: Safe-operating-area margins on the schematic (row soa, ≥ 0 V)
+   :header-rows: 1
+
+   * - Corner
+     - soa_margin_v
+     - nfet / pfet / MIM / resistor margin
+     - body_ratio_max
+   * - tt
+     - 0.255 V
+     - 0.255 / 1.18 / 1.40 / 1.50 V
+     - 0.86
+   * - ss_cold
+     - 0.249 V
+     - 0.249 / 1.32 / 1.40 / 1.50 V
+     - 0.81
+   * - ff_hot
+     - 0.275 V
+     - 0.275 / 1.02 / 1.40 / 1.50 V
+     - 0.92
+   * - res_high_cap_low_cold
+     - 0.250 V
+     - 0.250 / 1.29 / 1.40 / 1.50 V
+     - 0.81
+
+The worst device at every corner is MNC2, whose Vgs reaches 5.23 V to 5.25 V
+(and its gate stands as far above its drain) in the ramp at VDDHV = 10.5 V,
+where VIN reaches 0 V and VOUT sits on its floor. VMID is then 5.25 V and
+MNC2's source follows VOUT to about 0 V. At VDDHV = 10.0 V the same point
+gives 4.99 V at tt, the 4.97 V of the schematic trial (design review, case
+12). Within the DAC range (VOUT of 0.5 V and more) MNC2's Vgs is at most
+4.76 V at 10.5 V and 4.50 V at 10.0 V (tt), because its source then stands
+at VOUT or above. The next limits are MNC2's
+reverse body bias (4.4 V to 4.7 V, source N2 during the large step up), the
+same of the reference cascode MNC2R, and MP2's |Vds| (9.2 V to 9.5 V at the
+output floor with VDDHV = 10.5 V). The Miller capacitor CC2 holds 3.6 V at
+most (VIN = 0.9 V, VOUT near 9.9 V), and the top unit of the VMID divider
+holds 10.5 V from its body to the substrate against the model's 12 V.
+
+body_ratio_max is MP2's, 0.81 to 0.92 of its channel current at the output
+floor with VDDHV = 10.5 V, where it holds about 9.3 V. Its n-well is on its
+own source, so this current returns to P1 inside the output branch and adds
+no VDDHV current. The ratio is read from the model's own currents
+(impact ionisation and gate-induced leakage), not from terminal currents,
+so the charging currents of the transients do not enter it.
+
+The planted fault ``tests/faults/hvamp_cascode_gate_vddhv.patch`` ties MNC2's
+gate to VDDHV. It fails the soa row at every corner with soa_margin_v of
+−4.97 V to −4.99 V (MNC2's Vgs and gate above drain at 10.5 V, and its reverse
+body bias at 8.2 V), three limits crossed in each run.
+
+``make soa-hand`` compares the drops across MNC2 and MP2 from the sizing
+code's operating point with the SOA check's dc run at tt, where VOUT rises
+through 0.5 V and 9.0 V:
+
+.. list-table:: Output stack drops, sizing code against the SOA record (tt, VDDHV = 10 V)
+   :header-rows: 1
+
+   * - Device
+     - VOUT
+     - Sizing code
+     - SOA record
+     - Tolerance
+   * - MP2
+     - 0.5 V
+     - 8.40 V
+     - 8.36 V
+     - 5 %
+   * - MNC2
+     - 9.0 V
+     - 5.63 V
+     - 5.61 V
+     - 5 %
+   * - MNC2
+     - 0.5 V
+     - 0.61 mV
+     - 0.63 mV
+     - factor 1.6
+   * - MP2
+     - 9.0 V
+     - 51 mV
+     - 75 mV
+     - factor 1.6
+
+A device that holds the high voltage follows its gate and the level, so the
+two agree to within 1 %. A device in triode drops tens of millivolts or less,
+which the sizing code's EKV triode formula gives less closely (MP2 at 9.0 V
+reads 47 % above the formula). Both tolerances catch a factor of two.
 
 Cross-checks
 ------------

@@ -12,7 +12,7 @@ On a fresh machine, from the repository's root:
 | command | effect |
 | --- | --- |
 | `make` | creates `.venv`, installs the Python packages of `requirements.txt`, and builds every GDS and SPICE netlist of the size grid into `build/` |
-| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`), then the matching check (`make matching`) on the mismatch samples that the first run leaves, hvamp's hand calculation against its dc bench (`make hvamp-hand`), its small-signal model against the loop bench (`make loop-hand`) and its 2 MHz VDDHV rejection against the ripple bench (`make psrr-hand`) |
+| `make test` | runs the pytest suites, then `signoff run` on every configuration (`signoff/harlo.toml`, `signoff/hvamp.toml`), then the matching check (`make matching`) on the mismatch samples that the first run leaves, hvamp's hand calculation against its dc bench (`make hvamp-hand`), its small-signal model against the loop bench (`make loop-hand`), its 2 MHz VDDHV rejection against the ripple bench (`make psrr-hand`) and its output stack's drops against the SOA check's record (`make soa-hand`) |
 
 `.ci/run` installs what it needs, runs `make` and then `make test`, and
 prints the drawing paths and `signoff/pending`. After `make`, three more
@@ -42,16 +42,27 @@ specification, the phase margin, the bandwidth, the ripple and start-up rows
 and the project's two cross-check rows at the three corners and at a fourth
 of high res with low cap at −40 °C, and the dc rows in 30 mismatch samples.
 The dropped R3 unit fails gain_min and the halved Miller capacitors fail pm.
-The rows stay open for the layout (release 0.3), and the SOA row and the
-cascode-gate fault wait for the SOA check. The reference manual (`doc/harlo.rst`) describes the
-library, and `doc/hvamp.rst` the amplifier.
+The SOA check (`harlo/checks/soa.py`, the command bench soa) holds every
+device to the kit's voltage limits through the dc ramp at VDDHV 10.0 V and
+10.5 V, the steps, the start-up ramp and a VDD collapse, with 0.249 V of
+margin at worst, and the cascode-gate fault fails it (`signoff run
+signoff/hvamp.toml --only spec,faults` at commit 9c0cb80). The crossings
+study (`make study`, `doc/crossings.rst`) meets every dc and loop row at
+seven crossings of transistor, passive, supply, temperature and IBIAS
+corners. The rows stay open for the layout (release 0.3). The reference
+manual (`doc/harlo.rst`) describes the library, and `doc/hvamp.rst` the
+amplifier.
 
 `signoff run signoff/harlo.toml --release` also ends in `SIGNOFF PASS` (at
 commit 4d81b78), and `signoff/pending` holds no row for harlo. Release 0.1 is
 still not cut. The plan cuts no release while `signoff/pending` holds a row
 other than one that analysis and three recorded attempts show out of reach,
 and the list still holds every row of hvamp, the charge pump and the
-instrumentation amplifier, none of them out of reach.
+instrumentation amplifier, none of them out of reach. Release 0.2 (hvamp at
+schematic level) is not cut for the same reason: every binding row of hvamp
+now holds on the schematic at every corner, but each stays open for the
+layout of release 0.3, and the rows of the charge pump and the
+instrumentation amplifier remain.
 
 signoff's LVS reduces a resistor to its two ends and does not compare its
 body terminal (`signoff help drawn`), so a resistor unit whose well is tied to
@@ -107,7 +118,7 @@ through both paths and requires an empty XOR of the two GDS files.
 | `harlo/templates/` | the nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1 templates |
 | `harlo/primitives/` | tap guard rings, the deep n-well ring, the resistor-ratio array, the transistor row with the mirror, the common-centroid pair and the cascode stack on it, each template in its own ring |
 | `harlo/netlist.py` | SPICE writer |
-| `harlo/checks/` | the ring check, the array pattern read-back, the matching check against the Pelgrom estimate, hvamp's hand checks against its dc, loop and ripple benches, and hvamp's cross-check command bench |
+| `harlo/checks/` | the ring check, the array pattern read-back, the matching check against the Pelgrom estimate, the SOA check and the deck runner of command benches, hvamp's hand checks against its dc, loop, ripple and SOA runs, and hvamp's cross-check command bench |
 | `harlo/sizing/` | hvamp's hand calculation and schematic writer, and the kit's body current fitted from `benches/kit_body.sp` |
 | `harlo/figures/` | the post scripts that read the figures of a block bench from its raw files, and the raw reader, loop, step and tone measurements that they share |
 | `blocks/hvamp/` | hvamp's schematic, written by `python -m harlo.sizing.hvamp --netlist` |
