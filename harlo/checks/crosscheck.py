@@ -17,7 +17,7 @@ not valid, and 2 when a deck cannot be run or a file cannot be read.
 import os
 import sys
 
-from harlo.checks.deck import CheckError, compose, read_deck, run
+from harlo.checks.deck import CheckError, compose, read_deck, run, signoff_settings
 from harlo.figures import hvamp_ac, hvamp_psrr, hvamp_step
 from harlo.figures.hvamp_loop import OP_VECTORS, RunError, check_operating_point, check_transient, number
 from harlo.figures.raw import RawError, read_run
@@ -104,10 +104,10 @@ def main(argv=None):
         print("usage: python3 -m harlo.checks.crosscheck (reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)",
               file=sys.stderr)
         return 2
-    settings = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("header", "netlist", "dir")}
-    missing = [f"SIGNOFF_{key.upper()}" for key, value in settings.items() if not value]
-    if missing:
-        print(f"crosscheck: {', '.join(missing)} not set", file=sys.stderr)
+    try:
+        settings = signoff_settings()
+    except CheckError as error:
+        print(f"crosscheck: {error}", file=sys.stderr)
         return 2
 
     try:

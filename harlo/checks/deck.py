@@ -14,6 +14,15 @@ class CheckError(RuntimeError):
     """A deck could not be run."""
 
 
+def signoff_settings():
+    """{header, netlist, dir} of a command bench, from the SIGNOFF_* variables that signoff sets."""
+    settings = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("header", "netlist", "dir")}
+    missing = [f"SIGNOFF_{key.upper()}" for key, value in settings.items() if not value]
+    if missing:
+        raise CheckError(f"{', '.join(missing)} not set")
+    return settings
+
+
 def compose(deck, header, netlist, lines=()):
     """The text of a runnable deck: the bench's title, the header and netlist includes, lines, then the bench's body."""
     body = deck.split("\n")

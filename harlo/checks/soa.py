@@ -21,7 +21,7 @@ import shutil
 import sys
 from collections import namedtuple
 
-from harlo.checks.deck import CheckError, compose, read_deck, run
+from harlo.checks.deck import CheckError, compose, read_deck, run, signoff_settings
 from harlo.figures.hvamp_loop import TRANSIENT_MARGIN, RunError, number
 from harlo.figures.raw import RawError, read_raw
 
@@ -503,10 +503,10 @@ def main(argv=None):
         options = parser.parse_args(argv)
     except SystemExit:
         return 2
-    settings = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("header", "netlist", "dir")}
-    missing = [f"SIGNOFF_{key.upper()}" for key, value in settings.items() if not value]
-    if missing:
-        print(f"soa: {', '.join(missing)} not set", file=sys.stderr)
+    try:
+        settings = signoff_settings()
+    except CheckError as error:
+        print(f"soa: {error}", file=sys.stderr)
         return 2
     supplies = [f"v({supply.lower()})" for supply in options.supply]
 
