@@ -1076,9 +1076,11 @@ body bias at 8.2 V), three limits crossed in each run.
 
 ``make soa-hand`` compares the drops across MNC2 and MP2 from the sizing
 code's operating point with the SOA check's dc run at tt, where VOUT rises
-through 0.5 V and 9.0 V:
+through 0.5 V and 9.0 V, and the body ratio of the one of the two that holds
+the high voltage, from the sizing code's fit at its hand drop, with the
+model currents that the SOA check reads:
 
-.. list-table:: Output stack drops, sizing code against the SOA record (tt, VDDHV = 10 V)
+.. list-table:: Output stack, sizing code against the SOA record (tt, VDDHV = 10 V)
    :header-rows: 1
 
    * - Device
@@ -1106,11 +1108,23 @@ through 0.5 V and 9.0 V:
      - 51 mV
      - 75 mV
      - factor 1.6
+   * - MP2 body ratio
+     - 0.5 V
+     - 0.477
+     - 0.474
+     - 15 %
+   * - MNC2 body ratio
+     - 9.0 V
+     - 0.214
+     - 0.210
+     - 15 %
 
 A device that holds the high voltage follows its gate and the level, so the
 two agree to within 1 %. A device in triode drops tens of millivolts or less,
 which the sizing code's EKV triode formula gives less closely (MP2 at 9.0 V
-reads 47 % above the formula). Both tolerances catch a factor of two.
+reads 47 % above the formula). The body ratios agree within 2 %, so the
+fit of the sizing code and the model currents that body_ratio_max reads
+describe the same current. Every tolerance catches a factor of two.
 
 Cross-checks
 ------------

@@ -1,5 +1,6 @@
 """hvamp's output stack from the sizing code against the SOA check's record: the drops across MNC2 and MP2
-at VOUT = 0.5 V and 9.0 V on the rising dc ramp at tt.
+at VOUT = 0.5 V and 9.0 V on the rising dc ramp at tt, and the body current of the one that holds the high
+voltage.
 
     python -m harlo.checks.soa_hand FOLDER
 
@@ -31,6 +32,10 @@ DROPS = (("MNC2", "VOUT", "N2"), ("MP2", "P1", "VOUT"))
 HELD_TOLERANCE = 0.05
 TRIODE_FACTOR = 1.6
 TRIODE_BELOW = 0.5
+
+# the body-current fit of the sizing code against the model's own currents,
+# which the SOA check reads for body_ratio_max
+BODY_TOLERANCE = 0.15
 
 
 def load(folder):
@@ -98,8 +103,23 @@ def agrees(hand, bench):
     return 1 / TRIODE_FACTOR <= bench / hand <= TRIODE_FACTOR
 
 
+def body_ratio(device, vectors, point, fraction):
+    """Body over channel current of a transistor between two points, as the SOA check reads it."""
+    values = {}
+    for parameter in (soa.CHANNEL_PARAMETER,) + soa.BODY_PARAMETERS:
+        name = soa.parameter_vector(device, parameter)
+        if name not in vectors:
+            raise HandError(f"the dc run has no vector {name}")
+        trace = vectors[name]
+        values[parameter] = abs(trace[point] + fraction * (trace[point + 1] - trace[point]))
+    if values[soa.CHANNEL_PARAMETER] <= 0:
+        raise HandError(f"{device.name} carries no channel current")
+    return sum(values[parameter] for parameter in soa.BODY_PARAMETERS) / values[soa.CHANNEL_PARAMETER]
+
+
 def compare(devices, vectors):
-    """[(device, level, hand, bench, passes)] for every device and level."""
+    """[(figure, device, level, hand, bench, tolerance, passes)] of every drop, and of the body ratio of each
+    device that holds the high voltage."""
     hand = hand_drops()
     rows = []
     for level in LEVELS:
@@ -109,8 +129,16 @@ def compare(devices, vectors):
             instance = f"X{name}"
             if instance not in devices:
                 raise HandError(f"the SOA record has no device {instance}")
+            expected = hand[(name, level)]
             bench = drop(devices[instance], vectors, point, fraction)
-            rows.append((name, level, hand[(name, level)], bench, agrees(hand[(name, level)], bench)))
+            tolerance = (f"within {100 * HELD_TOLERANCE:g}%" if expected >= TRIODE_BELOW
+                         else f"within a factor of {TRIODE_FACTOR:g}")
+            rows.append(("drop, V", name, level, expected, bench, tolerance, agrees(expected, bench)))
+            if expected >= TRIODE_BELOW:
+                expected_ratio = hvamp.body_ratio(hvamp.BY_NAME[name], expected)
+                ratio = body_ratio(devices[instance], vectors, point, fraction)
+                rows.append(("body ratio", name, level, expected_ratio, ratio, f"within {100 * BODY_TOLERANCE:g}%",
+                             abs(ratio / expected_ratio - 1) <= BODY_TOLERANCE))
     return rows
 
 
@@ -124,12 +152,11 @@ def main(argv=None):
     except HandError as error:
         print(f"soa_hand: {error}", file=sys.stderr)
         return 2
-    print("drops of the output stack, sizing code against the SOA check's dc run at tt, VDDHV = 10 V")
-    print(f"{'device':8s} {'VOUT, V':>8s} {'hand, V':>10s} {'bench, V':>10s}  tolerance")
-    for name, level, hand, bench, passes in rows:
-        tolerance = (f"within {100 * HELD_TOLERANCE:g}%" if hand >= TRIODE_BELOW
-                     else f"within a factor of {TRIODE_FACTOR:g}")
-        print(f"{name:8s} {level:8.2f} {hand:10.4g} {bench:10.4g}  {tolerance}{'' if passes else '  FAILS'}")
+    print("output stack, sizing code against the SOA check's dc run at tt, VDDHV = 10 V")
+    print(f"{'figure':12s} {'device':8s} {'VOUT, V':>8s} {'hand':>10s} {'bench':>10s}  tolerance")
+    for figure, name, level, hand, bench, tolerance, passes in rows:
+        print(f"{figure:12s} {name:8s} {level:8.2f} {hand:10.4g} {bench:10.4g}  {tolerance}"
+              f"{'' if passes else '  FAILS'}")
     return 0 if all(row[-1] for row in rows) else 1
 
 
