@@ -1021,7 +1021,7 @@ the start-up bench (the VDDHV ramp after VDD, then VDD collapsing while VDDHV
 holds). The run at 10.5 V is there because MNC2's gate follows VDDHV through
 VMID, so its Vgs near VOUT = 0 V grows with the rail. Every one of the 113
 devices is held at every point, about 12 000 to 15 000 points per corner.
-``signoff run signoff/hvamp.toml --only spec,faults`` at commit 9c0cb80
+``signoff run signoff/hvamp.toml`` in ``make test`` at commit 9c0cb80
 gives:
 
 .. list-table:: Safe-operating-area margins on the schematic (row soa, ≥ 0 V)
@@ -1078,7 +1078,8 @@ body bias at 8.2 V), three limits crossed in each run.
 code's operating point with the SOA check's dc run at tt, where VOUT rises
 through 0.5 V and 9.0 V, and the body ratio of the one of the two that holds
 the high voltage, from the sizing code's fit at its hand drop, with the
-model currents that the SOA check reads:
+model currents that the SOA check reads. The figures are those of
+``make soa-hand`` at commit 3be30a5 on the record of the run above:
 
 .. list-table:: Output stack, sizing code against the SOA record (tt, VDDHV = 10 V)
    :header-rows: 1

@@ -46,7 +46,7 @@ The SOA check (`harlo/checks/soa.py`, the command bench soa) holds every
 device to the kit's voltage limits through the dc ramp at VDDHV 10.0 V and
 10.5 V, the steps, the start-up ramp and a VDD collapse, with 0.249 V of
 margin at worst, and the cascode-gate fault fails it (`signoff run
-signoff/hvamp.toml --only spec,faults` at commit 9c0cb80). The crossings
+signoff/hvamp.toml` in `make test` at commit 9c0cb80). The crossings
 study (`make study`, `doc/crossings.rst`) meets every dc and loop row at
 seven crossings of transistor, passive, supply, temperature and IBIAS
 corners. The rows stay open for the layout (release 0.3). The reference
