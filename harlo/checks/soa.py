@@ -275,7 +275,8 @@ def device_values(device, voltages):
 
 
 def quantity_nets(device, quantity, source):
-    """The two nets between which a quantity is held, the higher one first, for the report."""
+    """The two nets between which a quantity is held, for the report. The first is the higher one, except for
+    |Vgs| with the gate below an nfet's source or above a pfet's."""
     if device.kind == "mim":
         return device.nets["c0"], device.nets["c1"]
     if device.kind == "res":
