@@ -512,6 +512,16 @@ def test_rails(node, values, valid):
             soa.check_rails(vectors, "run", RAIL_SUPPLIES, devices)
 
 
+@pytest.mark.parametrize("scale, point, words", [("time", [0.0, 2e-6], "at 2 us"),
+                                                  ("v(v-sweep)", [0.0, 0.45], "at v(v-sweep) 0.45")])
+def test_rail_message_names_the_point(scale, point, words):
+    devices = cell_devices()
+    vectors = {scale: point}
+    vectors.update((name, trace) for name, trace in rail_run(devices, "v(ng)", [1.0, 10.6]).items() if name != "time")
+    with pytest.raises(RunError, match=re.escape(words)):
+        soa.check_rails(vectors, "run", RAIL_SUPPLIES, devices)
+
+
 @pytest.mark.parametrize("vector", ["v(vddhv)", "v(ng)"])
 def test_rails_without_vector_fails(vector):
     devices = cell_devices()

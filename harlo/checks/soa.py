@@ -411,7 +411,7 @@ def write_record(path, result):
 
 
 def stimulus_arguments(argument):
-    """(deck path, [(parameter, value)], label) of a DECK[:PARAM=VALUE,...] argument."""
+    """(deck path, [(parameter, value)], label, run folder name) of a DECK[:PARAM=VALUE,...] argument."""
     path, colon, settings = argument.partition(":")
     if not path.strip():
         raise CheckError(f"'{argument}' names no deck")
@@ -448,7 +448,7 @@ def check_rails(vectors, what, supplies, devices, margin=TRANSIENT_MARGIN):
     if missing:
         raise RawError(f"{what}: no supply vector {', '.join(missing)}")
     top = max(max(vectors[supply]) for supply in supplies)
-    time = vectors.get("time")
+    scale = scale_of(vectors)
     held = sorted({vector for device in devices for vector in device.vectors.values() if vector is not None})
     for vector in held:
         trace = vectors.get(vector)
@@ -458,7 +458,7 @@ def check_rails(vectors, what, supplies, devices, margin=TRANSIENT_MARGIN):
             continue
         for point, value in enumerate(trace):
             if not math.isfinite(value) or value < -margin or value > top + margin:
-                moment = "at the operating point" if time is None else f"at {time[point] * 1e6:.6g} us"
+                moment = moment_text(None if scale is None else (scale[0], scale[1][point]))
                 raise RunError(f"{what}: {vector} = {value:.6g} V {moment}, more than {margin:g} V outside "
                                f"0 V to {top:.6g} V")
 
