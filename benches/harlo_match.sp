@@ -1,5 +1,5 @@
 HARLO matching: ratio error of each mirror and offset of each common-centroid pair
-* written by benches/match_deck.py from the size grid in harlo/grid.py
+* written by benches/match_deck.py from the size grid in harlo/sizes.py
 
 vsup sup 0 {vdd}
 

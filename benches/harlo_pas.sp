@@ -1,5 +1,5 @@
 HARLO passive cells against the kit devices of the same size
-* written by benches/pas_deck.py from the size grid in harlo/grid.py
+* written by benches/pas_deck.py from the size grid in harlo/sizes.py
 
 * resistor units: 1 V from R0 to R1 with R1 and the body on ground; each
 * current through its own 0 V sense source

@@ -2,7 +2,7 @@
 
 import sys
 
-from harlo import grid, netlist
+from harlo import netlist, sizes
 from harlo.checks.matching import figure
 from harlo.primitives import ccpair
 
@@ -21,7 +21,7 @@ def current(w, l, fingers):
 def deck():
     lines = [
         "HARLO matching: ratio error of each mirror and offset of each common-centroid pair",
-        "* written by benches/match_deck.py from the size grid in harlo/grid.py",
+        "* written by benches/match_deck.py from the size grid in harlo/sizes.py",
         "",
         "vsup sup 0 {vdd}",
         "",
@@ -29,7 +29,7 @@ def deck():
         "* sense source, so both devices see the same drain voltage",
     ]
     mirrors = []
-    for k, (kind, w, l, nf, ratio) in enumerate(grid.MIRRORS, start=1):
+    for k, (kind, w, l, nf, ratio) in enumerate(sizes.MIRRORS, start=1):
         name = netlist.mirror(kind, w, l, nf, ratio).name
         supply, into = ("0", f"0 in{k}") if kind == "nfet" else ("sup", f"in{k} 0")
         reference = current(w, l, nf)
@@ -47,7 +47,7 @@ def deck():
         "* Vgs of A less Vgs of B",
     ]
     pairs = []
-    for k, (kind, w, l, nf, pattern) in enumerate(grid.PAIRS, start=1):
+    for k, (kind, w, l, nf, pattern) in enumerate(sizes.PAIRS, start=1):
         name = netlist.pair(kind, w, l, nf, pattern).name
         count = ccpair.unit_count(pattern)["A"]
         supply = "0" if kind == "nfet" else "sup"

@@ -2,7 +2,7 @@
 
 import sys
 
-from harlo import grid, netlist
+from harlo import netlist, sizes
 from harlo.templates import mim, res
 
 STRING = "D A A A A A B A A A A A D"
@@ -18,13 +18,13 @@ def chain(prefix, low, high, segments, body, model, length):
 def deck():
     lines = [
         "HARLO passive cells against the kit devices of the same size",
-        "* written by benches/pas_deck.py from the size grid in harlo/grid.py",
+        "* written by benches/pas_deck.py from the size grid in harlo/sizes.py",
         "",
         "* resistor units: 1 V from R0 to R1 with R1 and the body on ground; each",
         "* current through its own 0 V sense source",
         "vone one 0 1",
     ]
-    for k, (w, l, segments, well) in enumerate(grid.RESISTORS, start=1):
+    for k, (w, l, segments, well) in enumerate(sizes.RESISTORS, start=1):
         lines.append(f"xr{k} one r{k} 0 {netlist.resistor(w, l, segments, well).name}")
         lines.append(f"vr{k} r{k} 0 0")
         lines += chain(f"q{k}", "one", f"q{k}", segments, "0", res.model(w), l / segments)
@@ -36,13 +36,13 @@ def deck():
         "* only the C0 to C1 capacitance carries current through it",
         "vac drive 0 dc 0 ac 1",
     ]
-    for k, (w, l, plates) in enumerate(grid.CAPACITORS, start=1):
+    for k, (w, l, plates) in enumerate(sizes.CAPACITORS, start=1):
         lines.append(f"xc{k} drive c{k} 0 {netlist.capacitor(w, l, plates).name}")
         lines.append(f"vc{k} c{k} 0 0")
         lines.append(f"xd{k} drive d{k} {mim.MODEL} w={netlist.fmt(w)} l={netlist.fmt(l)} m={plates}")
         lines.append(f"vd{k} d{k} 0 0")
 
-    strings = [size for size in grid.ARRAYS if size[3] == STRING and size[4]]
+    strings = [size for size in sizes.ARRAYS if size[3] == STRING and size[4]]
     if len(strings) != 1:
         raise RuntimeError(f"the size grid holds {len(strings)} arrays of pattern '{STRING}' in wells")
     w, l, segments, pattern, wells = strings[0]
@@ -59,7 +59,7 @@ def deck():
     for unit, (low, high) in enumerate(zip(ends, ends[1:]), start=1):
         lines += chain(f"u{unit}", low, high, segments, low, res.model(w), l / segments)
 
-    count_r, count_c = len(grid.RESISTORS), len(grid.CAPACITORS)
+    count_r, count_c = len(sizes.RESISTORS), len(sizes.CAPACITORS)
     lines += ["", ".control", "set num_threads=1", "op", f"let res = vector({count_r})"]
     lines += [f"let res[{k - 1}] = i(vr{k}) / i(vq{k})" for k in range(1, count_r + 1)]
     lines += [

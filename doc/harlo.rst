@@ -182,7 +182,7 @@ instances in all four transforms is compared the same way.
 Grids
 -----
 
-The placement grid (``harlo/tech/grids.py``) has a pitch of 870 nm in both
+The placement grid (``harlo/tech/pitches.py``) has a pitch of 870 nm in both
 directions. That is the contacted gate pitch of a minimum-length thick-oxide
 device, the 0.5 µm gate (hvpoly.13) plus the 0.37 µm source or drain gap
 between gates (``sd_gap`` in ``GENERATOR``). Every child is placed with its
@@ -1269,7 +1269,7 @@ A new family is added in the same steps as the existing ones.
    template. Compare its lines with ``signoff extract CONFIG CELL``, which
    writes ``build/extracted/CELL.spice`` with Magic's device lines and
    terminal order.
-#. Add the size list to ``harlo/grid.py``, each point with a comment that
+#. Add the size list to ``harlo/sizes.py``, each point with a comment that
    says why it is there, and one line ``(sizes, draw, subckt)`` to
    ``families()`` in ``harlo/build.py``.
 #. Run ``make gds`` and sign the cells off with an uncommitted scratch
@@ -1296,7 +1296,7 @@ it.
 Size grid
 ---------
 
-``harlo/grid.py`` lists the cells of release 0.1, which
+``harlo/sizes.py`` lists the cells of release 0.1, which
 ``signoff/harlo.toml`` signs off. Each family has at most four points, which
 cover the smallest legal size, the sizes that hvamp uses and one large case
 (HARLO architecture, Primitives). The tables give the reason for each point

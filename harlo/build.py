@@ -12,8 +12,7 @@ import argparse
 import os
 import sys
 
-from . import backend, netlist, tech
-from . import grid
+from . import backend, netlist, sizes, tech
 from .primitives import cascode, ccpair, dnwring, guarded, mimcap, mirror, passive, rrarray
 
 
@@ -35,14 +34,14 @@ def families():
     netlist, under the same name.
     """
     return [
-        (grid.TRANSISTORS, transistor_cell, netlist.transistor),
-        (grid.ISOLATED, dnwring.draw_isolated, netlist.isolated),
-        (grid.CAPACITORS, mimcap.draw_capacitor, netlist.capacitor),
-        (grid.RESISTORS, passive.draw_resistor, netlist.resistor),
-        (grid.ARRAYS, rrarray.draw, netlist.array),
-        (grid.MIRRORS, mirror.draw, netlist.mirror),
-        (grid.PAIRS, ccpair.draw, netlist.pair),
-        (grid.CASCODES, cascode.draw, netlist.cascode),
+        (sizes.TRANSISTORS, transistor_cell, netlist.transistor),
+        (sizes.ISOLATED, dnwring.draw_isolated, netlist.isolated),
+        (sizes.CAPACITORS, mimcap.draw_capacitor, netlist.capacitor),
+        (sizes.RESISTORS, passive.draw_resistor, netlist.resistor),
+        (sizes.ARRAYS, rrarray.draw, netlist.array),
+        (sizes.MIRRORS, mirror.draw, netlist.mirror),
+        (sizes.PAIRS, ccpair.draw, netlist.pair),
+        (sizes.CASCODES, cascode.draw, netlist.cascode),
     ]
 
 

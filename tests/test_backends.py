@@ -13,7 +13,7 @@ from harlo.backend import base
 from harlo.backend.klayout_path import KDB_TRANS
 from harlo.build import build_cell, build_transistor, families
 from harlo.primitives import guarded, rings
-from harlo.tech.grids import PLACEMENT
+from harlo.tech.pitches import PLACEMENT
 from harlo.templates import mos
 
 COMPOSITE = "harlo_test_composite"

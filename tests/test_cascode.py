@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from harlo import backend, netlist
-from harlo.grid import CASCODES
+from harlo.sizes import CASCODES
 from harlo.primitives import cascode, row
 from harlo.tech.layers import DRAWING
 from harlo.templates import mos

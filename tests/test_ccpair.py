@@ -7,7 +7,7 @@ import pytest
 
 from harlo import netlist
 from harlo.build import build_cell
-from harlo.grid import PAIRS
+from harlo.sizes import PAIRS
 from harlo.primitives import ccpair
 from harlo.tech.layers import DRAWING
 from tools import extract

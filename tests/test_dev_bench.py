@@ -1,6 +1,6 @@
 import pytest
 
-from harlo.grid import CASCODES, ISOLATED, TRANSISTORS
+from harlo.sizes import CASCODES, ISOLATED, TRANSISTORS
 from harlo.primitives import cascode, dnwring
 from harlo.templates import mos
 from tools import deck_cells, run_deck

@@ -9,7 +9,7 @@ import pytest
 
 from harlo import backend, netlist
 from harlo.build import grid_cells
-from harlo.grid import ISOLATED
+from harlo.sizes import ISOLATED
 from harlo.primitives import dnwring, guarded, rings
 from harlo.tech.layers import DRAWING, LABEL
 from harlo.tech.rules import GENERATOR, RULES

@@ -6,7 +6,7 @@ import tomllib
 import pytest
 
 from benches import match_deck
-from harlo import grid, netlist
+from harlo import netlist, sizes
 from harlo.build import grid_cells
 from harlo.checks import matching
 from tools import deck_cells, deck_matches, run_deck
@@ -16,7 +16,7 @@ VDD = (("vdd", 3.3),)
 
 
 def matched_cells():
-    return [netlist.mirror(*size).name for size in grid.MIRRORS] + [netlist.pair(*size).name for size in grid.PAIRS]
+    return [netlist.mirror(*size).name for size in sizes.MIRRORS] + [netlist.pair(*size).name for size in sizes.PAIRS]
 
 
 def run_bench(tmp_path, root, built, replaced=None, drop=()):
@@ -47,10 +47,10 @@ def test_deck_runs_every_matched_grid_cell(root):
 def test_schematic_cells_have_no_error(schematic_run):
     run, figures = schematic_run
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    for size in grid.MIRRORS:
+    for size in sizes.MIRRORS:
         assert figures[name("mirror", size, "err_pct")] == pytest.approx(0, abs=1e-3)
         assert 5 < figures[name("mirror", size, "gm_id")] < 40
-    for size in grid.PAIRS:
+    for size in sizes.PAIRS:
         assert figures[name("ccpair", size, "offset_mv")] == pytest.approx(0, abs=1e-4)
 
 
@@ -58,8 +58,8 @@ def test_schematic_cells_have_no_error(schematic_run):
 def test_scaled_mirrors(tmp_path, root, built):
     run, figures = run_bench(tmp_path, root, built, replaced="match_bench_mirror_scaled.spice")
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    assert figures[name("mirror", grid.MIRRORS[1], "err_pct")] == pytest.approx(100, abs=0.5)
-    assert figures[name("mirror", grid.MIRRORS[3], "err_pct")] == pytest.approx(-50, abs=0.5)
+    assert figures[name("mirror", sizes.MIRRORS[1], "err_pct")] == pytest.approx(100, abs=0.5)
+    assert figures[name("mirror", sizes.MIRRORS[3], "err_pct")] == pytest.approx(-50, abs=0.5)
 
 
 # B with half the fingers runs at twice the current density, so its Vgs is
@@ -67,19 +67,19 @@ def test_scaled_mirrors(tmp_path, root, built):
 def test_half_device_gives_a_negative_offset(tmp_path, root, built):
     run, figures = run_bench(tmp_path, root, built, replaced="match_bench_pair_half.spice")
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    for size in (grid.PAIRS[1], grid.PAIRS[2]):
+    for size in (sizes.PAIRS[1], sizes.PAIRS[2]):
         assert -100 < figures[name("ccpair", size, "offset_mv")] < -20
 
 
 def test_missing_cell_gives_no_figure(tmp_path, root, built):
     run, figures = run_bench(tmp_path, root, built, drop=(matched_cells()[0],))
     assert run.returncode != 0 or not figures
-    assert name("mirror", grid.MIRRORS[0], "err_pct") not in figures
+    assert name("mirror", sizes.MIRRORS[0], "err_pct") not in figures
 
 
 def test_gm_id_against_the_kit_device(tmp_path, schematic_run):
     """gm/Id of the 1:7 mirror's reference from the bench's current step against the model's own gm and id."""
-    kind, w, l, nf, ratio = grid.MIRRORS[1]
+    kind, w, l, nf, ratio = sizes.MIRRORS[1]
     run, figures = schematic_run
     assert run.returncode == 0
     pdk = os.environ["PDK_ROOT"]
@@ -95,7 +95,7 @@ def test_gm_id_against_the_kit_device(tmp_path, schematic_run):
     kit = subprocess.run(["ngspice", "-b", "kit.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     found = re.search(r"^gm_id = (\S+)$", kit.stdout, re.M)
     assert found, kit.stdout[-2000:] + kit.stderr[-2000:]
-    assert figures[name("mirror", grid.MIRRORS[1], "gm_id")] == pytest.approx(float(found.group(1)), rel=0.02)
+    assert figures[name("mirror", sizes.MIRRORS[1], "gm_id")] == pytest.approx(float(found.group(1)), rel=0.02)
 
 
 def test_stretch_rows_allow_one_and_a_half_pelgrom(root, schematic_run):

@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from harlo import grid, netlist
+from harlo import netlist, sizes
 from harlo.checks import matching
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -106,9 +106,9 @@ def test_main_on_the_cases(tmp_path, monkeypatch, capsys):
 
 
 def test_estimates_cover_every_matched_grid_cell():
-    names = [matching.figure(netlist.mirror(*size).name, "gm_id") for size in grid.MIRRORS]
+    names = [matching.figure(netlist.mirror(*size).name, "gm_id") for size in sizes.MIRRORS]
     rows = matching.estimates({name: [17.0, 17.0] for name in names})
-    assert len(rows) == len(grid.MIRRORS) + len(grid.PAIRS)
-    assert [unit for _, _, unit in rows] == ["%"] * len(grid.MIRRORS) + ["mV"] * len(grid.PAIRS)
+    assert len(rows) == len(sizes.MIRRORS) + len(sizes.PAIRS)
+    assert [unit for _, _, unit in rows] == ["%"] * len(sizes.MIRRORS) + ["mV"] * len(sizes.PAIRS)
     with pytest.raises(ValueError, match="gm_id"):
         matching.estimates({name: [17.0] for name in names[1:]})

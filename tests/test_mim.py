@@ -9,7 +9,7 @@ import pytest
 
 from harlo import backend, netlist
 from harlo.checks import rings as ringcheck
-from harlo.grid import CAPACITORS
+from harlo.sizes import CAPACITORS
 from harlo.primitives import mimcap
 from harlo.tech.layers import DRAWING, LABEL, PIN
 from harlo.tech.rules import GENERATOR, RULES

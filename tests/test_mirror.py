@@ -3,7 +3,7 @@ from collections import Counter
 
 import pytest
 
-from harlo import grid, netlist
+from harlo import netlist, sizes
 from harlo.primitives import mirror
 from tools import extract
 
@@ -12,7 +12,7 @@ def device_lines(sub):
     return [line.split() for line in sub.lines]
 
 
-@pytest.mark.parametrize("size", grid.MIRRORS)
+@pytest.mark.parametrize("size", sizes.MIRRORS)
 def test_netlist_lists_reference_outputs_and_dummies(size):
     kind, w, l, nf, ratio = size
     lines = device_lines(netlist.mirror(*size))
@@ -49,7 +49,7 @@ def test_bad_kind_and_too_many_fingers_refused():
 
 
 def test_extracted_fingers(root):
-    kind, w, l, nf, ratio = grid.MIRRORS[1]
+    kind, w, l, nf, ratio = sizes.MIRRORS[1]
     name = netlist.mirror(kind, w, l, nf, ratio).name
     fingers = Counter()
     for line in extract(root, name).splitlines():

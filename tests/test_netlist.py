@@ -5,7 +5,7 @@ from collections import Counter
 import pytest
 
 from harlo import netlist
-from harlo.grid import TRANSISTORS
+from harlo.sizes import TRANSISTORS
 from harlo.templates import mos
 from tools import extract, floating_nodes
 

@@ -2,16 +2,16 @@ import pytest
 
 from benches import pas_deck
 from harlo.build import grid_cells
-from harlo import grid, netlist
+from harlo import netlist, sizes
 from tools import deck_cells, deck_matches, run_deck
 
 DECK = "benches/harlo_pas.sp"
 
 
 def passive_cells():
-    names = [netlist.resistor(*size).name for size in grid.RESISTORS]
-    names += [netlist.capacitor(*size).name for size in grid.CAPACITORS]
-    names += [netlist.array(*size).name for size in grid.ARRAYS if size[3] == pas_deck.STRING and size[4]]
+    names = [netlist.resistor(*size).name for size in sizes.RESISTORS]
+    names += [netlist.capacitor(*size).name for size in sizes.CAPACITORS]
+    names += [netlist.array(*size).name for size in sizes.ARRAYS if size[3] == pas_deck.STRING and size[4]]
     return names
 
 
@@ -67,6 +67,6 @@ def test_missing_cell_gives_no_figure(tmp_path, root, built):
 
 
 def test_generator_needs_the_string_in_the_grid(monkeypatch):
-    monkeypatch.setattr(grid, "ARRAYS", [size for size in grid.ARRAYS if size[3] != pas_deck.STRING])
+    monkeypatch.setattr(sizes, "ARRAYS", [size for size in sizes.ARRAYS if size[3] != pas_deck.STRING])
     with pytest.raises(RuntimeError, match="holds 0 arrays"):
         pas_deck.deck()

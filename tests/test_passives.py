@@ -8,7 +8,7 @@ import pytest
 
 from harlo import backend, netlist
 from harlo.checks import rings as ringcheck
-from harlo.grid import RESISTORS
+from harlo.sizes import RESISTORS
 from harlo.primitives import passive
 from harlo.tech.layers import DRAWING, LABEL
 from harlo.tech.rules import GENERATOR, RULES

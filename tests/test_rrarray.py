@@ -8,7 +8,7 @@ import pytest
 from harlo import backend, netlist
 from harlo.checks import arrays
 from harlo.checks import rings as ringcheck
-from harlo.grid import ARRAYS
+from harlo.sizes import ARRAYS
 from harlo.primitives import rrarray
 from harlo.tech.layers import DRAWING, LABEL
 from harlo.tech.rules import RULES

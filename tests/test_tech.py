@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from harlo.tech.grids import ROUTING
+from harlo.tech.pitches import ROUTING
 from harlo.tech.rules import GENERATOR, RULES, rule
 
 

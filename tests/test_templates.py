@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from harlo import backend, tech
-from harlo.grid import TRANSISTORS
+from harlo.sizes import TRANSISTORS
 from harlo.primitives import guarded
 from harlo.tech.layers import DRAWING, LABEL
 from harlo.templates import mos

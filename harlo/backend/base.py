@@ -3,7 +3,7 @@
 from abc import ABC, abstractmethod
 
 from ..tech import layers
-from ..tech.grids import PLACEMENT
+from ..tech.pitches import PLACEMENT
 
 # instance orientations: R0, mirror about the x axis (y -> -y), mirror about
 # the y axis (x -> -x), and a half turn

@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from . import base
-from .grid import PlacementGrid
+from .placement import PlacementGrid
 from ..tech import layers
 
 DBU = 0.001

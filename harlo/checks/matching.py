@@ -14,7 +14,7 @@ import os
 import re
 import sys
 
-from .. import grid, netlist
+from .. import netlist, sizes
 from ..primitives import ccpair
 
 # threshold-voltage mismatch of the kit's thick-oxide devices in mV um, as
@@ -106,14 +106,14 @@ def read_samples(folder):
 def estimates(values):
     """(figure, estimate, unit) of every matched grid cell; mirrors take gm/Id as the samples' mean."""
     rows = []
-    for kind, w, l, nf, ratio in grid.MIRRORS:
+    for kind, w, l, nf, ratio in sizes.MIRRORS:
         name = netlist.mirror(kind, w, l, nf, ratio).name
         gm_id = values.get(figure(name, "gm_id"))
         if not gm_id:
             raise ValueError(f"the samples print no {figure(name, 'gm_id')}")
         estimate = mirror_sigma_pct(kind, w, l, nf, ratio, sum(gm_id) / len(gm_id))
         rows.append((figure(name, "err_pct"), estimate, "%"))
-    for kind, w, l, nf, pattern in grid.PAIRS:
+    for kind, w, l, nf, pattern in sizes.PAIRS:
         name = netlist.pair(kind, w, l, nf, pattern).name
         units = ccpair.unit_count(pattern)["A"]
         rows.append((figure(name, "offset_mv"), pair_sigma_mv(kind, w, l, nf * units), "mV"))
