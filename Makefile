@@ -6,6 +6,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 CONFIGS := signoff/harlo.toml signoff/hvamp.toml
 PENDING := signoff/pending
+HARLO_SOURCES := $(shell find harlo -name '*.py')
 
 .PHONY: all setup gds test pytest signoff matching hvamp-hand loop-hand psrr-hand soa-hand ring-check pending study plots clean
 
@@ -18,7 +19,11 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-gds: setup
+gds: $(BUILD)/backend.txt
+
+# the cells are rebuilt when a library source is newer than backend.txt,
+# which harlo.build writes last, so a build that stops part-way is redone
+$(BUILD)/backend.txt: $(VENV)/.done $(HARLO_SOURCES)
 	$(PY) -m harlo.build --out $(BUILD)
 
 test: pytest signoff matching hvamp-hand loop-hand psrr-hand soa-hand
@@ -41,22 +46,22 @@ matching:
 # hvamp's hand calculation against the dc bench at tt and over the mismatch
 # samples that signoff run leaves; run after signoff
 hvamp-hand:
-	$(PY) -m harlo.checks.hvamp_hand $(BUILD)/signoff/hvamp/spec/dc
+	$(PY) -m blocks.hvamp.checks.dc_hand $(BUILD)/signoff/hvamp/spec/dc
 
 # hvamp's small-signal model against the loop bench at tt and VOUT = 4.75 V;
 # run after signoff
 loop-hand:
-	$(PY) -m harlo.checks.loop_hand $(BUILD)/signoff/hvamp/spec/loop
+	$(PY) -m blocks.hvamp.checks.loop_hand $(BUILD)/signoff/hvamp/spec/loop
 
 # hvamp's 2 MHz VDDHV rejection from the mirror gate's lag against the psrr
 # bench at tt, VOUT = 4.75 V and 9.0 V; run after signoff
 psrr-hand:
-	$(PY) -m harlo.checks.psrr_hand $(BUILD)/signoff/hvamp/spec/psrr
+	$(PY) -m blocks.hvamp.checks.psrr_hand $(BUILD)/signoff/hvamp/spec/psrr
 
 # the drops across hvamp's output cascodes MNC2 and MP2 from the sizing code
 # against the SOA check's dc run at tt; run after signoff
 soa-hand:
-	$(PY) -m harlo.checks.soa_hand $(BUILD)/signoff/hvamp/spec/soa/tt
+	$(PY) -m blocks.hvamp.checks.soa_hand $(BUILD)/signoff/hvamp/spec/soa/tt
 
 # the step and start-up plots of doc/hvamp.rst from the waveforms that
 # signoff run leaves; run after signoff, outside CI

@@ -48,7 +48,7 @@ belongs to a later release names that release, and its row stays in
      - FB and INN are ports. The parent straps them, benches join them with a
        0 V source, and the loop bench puts its probe between them.
      - The ports are listed in ``signoff/hvamp.toml``. The loop bench
-       (``benches/hvamp_loop.sp``) puts its Tian probe between FB and INN and
+       (``blocks/hvamp/benches/hvamp_loop.sp``) puts its Tian probe between FB and INN and
        meets the pm row on the schematic at four corners and three levels
        (57.5° at worst). ``make loop-hand`` holds the small-signal model to
        the bench at tt. Open for the extraction (release 0.3) as
@@ -61,7 +61,7 @@ belongs to a later release names that release, and its row stays in
      - high
      - Phase margin is taken from a simulation of the tapped network. CC is
        set from a sweep for 60° to 65° at the worst corner and never lowered
-       to make the fault show. The sweep of ``harlo/sizing/loop.py`` chose
+       to make the fault show. The sweep of ``blocks/hvamp/loop_model.py`` chose
        2.3 pF per capacitor, which the crossing of row 2.2 sets.
      - The ``miller_half`` fault of ``signoff/hvamp.toml`` halves CC and
        fails the pm row at every corner and level (31.4° to 45.3°).
@@ -168,7 +168,7 @@ belongs to a later release names that release, and its row stays in
        start-up and ripple, where the Miller capacitors couple the string a
        few hundred millivolts below ground).
      - The rail and level checks of the post scripts in ``harlo/figures``
-       and of ``harlo/checks/crosscheck.py``, each with tests just past and
+       and of ``blocks/hvamp/checks/crosscheck.py``, each with tests just past and
        just inside its limit; ``tests/test_hvamp_dc.py`` also fails a run
        holding the values of the false solution that was seen (VOUT 11.8 V,
        FB −1234 V). The checks run on every bench in CI.
@@ -178,7 +178,7 @@ belongs to a later release names that release, and its row stays in
        and 44.8° at the crossing.
      - high
      - CC comes from a sweep over the three levels and the crossing, not
-       from the first review's 2 pF. ``harlo/sizing/loop.py`` chose 2.3 pF.
+       from the first review's 2 pF. ``blocks/hvamp/loop_model.py`` chose 2.3 pF.
      - The pm row at VOUT = 0.5, 4.75 and 9.0 V at the four corners, the
        fourth being the crossing: 9.0 V is the lowest level at every corner,
        and the worst is 57.5° (crossing) and 63.3° (ff_hot) on the

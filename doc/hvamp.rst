@@ -65,7 +65,7 @@ Schematic
 ---------
 
 The schematic is ``blocks/hvamp/hvamp.spice``, written by
-``python -m harlo.sizing.hvamp --netlist blocks/hvamp/hvamp.spice`` from the
+``python -m blocks.hvamp.sizing --netlist blocks/hvamp/hvamp.spice`` from the
 device table of the sizing code. It holds kit devices only:
 nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po of 1.41 µm and 0.35 µm and
 cap_mim_m3_1. A transistor line carries the finger width, the length and
@@ -104,7 +104,7 @@ the taps M1 and M2 at 4/11 and 8/11 of VOUT and each bottom plate on the lower
 impedance node. The value comes from the phase-margin sweep of the section
 Loop stability.
 
-.. list-table:: Devices (``python -m harlo.sizing.hvamp``): W is the finger width, m the finger count
+.. list-table:: Devices (``python -m blocks.hvamp.sizing``): W is the finger width, m the finger count
    :header-rows: 1
 
    * - Device
@@ -337,11 +337,11 @@ the divider's 0.48 µA. It is read from the VDDHV source's terminal current.
 DC figures
 ----------
 
-The dc bench ``benches/hvamp_dc.sp`` loads VOUT with 10 pF, joins FB and INN
+The dc bench ``blocks/hvamp/benches/hvamp_dc.sp`` loads VOUT with 10 pF, joins FB and INN
 with a 0 V source, and feeds VDD, VDDHV and IBIAS from the corner. It starts
 from a guided operating point at VIN = 0.4316 V, lets VIN fall to 0 V, rise
 to 0.9 V in 18 ms and fall back to 0 V in 18 ms, and writes every node to
-``dc.raw``. ``python -m harlo.figures.hvamp_dc`` reads each ramp at the DAC
+``dc.raw``. ``python -m blocks.hvamp.figures.dc`` reads each ramp at the DAC
 codes (0 V to 0.8996 V in 2.6 mV steps) and averages the two, which cancels
 the loop's lag of about 1 mV. It fails the run when any node leaves 0 V to
 VDDHV by more than 0.1 V, when a ramp misses part of the DAC range, or when
@@ -464,7 +464,7 @@ run; a smaller σ needs longer or wider string units.
 Hand calculation against the bench
 ----------------------------------
 
-``make hvamp-hand`` runs ``python -m harlo.checks.hvamp_hand`` on the run
+``make hvamp-hand`` runs ``python -m blocks.hvamp.checks.dc_hand`` on the run
 folders that ``signoff run signoff/hvamp.toml`` leaves and fails when a pair
 disagrees beyond its tolerance.
 
@@ -525,7 +525,7 @@ interface figure is checked apart from it.
 Loop stability
 --------------
 
-The loop bench (``benches/hvamp_loop.sp``) breaks the loop between FB and
+The loop bench (``blocks/hvamp/benches/hvamp_loop.sp``) breaks the loop between FB and
 INN with a Tian probe, a 0 V source from FB to INN and a current source into
 FB. One ac run drives the voltage source and a second the current source.
 With Tv = −v(FB)/v(INN) of the first run and Ti = −1/i(vprobe) − 1 of the
@@ -533,11 +533,11 @@ second, the loop gain is T = (Tv · Ti − 1)/(Tv + Ti + 2), which holds the
 string's loading of the input and the input's loading of the string. The
 bench runs at VOUT = 0.5 V, 4.75 V and 9.0 V (the ``at`` of the pm row) with
 VIN = VOUT/11, from a nodeset at that level. Its post script
-(``python3 -m harlo.figures.hvamp_loop``) fails the run when a node of the
+(``python3 -m blocks.hvamp.figures.loop``) fails the run when a node of the
 operating point lies more than 0.1 V outside 0 V to VDDHV or VOUT more than
 0.1 V from its level, and prints pm_deg, ugf_hz and the gain margin gm_db.
 Where |T| crosses 1 more than once, the crossing with the least phase margin
-is reported. The closed-loop bench (``benches/hvamp_ac.sp``) drives VIN with
+is reported. The closed-loop bench (``blocks/hvamp/benches/hvamp_ac.sp``) drives VIN with
 FB and INN joined at the same three levels and prints bw_hz, the smallest
 −3 dB frequency against the low-frequency gain, and peaking_db, the largest
 peaking.
@@ -552,7 +552,7 @@ among them, holds there.
 Small-signal model
 ~~~~~~~~~~~~~~~~~~
 
-``harlo/sizing/loop.py`` is the tapped network as a nodal admittance model:
+``blocks/hvamp/loop_model.py`` is the tapped network as a nodal admittance model:
 the input pair with its mirror load and tail, MN16 with the two nfet
 cascodes, the floating mirror's output pair MP1 and MP2, the eleven string
 units as seven segments each with the kit's poly-to-substrate capacitance on
@@ -580,7 +580,7 @@ Two properties of the kit set the model's accuracy:
   model follows the simulator by default and repeats the crossing with the
   coefficient in place, and the choice of CC must hold 55° in both.
 
-The sweep (``python -m harlo.sizing.loop``, commit 128d7d9) gives the
+The sweep (``python -m blocks.hvamp.loop_model``, commit 128d7d9) gives the
 smallest phase margin over the three levels:
 
 .. list-table:: Phase margin of the model against CC per capacitor
@@ -730,7 +730,7 @@ with 31.4° and best at ss_cold at 0.5 V with 45.3°, and 39.8° at ff_hot at
 Model against the bench
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make loop-hand`` runs ``python -m harlo.checks.loop_hand`` on the loop
+``make loop-hand`` runs ``python -m blocks.hvamp.checks.loop_hand`` on the loop
 bench's run at tt and VOUT = 4.75 V and fails when the phase margins differ
 by more than 5° or the crossovers by more than 20 %. A crossover off by a
 factor of two, or a pole moved from half the crossover to twice it (37°),
@@ -755,11 +755,11 @@ falls outside both.
 Supply rejection
 ----------------
 
-The ripple bench ``benches/hvamp_psrr.sp`` joins FB and INN, loads VOUT with
+The ripple bench ``blocks/hvamp/benches/hvamp_psrr.sp`` joins FB and INN, loads VOUT with
 10 pF, and reaches the operating point at VOUT = 0.5 V, 4.75 V and 9.0 V from
 a nodeset at that level. At each level it runs two ac sweeps from 10 Hz to
 100 MHz, one with the ac source on VDDHV and one on VDD.
-``python3 -m harlo.figures.hvamp_psrr`` fails the run when an operating
+``python3 -m blocks.hvamp.figures.psrr`` fails the run when an operating
 point lies off its level or outside the rails, as the loop bench does, and
 prints the rejection −20 log10 \|VOUT / supply\| at 1 kHz and 2 MHz,
 interpolated in log frequency, for each level and as the worst of the three.
@@ -860,7 +860,7 @@ reaches the reference diodes. 1 pF holds the row with 3.1 dB of margin at
 every corner, where 0.5 pF leaves 0.7 dB at the crossing. The bypass leaves the 1 kHz
 figures, the phase margin (within 0.1°) and the start-up error unchanged.
 
-``make psrr-hand`` runs ``python -m harlo.checks.psrr_hand`` on the psrr
+``make psrr-hand`` runs ``python -m blocks.hvamp.checks.psrr_hand`` on the psrr
 bench's run at tt. It computes VOUT / VDDHV = gm1 (VDDHV − PG1) / (jω · 10 pF)
 with gm1 from the sizing model and the lag of PG1 from the bench, prints the
 divider of MP2 beside it, and fails when the first differs from the bench by
@@ -889,10 +889,10 @@ more than 3 dB at 4.75 V or 9.0 V. A factor of two in gm1 or in the load is
 Step response
 -------------
 
-The step bench ``benches/hvamp_step.sp`` drives VIN with 10 ns edges: from
+The step bench ``blocks/hvamp/benches/hvamp_step.sp`` drives VIN with 10 ns edges: from
 VOUT = 0.5 V a step to 9.0 V and back, each held 100 µs, then a one-code step
 of 2.6 mV (28.6 mV at VOUT) at 0.5 V, 4.75 V and 9.0 V, each held 50 µs.
-``python3 -m harlo.figures.hvamp_step`` finds the edges in v(vin) and fails
+``python3 -m blocks.hvamp.figures.step`` finds the edges in v(vin) and fails
 the run when one is missing, when VOUT does not move by 11 times the VIN
 step within 20 %, when a step has not settled before the next edge, or when a
 node leaves the rails by more than 0.5 V. The Miller capacitors couple the
@@ -953,12 +953,12 @@ least phase margin, rises fastest and overshoots most.
 Start-up and supply sequencing
 ------------------------------
 
-The start-up bench ``benches/hvamp_startup.sp`` first solves the operating
+The start-up bench ``blocks/hvamp/benches/hvamp_startup.sp`` first solves the operating
 point with every source at its final value, which gives the output that the
 ramp must reach. Its transient then starts with every supply at 0 V: VDD,
 VIN (mid code) and IBIAS rise in 10 µs, VDDHV ramps from 0 V to 10 V between
 20 µs and 120 µs, and from 1.2 ms VDD, VIN and IBIAS fall to 0 V in 10 µs
-while VDDHV holds. ``python3 -m harlo.figures.hvamp_startup`` reads the
+while VDDHV holds. ``python3 -m blocks.hvamp.figures.startup`` reads the
 events from the waveforms and prints settle_err_mv, the distance of VOUT 1 ms
 after the ramp from the operating point, and, for the collapse, the lowest
 and highest VOUT and the largest excursion from the value before it. It fails
@@ -1130,9 +1130,9 @@ describe the same current. Every tolerance catches a factor of two.
 Cross-checks
 ------------
 
-``harlo/checks/crosscheck.py`` is the command bench crosscheck of
+``blocks/hvamp/checks/crosscheck.py`` is the command bench crosscheck of
 ``signoff/hvamp.toml``. At every corner it runs the ac, step and psrr decks
-and the ripple transient ``benches/hvamp_ripple.sp`` on the netlist that
+and the ripple transient ``blocks/hvamp/benches/hvamp_ripple.sp`` on the netlist that
 signoff gives it, reads them with the benches' own post-script code, and
 compares two pairs. The closed-loop bandwidth of the ac bench is compared
 with 0.35 divided by the one-code rise time at the same level, within 20 %

@@ -3,9 +3,10 @@ import os
 
 import pytest
 
-from harlo.checks import crosscheck, psrr_hand
-from harlo.figures.hvamp_loop import RunError
-from harlo.sizing import hvamp, loop
+from blocks.hvamp import loop_model as loop
+from blocks.hvamp import sizing as hvamp
+from blocks.hvamp.checks import crosscheck, psrr_hand
+from harlo.figures.post import RunError
 
 from tools import write_raw
 

@@ -7,15 +7,16 @@ import sys
 
 import pytest
 
-from harlo.figures import hvamp_dc, hvamp_loop
-from harlo.figures.hvamp_dc import DAC_CODES, DAC_STEP, GRID, IREF, RawError, RunError
+from blocks.hvamp.figures import dc as hvamp_dc
+from blocks.hvamp.figures.dc import DAC_CODES, DAC_STEP, GRID, IREF, RawError, RunError
+from harlo.figures import post
 from harlo.figures.raw import read_raw
 
 from tools import write_raw
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
-# VIN of benches/hvamp_dc.sp as (time, volts)
+# VIN of blocks/hvamp/benches/hvamp_dc.sp as (time, volts)
 PWL = ((0, 0.4316), (2e-3, 0), (2.5e-3, 0), (20.5e-3, 0.9), (21e-3, 0.9), (39e-3, 0))
 RAIL = 10.0
 
@@ -47,7 +48,7 @@ def run_module(root, folder=None, signoff_dir=None):
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
     args = [] if folder is None else [str(folder)]
-    return subprocess.run([sys.executable, "-m", "harlo.figures.hvamp_dc", *args], cwd=root, env=env,
+    return subprocess.run([sys.executable, "-m", "blocks.hvamp.figures.dc", *args], cwd=root, env=env,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -173,9 +174,9 @@ def test_figures_refuse_uneven_lists():
 
 
 def test_numbers_keep_ten_digits():
-    assert hvamp_loop.number(10.888912345678) == "10.88891235"
-    assert hvamp_loop.number(9.999999999999998) == "10.0"
-    assert float(hvamp_loop.number(-0.0866058800412)) == pytest.approx(-0.08660588004, abs=1e-14)
+    assert post.number(10.888912345678) == "10.88891235"
+    assert post.number(9.999999999999998) == "10.0"
+    assert float(post.number(-0.0866058800412)) == pytest.approx(-0.08660588004, abs=1e-14)
 
 
 def test_bench_run_averages_both_ramps():

@@ -4,8 +4,8 @@ import sys
 
 import pytest
 
-from harlo.checks import hvamp_hand
-from harlo.sizing import hvamp
+from blocks.hvamp import sizing as hvamp
+from blocks.hvamp.checks import dc_hand as hvamp_hand
 
 HAND = hvamp_hand.hand_figures()
 # thirty fixed values of zero mean and unit sample sigma
@@ -114,7 +114,7 @@ def test_missing_figure(tmp_path):
 
 def test_runs_as_a_module(tmp_path, root):
     write_bench(tmp_path)
-    run = subprocess.run([sys.executable, "-m", "harlo.checks.hvamp_hand", str(tmp_path)], cwd=root,
+    run = subprocess.run([sys.executable, "-m", "blocks.hvamp.checks.dc_hand", str(tmp_path)], cwd=root,
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     assert "IDDHV at tt" in run.stdout

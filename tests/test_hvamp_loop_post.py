@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from harlo.figures import hvamp_ac, hvamp_loop
+from blocks.hvamp.figures import ac as hvamp_ac
+from blocks.hvamp.figures import loop as hvamp_loop
 from harlo.figures.loop import tian_loop_gain
 
 from tools import write_raw
@@ -136,7 +137,7 @@ def test_module_exit_codes(root, tmp_path, vout, code):
     folder = loop_folder(tmp_path / "run", op=operating_point(TARGET, {"v(vout)": vout}) if vout else None)
     if vout is None:
         os.remove(folder / "op.raw")
-    run = subprocess.run([sys.executable, "-m", "harlo.figures.hvamp_loop", str(folder)], cwd=root,
+    run = subprocess.run([sys.executable, "-m", "blocks.hvamp.figures.loop", str(folder)], cwd=root,
                          env=without_signoff_dir(), capture_output=True, text=True, timeout=60)
     assert run.returncode == code, run.stderr
     if code == 0:
@@ -284,7 +285,7 @@ def test_worst_level_gives_the_figures(tmp_path, capsys, responses):
 
 def test_ac_through_signoff_dir(root, tmp_path):
     folder = ac_folder(tmp_path / "run", (MIDDLE, SLOW, PEAKED))
-    run = subprocess.run([sys.executable, "-m", "harlo.figures.hvamp_ac"], cwd=root,
+    run = subprocess.run([sys.executable, "-m", "blocks.hvamp.figures.ac"], cwd=root,
                          env={**without_signoff_dir(), "SIGNOFF_DIR": str(folder)},
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr

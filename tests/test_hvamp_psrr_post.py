@@ -6,9 +6,9 @@ import sys
 
 import pytest
 
-from harlo.figures import hvamp_psrr
-from harlo.figures.hvamp_ac import LEVELS
-from harlo.figures.hvamp_loop import RunError
+from blocks.hvamp.figures import psrr as hvamp_psrr
+from blocks.hvamp.figures.ac import LEVELS
+from harlo.figures.post import RunError
 
 from tools import write_raw
 
@@ -144,7 +144,7 @@ def test_worst_level_gives_the_figures(tmp_path, capsys, order):
 
 def test_through_signoff_dir(root, tmp_path):
     folder = psrr_folder(tmp_path / "run")
-    run = subprocess.run([sys.executable, "-m", "harlo.figures.hvamp_psrr"], cwd=root,
+    run = subprocess.run([sys.executable, "-m", "blocks.hvamp.figures.psrr"], cwd=root,
                          env={**without_signoff_dir(), "SIGNOFF_DIR": str(folder)},
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr

@@ -6,8 +6,8 @@ import sys
 
 import pytest
 
-from harlo.figures import hvamp_startup
-from harlo.figures.hvamp_loop import RunError
+from blocks.hvamp.figures import startup as hvamp_startup
+from harlo.figures.post import RunError
 
 from tools import write_raw
 
@@ -275,7 +275,7 @@ def test_vdd_down_at_the_ramp_end_is_not_valid():
 
 def test_through_signoff_dir(root, tmp_path):
     folder = startup_folder(tmp_path / "run")
-    run = subprocess.run([sys.executable, "-m", "harlo.figures.hvamp_startup"], cwd=root,
+    run = subprocess.run([sys.executable, "-m", "blocks.hvamp.figures.startup"], cwd=root,
                          env={**without_signoff_dir(), "SIGNOFF_DIR": str(folder)},
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 import pytest
 
-from harlo.figures import hvamp_step
-from harlo.figures.hvamp_loop import RunError
+from blocks.hvamp.figures import step as hvamp_step
+from harlo.figures.post import RunError
 
 from tools import write_raw
 
@@ -160,7 +160,7 @@ def test_measure_returns_the_figures():
 def test_signoff_dir_gives_the_folder(root, tmp_path):
     folder = step_folder(tmp_path / "run")
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    run = subprocess.run([sys.executable, "-m", "harlo.figures.hvamp_step"], cwd=root,
+    run = subprocess.run([sys.executable, "-m", "blocks.hvamp.figures.step"], cwd=root,
                          env={**environment, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     assert list(figures(run.stdout)) == FIGURES

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from harlo.sizing import hvamp
+from blocks.hvamp import sizing as hvamp
 
 SCHEMATIC = os.path.join("blocks", "hvamp", "hvamp.spice")
 KIT_MODELS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_1p41",

@@ -6,9 +6,11 @@ import sys
 
 import pytest
 
-from harlo.checks import hvamp_hand, loop_hand
+from blocks.hvamp import loop_model as loop
+from blocks.hvamp import sizing as hvamp
+from blocks.hvamp.checks import dc_hand as hvamp_hand
+from blocks.hvamp.checks import loop_hand
 from harlo.figures.loop import margins, tian_loop_gain
-from harlo.sizing import hvamp, loop
 
 TT = loop.BY_CORNER["tt"]
 CC = loop.mim_cap(hvamp.CC_W, hvamp.CC_L, hvamp.CC_PLATES, "typical")
@@ -182,7 +184,7 @@ def test_loop_hand_command(tmp_path, root):
     assert loop_hand.main([str(tmp_path / "good")]) == 0
     write_bench(tmp_path / "bad", MODEL["pm_deg"] + 6, MODEL["ugf_hz"])
     assert loop_hand.main([str(tmp_path / "bad")]) == 1
-    run = subprocess.run([sys.executable, "-m", "harlo.checks.loop_hand", str(tmp_path / "good")], cwd=root,
+    run = subprocess.run([sys.executable, "-m", "blocks.hvamp.checks.loop_hand", str(tmp_path / "good")], cwd=root,
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     assert "phase margin" in run.stdout

@@ -7,7 +7,7 @@ import pytest
 
 from harlo.checks import soa
 from harlo.checks.deck import CheckError
-from harlo.figures.hvamp_loop import RunError
+from harlo.figures.post import RunError
 from harlo.figures.raw import RawError, read_raw
 
 from tools import CASES, write_raw

@@ -3,8 +3,9 @@ import shutil
 
 import pytest
 
-from harlo.checks import soa, soa_hand
-from harlo.checks.hvamp_hand import HandError
+from blocks.hvamp.checks import soa_hand
+from blocks.hvamp.checks.dc_hand import HandError
+from harlo.checks import soa
 
 from tools import write_raw
 
@@ -15,7 +16,7 @@ MODELS = {"MNC2": "sky130_fd_pr__nfet_g5v0d10v5", "MP2": "sky130_fd_pr__pfet_g5v
 def hand_ratio(name, vout):
     if HAND.get((name, vout), 0.0) < soa_hand.TRIODE_BELOW:
         return 0.01
-    return soa_hand.hvamp.body_ratio(soa_hand.hvamp.BY_NAME[name], HAND[(name, vout)])
+    return soa_hand.sizing.body_ratio(soa_hand.sizing.BY_NAME[name], HAND[(name, vout)])
 
 
 def parameter(name, value):
@@ -34,7 +35,7 @@ def record(folder, root, factors=None, levels=(0.5, 9.0), netlist=None, tail=(9.
         shutil.copy(os.path.join(root, "blocks", "hvamp", "hvamp.spice"), folder / soa.NETLIST_COPY)
     else:
         (folder / soa.NETLIST_COPY).write_text(netlist)
-    shutil.copy(os.path.join(root, "benches", "hvamp_dc.sp"), place / "run.sp")
+    shutil.copy(os.path.join(root, "blocks", "hvamp", "benches", "hvamp_dc.sp"), place / "run.sp")
 
     vouts = [4.75, 2.0, 0.0, 0.2, *levels, *tail]
     vectors = {"time": [], "v(vin)": [], "v(vout)": [], "v(xdut.n2)": [], "v(xdut.p1)": []}

@@ -16,10 +16,7 @@ import sys
 
 from .. import netlist, sizes
 from ..primitives import ccpair
-
-# threshold-voltage mismatch of the kit's thick-oxide devices in mV um, as
-# sigma(dVt) = A / sqrt(W L) per device (HARLO architecture, Technology)
-AVT = {"nfet": 8.2, "pfet": 12.0}
+from ..tech.mismatch import AVT
 
 FACTOR = 2.0
 

@@ -22,7 +22,7 @@ import sys
 from collections import namedtuple
 
 from harlo.checks.deck import CheckError, compose, read_deck, run, signoff_settings
-from harlo.figures.hvamp_loop import TRANSIENT_MARGIN, RunError, number
+from harlo.figures.post import TRANSIENT_MARGIN, RunError, number
 from harlo.figures.raw import RawError, read_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))

@@ -1,1 +1,1 @@
-"""Figures of the block benches, read from the raw files that their decks write."""
+"""Readers that every block's post scripts use: raw files, loop gain, step response, tone, and the post command."""

@@ -1,1 +1,1 @@
-"""Hand calculations of the HARLO blocks."""
+"""The kit's body current over channel current, fitted for the sizing code of every block."""

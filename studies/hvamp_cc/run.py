@@ -17,7 +17,7 @@ import sys
 import tempfile
 
 AROUND_PF = (2.2, 2.3, 2.4, 2.5)
-COPIED = ("benches", "harlo", "signoff")
+COPIED = ("benches", "blocks", "harlo", "signoff")
 LINE = re.compile(r"^loop (\S+) vout=(\S+): pm_deg=([-+0-9.e]+), ugf_hz=([-+0-9.e]+)", re.M)
 
 
@@ -29,7 +29,7 @@ def main(argv=None):
     root = os.path.abspath(argv[0])
     output = argv[1] if len(argv) == 2 else os.path.join(root, "studies", "hvamp_cc", "results.txt")
     sys.path.insert(0, root)
-    from harlo.sizing import hvamp, loop
+    from blocks.hvamp import loop_model as loop, sizing as hvamp
 
     # around the choice, and the choice with one plate each, as the
     # miller_half fault leaves it
@@ -42,7 +42,6 @@ def main(argv=None):
         copy = os.path.join(work, f"w{side}_n{plates}")
         for name in COPIED:
             shutil.copytree(os.path.join(root, name), os.path.join(copy, name))
-        os.makedirs(os.path.join(copy, "blocks", "hvamp"))
         hvamp.CC_W = hvamp.CC_L = side
         hvamp.CC_PLATES = plates
         with open(os.path.join(copy, "blocks", "hvamp", "hvamp.spice"), "w") as netlist:

@@ -1,6 +1,6 @@
-"""Figures of the hvamp dc bench, read from the ngspice raw file that benches/hvamp_dc.sp writes.
+"""Figures of the hvamp dc bench, read from the ngspice raw file that blocks/hvamp/benches/hvamp_dc.sp writes.
 
-    python3 -m harlo.figures.hvamp_dc [FOLDER]
+    python3 -m blocks.hvamp.figures.dc [FOLDER]
 
 FOLDER, $SIGNOFF_DIR by default, is the bench's run folder holding dc.raw.
 The figures are printed as `name = number` lines. The exit code is 1 when
@@ -10,7 +10,7 @@ the run is not valid and 2 when dc.raw cannot be read.
 import bisect
 import sys
 
-from harlo.figures.hvamp_loop import run_post
+from harlo.figures.post import run_post
 from harlo.figures.raw import RawError, read_run
 
 RAW_FILE = "dc.raw"
@@ -257,7 +257,7 @@ def measure(vectors):
 
 
 def main(argv=None):
-    return run_post("hvamp_dc", argv, load, measure, invalid=RunError)
+    return run_post("hvamp_dc", "blocks.hvamp.figures.dc", argv, load, measure, invalid=RunError)
 
 
 if __name__ == "__main__":

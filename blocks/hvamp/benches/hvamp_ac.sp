@@ -1,5 +1,5 @@
 hvamp closed-loop ac bench: VIN to VOUT with FB and INN joined, 10 pF, at VOUT = 0.5, 4.75 and 9.0 V
-* python3 -m harlo.figures.hvamp_ac reads the three levels' ac and op files and prints the figures
+* python3 -m blocks.hvamp.figures.ac reads the three levels' ac and op files and prints the figures
 
 .param vout_level=4.75
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 hvamp loop bench: Tian probe between FB and INN at the level of the row's vout, 10 pF load
-* python3 -m harlo.figures.hvamp_loop reads loop.raw and op.raw and prints the figures
+* python3 -m blocks.hvamp.figures.loop reads loop.raw and op.raw and prints the figures
 
 vdd vdd 0 {vdd}
 vddhv vddhv 0 {vddhv}

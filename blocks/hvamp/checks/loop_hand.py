@@ -1,18 +1,18 @@
 """hvamp's small-signal model against the loop bench at tt and VOUT = 4.75 V.
 
-    python -m harlo.checks.loop_hand FOLDER
+    python -m blocks.hvamp.checks.loop_hand FOLDER
 
 FOLDER holds the loop bench's run folders as `signoff run signoff/hvamp.toml`
 leaves them (build/signoff/hvamp/spec/loop), of which tt_vout_4.75 and its
-post.log of harlo.figures.hvamp_loop are read. The check prints phase margin
+post.log of blocks.hvamp.figures.loop are read. The check prints phase margin
 and crossover of both and fails when either pair lies outside its tolerance.
 """
 
 import os
 import sys
 
-from ..sizing import hvamp, loop
-from .hvamp_hand import HandError, read_figures
+from .. import loop_model, sizing
+from .dc_hand import HandError, read_figures
 
 RUN = "tt_vout_4.75"
 NEEDED = ("pm_deg", "ugf_hz")
@@ -24,9 +24,9 @@ UGF_TOLERANCE = 0.2
 
 
 def model_figures():
-    corner = loop.BY_CORNER["tt"]
-    cc = loop.mim_cap(hvamp.CC_W, hvamp.CC_L, hvamp.CC_PLATES, corner.cap)
-    result = loop.margins(corner, hvamp.VOUT_MID, cc)
+    corner = loop_model.BY_CORNER["tt"]
+    cc = loop_model.mim_cap(sizing.CC_W, sizing.CC_L, sizing.CC_PLATES, corner.cap)
+    result = loop_model.margins(corner, sizing.VOUT_MID, cc)
     return {"pm_deg": result["pm_deg"], "ugf_hz": result["ugf_hz"]}
 
 
@@ -43,7 +43,7 @@ def compare(model, bench):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python -m harlo.checks.loop_hand FOLDER", file=sys.stderr)
+        print("usage: python -m blocks.hvamp.checks.loop_hand FOLDER", file=sys.stderr)
         return 2
     try:
         if not os.path.isdir(argv[0]):
@@ -54,8 +54,8 @@ def main(argv=None):
         print(f"loop_hand: {error}", file=sys.stderr)
         return 2
     rows = compare(model, bench)
-    print(f"small-signal model against the loop bench, tt, VOUT = {hvamp.VOUT_MID} V, "
-          f"CC {loop.mim_cap(hvamp.CC_W, hvamp.CC_L, hvamp.CC_PLATES, 'typical') * 1e12:.2f} pF")
+    print(f"small-signal model against the loop bench, tt, VOUT = {sizing.VOUT_MID} V, "
+          f"CC {loop_model.mim_cap(sizing.CC_W, sizing.CC_L, sizing.CC_PLATES, 'typical') * 1e12:.2f} pF")
     print(f"{'figure':28s} {'model':>10s} {'bench':>10s}  tolerance")
     for what, hand, simulated, tolerance, passes in rows:
         print(f"{what:28s} {hand:10.4g} {simulated:10.4g}  {tolerance}{'' if passes else '  FAILS'}")

@@ -2,11 +2,11 @@
 DAC's top code and the floating mirror's reference at tt, and the spread of
 gain and offset over the mismatch samples.
 
-    python -m harlo.checks.hvamp_hand FOLDER
+    python -m blocks.hvamp.checks.dc_hand FOLDER
 
 FOLDER holds the dc bench's run folders as `signoff run signoff/hvamp.toml`
 leaves them (build/signoff/hvamp/spec/dc): tt, and tt_sample_N for each
-mismatch sample, each with the post.log of harlo.figures.hvamp_dc. The check
+mismatch sample, each with the post.log of blocks.hvamp.figures.dc. The check
 prints each pair and fails when one lies outside its tolerance, which is
 tight enough to catch a factor of two.
 """
@@ -16,8 +16,8 @@ import os
 import re
 import sys
 
-from ..sizing import hvamp
-from .matching import FIGURE_LINE, sigma
+from .. import sizing
+from harlo.checks.matching import FIGURE_LINE, sigma
 
 # the first four are single runs at tt; the two sigmas come from 30 samples,
 # whose own spread is about 13% (one sigma)
@@ -71,19 +71,19 @@ def read_folder(folder):
 
 
 def hand_figures():
-    iddhv = max(hvamp.operating_point(vout)[1]["iddhv"]
-                for vout in (hvamp.VOUT_LOW, hvamp.VOUT_MID, hvamp.VOUT_HIGH))
-    reference = hvamp.operating_point(hvamp.VOUT_MID)[1]["reference"]
-    return {"iddhv_ua": iddhv * 1e6, "gain": hvamp.gain(), "vout_top": hvamp.gain() * VIN_TOP,
-            "iref_ua": reference * 1e6, "gain_sigma_pct": 100 * hvamp.gain_sigma(),
-            "offset_sigma_mv": 1e3 * hvamp.output_offset_sigma()}
+    iddhv = max(sizing.operating_point(vout)[1]["iddhv"]
+                for vout in (sizing.VOUT_LOW, sizing.VOUT_MID, sizing.VOUT_HIGH))
+    reference = sizing.operating_point(sizing.VOUT_MID)[1]["reference"]
+    return {"iddhv_ua": iddhv * 1e6, "gain": sizing.gain(), "vout_top": sizing.gain() * VIN_TOP,
+            "iref_ua": reference * 1e6, "gain_sigma_pct": 100 * sizing.gain_sigma(),
+            "offset_sigma_mv": 1e3 * sizing.output_offset_sigma()}
 
 
 def simulated_figures(typical, samples):
     gains = [(run["gain_min"] + run["gain_max"]) / 2 for run in samples]
     return {"iddhv_ua": typical["iddhv_max_ua"], "gain": (typical["gain_min"] + typical["gain_max"]) / 2,
             "vout_top": typical["vout_top"], "iref_ua": typical["iref_ua"],
-            "gain_sigma_pct": 100 * sigma(gains) / hvamp.gain(),
+            "gain_sigma_pct": 100 * sigma(gains) / sizing.gain(),
             "offset_sigma_mv": sigma([run["offset_out_mv"] for run in samples])}
 
 
@@ -106,12 +106,12 @@ def compare(hand, simulated):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python -m harlo.checks.hvamp_hand FOLDER", file=sys.stderr)
+        print("usage: python -m blocks.hvamp.checks.dc_hand FOLDER", file=sys.stderr)
         return 2
     try:
         typical, samples = read_folder(argv[0])
     except HandError as error:
-        print(f"hvamp_hand: {error}", file=sys.stderr)
+        print(f"dc_hand: {error}", file=sys.stderr)
         return 2
     rows = compare(hand_figures(), simulated_figures(typical, samples))
     print(f"hand calculation against the dc bench, tt and {len(samples)} samples")

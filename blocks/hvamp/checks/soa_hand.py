@@ -2,7 +2,7 @@
 at VOUT = 0.5 V and 9.0 V on the rising dc ramp at tt, and the body current of the one that holds the high
 voltage.
 
-    python -m harlo.checks.soa_hand FOLDER
+    python -m blocks.hvamp.checks.soa_hand FOLDER
 
 FOLDER is the SOA check's run folder at tt as `signoff run signoff/hvamp.toml`
 leaves it (build/signoff/hvamp/spec/soa/tt), with the netlist it was given
@@ -13,14 +13,15 @@ fails when one lies outside its tolerance.
 import os
 import sys
 
-from ..figures.raw import RawError, read_raw
-from ..sizing import hvamp
-from . import soa
-from .hvamp_hand import HandError
+from harlo.checks import soa
+from harlo.figures.raw import RawError, read_raw
+
+from .. import sizing
+from .dc_hand import HandError
 
 DC_RUN = "hvamp_dc"
 DC_RAW = "dc.raw"
-LEVELS = (hvamp.VOUT_LOW, hvamp.VOUT_HIGH)
+LEVELS = (sizing.VOUT_LOW, sizing.VOUT_HIGH)
 
 # (device, node above, node below) as the sizing code names them
 DROPS = (("MNC2", "VOUT", "N2"), ("MP2", "P1", "VOUT"))
@@ -89,7 +90,7 @@ def hand_drops():
     """{(device, level): drop} from the sizing code's operating point."""
     result = {}
     for level in LEVELS:
-        nodes = hvamp.operating_point(level)[0]
+        nodes = sizing.operating_point(level)[0]
         for name, upper, lower in DROPS:
             result[(name, level)] = nodes[upper] - nodes[lower]
     return result
@@ -135,7 +136,7 @@ def compare(devices, vectors):
                          else f"within a factor of {TRIODE_FACTOR:g}")
             rows.append(("drop, V", name, level, expected, bench, tolerance, agrees(expected, bench)))
             if expected >= TRIODE_BELOW:
-                expected_ratio = hvamp.body_ratio(hvamp.BY_NAME[name], expected)
+                expected_ratio = sizing.body_ratio(sizing.BY_NAME[name], expected)
                 ratio = body_ratio(devices[instance], vectors, point, fraction)
                 rows.append(("body ratio", name, level, expected_ratio, ratio, f"within {100 * BODY_TOLERANCE:g}%",
                              abs(ratio / expected_ratio - 1) <= BODY_TOLERANCE))
@@ -145,7 +146,7 @@ def compare(devices, vectors):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python -m harlo.checks.soa_hand FOLDER", file=sys.stderr)
+        print("usage: python -m blocks.hvamp.checks.soa_hand FOLDER", file=sys.stderr)
         return 2
     try:
         rows = compare(*load(argv[0]))

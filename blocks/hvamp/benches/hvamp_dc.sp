@@ -1,5 +1,5 @@
 hvamp dc bench: VIN ramped slowly over the DAC range and past both ends into 10 pF
-* python3 -m harlo.figures.hvamp_dc reads dc.raw and prints the figures
+* python3 -m blocks.hvamp.figures.dc reads dc.raw and prints the figures
 
 vdd vdd 0 {vdd}
 vddhv vddhv 0 {vddhv}

@@ -1,7 +1,7 @@
 """Small-signal model of hvamp's loop, and the choice of the Miller capacitors.
 
-    python -m harlo.sizing.loop                 phase margin against CC at every corner and level
-    python -m harlo.sizing.loop --cc 2.4        one CC per capacitor, in pF
+    python -m blocks.hvamp.loop_model                 phase margin against CC at every corner and level
+    python -m blocks.hvamp.loop_model --cc 2.4        one CC per capacitor, in pF
 
 The model is the tapped network itself: the first stage with its mirror, MN16
 and the cascodes, the floating mirror's output pair, the eleven string units
@@ -20,11 +20,12 @@ from collections import namedtuple
 
 import numpy as np
 
-from ..figures import loop as figures
-from . import hvamp
+from harlo.figures import loop as figures
+
+from . import sizing
 
 LOAD = 10e-12
-LEVELS = (hvamp.VOUT_LOW, hvamp.VOUT_MID, hvamp.VOUT_HIGH)
+LEVELS = (sizing.VOUT_LOW, sizing.VOUT_MID, sizing.VOUT_HIGH)
 PM_LIMIT = 55.0
 PM_TARGET = (60.0, 65.0)
 
@@ -58,7 +59,7 @@ HEAD_TC = (-4.3e-4, -1.3e-5)
 GATE_CAP = {"MPIP": 1.40e-15, "MPIN": 1.40e-15, "MNLD": 2.10e-15, "MNLX": 2.10e-15, "MN16": 2.08e-15,
             "MNC1": 1.84e-15, "MNC2": 1.91e-15, "MP2": 1.69e-15, "MP1": 1.38e-15}
 DRAIN_SHARE = {"MPIP": 0.277, "MPIN": 0.277, "MNLD": 0.339, "MNLX": 0.339, "MN16": 0.340}
-INTRINSIC = dict(hvamp.INTRINSIC, MN16=256.0, MNC1=521.0, MNC2=1320.0, MP2=465.0, MPT=526.0)
+INTRINSIC = dict(sizing.INTRINSIC, MN16=256.0, MNC1=521.0, MNC2=1320.0, MP2=465.0, MPT=526.0)
 T_FIT = 27.0
 
 # temperature exponent of kp, fitted to the kit's gm at -40 C and 125 C of the
@@ -76,17 +77,17 @@ def kelvin(celsius):
 
 def transconductance(kind, current, ratio, temp):
     """EKV gm at temp: UT grows with T, and kp follows T to the kind's fitted exponent."""
-    hvamp.check_current(current, f"{kind} W/L {ratio:g}")
-    model = hvamp.EKV[kind]
+    sizing.check_current(current, f"{kind} W/L {ratio:g}")
+    model = sizing.EKV[kind]
     scale = kelvin(temp) / kelvin(T_FIT)
-    ut = hvamp.UT * scale
+    ut = sizing.UT * scale
     specific = 2 * model["n"] * model["kp"] * scale ** MOBILITY[kind] * ratio * ut ** 2
     inversion = math.sqrt(current / specific)
     return current * (1 - math.exp(-inversion)) / (model["n"] * ut * inversion)
 
 
 def gate_cap(name):
-    return GATE_CAP[name] * hvamp.area(hvamp.BY_NAME[name])
+    return GATE_CAP[name] * sizing.area(sizing.BY_NAME[name])
 
 
 def mim_cap(w, l, plates, cap):
@@ -101,14 +102,14 @@ def string_segment(corner, body_tc=False):
     hold the body at its sheet resistance at every temperature. body_tc puts
     the coefficients back, for the silicon's own temperature dependence.
     """
-    segment_l = hvamp.UNIT_L / hvamp.UNIT_SEGMENTS
+    segment_l = sizing.UNIT_L / sizing.UNIT_SEGMENTS
     delta = corner.temp - RES_TNOM
     body = 1.0
     if body_tc:
         body += (-1.47e-3 - 5e-7 * SHEET[corner.res]) * delta + 2.7e-6 * delta ** 2
     head = 1 + HEAD_TC[0] * delta + HEAD_TC[1] * delta ** 2
-    resistance = hvamp.segment_resistance(hvamp.UNIT_W, segment_l, SHEET[corner.res], HEAD[corner.res], body, head)
-    weff = hvamp.UNIT_W - 0.056
+    resistance = sizing.segment_resistance(sizing.UNIT_W, segment_l, SHEET[corner.res], HEAD[corner.res], body, head)
+    weff = sizing.UNIT_W - 0.056
     end = 0.5 * weff * (segment_l + 2.08) * POLY_SUB * POLY_CAP[corner.cap]
     return resistance, end
 
@@ -170,13 +171,13 @@ class Network:
 
 def parameters(corner, vout, cc, body_tc=False):
     """Small-signal values at one corner and output level; cc per capacitor in F."""
-    nodes, currents = hvamp.operating_point(vout, corner.ibias)
-    by = hvamp.BY_NAME
+    nodes, currents = sizing.operating_point(vout, corner.ibias)
+    by = sizing.BY_NAME
     temp = corner.temp
 
     def gm(name, current):
         device = by[name]
-        return transconductance(device.kind, current, hvamp.aspect(device), temp)
+        return transconductance(device.kind, current, sizing.aspect(device), temp)
 
     values = {}
     half = currents["half"]
@@ -194,11 +195,11 @@ def parameters(corner, vout, cc, body_tc=False):
     # MP2 leaves saturation near the top of the range
     mp2 = by["MP2"]
     drop = nodes["P1"] - vout
-    saturation = 4 * hvamp.UT * kelvin(temp) / kelvin(T_FIT)
+    saturation = 4 * sizing.UT * kelvin(temp) / kelvin(T_FIT)
     if drop >= saturation:
         values["MP2"] = (gm("MP2", output), gm("MP2", output) / INTRINSIC["MP2"])
     else:
-        beta = hvamp.EKV["pfet"]["kp"] * (kelvin(temp) / kelvin(T_FIT)) ** MOBILITY["pfet"] * hvamp.aspect(mp2)
+        beta = sizing.EKV["pfet"]["kp"] * (kelvin(temp) / kelvin(T_FIT)) ** MOBILITY["pfet"] * sizing.aspect(mp2)
         overdrive = output / (beta * drop) + drop / 2
         values["MP2"] = (beta * drop, beta * (overdrive - drop))
     values["cc"] = cc
@@ -209,7 +210,7 @@ def parameters(corner, vout, cc, body_tc=False):
 def build(values):
     """The network of hvamp's loop with the Tian probe's two nodes FB and INN."""
     net = Network()
-    n = hvamp.EKV["nfet"]["n"]
+    n = sizing.EKV["nfet"]["n"]
 
     # first stage, VIN at ac ground
     gm, gds = values["MPIN"]
@@ -245,12 +246,12 @@ def build(values):
     # string: R4 from VSS to FB, ten R3 units up to VOUT, each segment's
     # poly-to-well capacitance on its unit's lower node
     resistance, end = values["segment"]
-    string = [None] + list(hvamp.STRING_NODES[1:])
-    for unit in range(hvamp.R3_UNITS + hvamp.R4_UNITS):
+    string = [None] + list(sizing.STRING_NODES[1:])
+    for unit in range(sizing.R3_UNITS + sizing.R4_UNITS):
         lower, upper = string[unit], string[unit + 1]
         previous = lower
-        for k in range(hvamp.UNIT_SEGMENTS):
-            following = upper if k == hvamp.UNIT_SEGMENTS - 1 else f"U{unit}_{k}"
+        for k in range(sizing.UNIT_SEGMENTS):
+            following = upper if k == sizing.UNIT_SEGMENTS - 1 else f"U{unit}_{k}"
             net.g(previous, following, 1 / resistance)
             net.c(previous, lower, end)
             net.c(following, lower, end)
@@ -308,7 +309,7 @@ def margins(corner, vout, cc, body_tc=False):
     return figures.margins(freq, gain)
 
 
-def side_for(cc_pf, plates=hvamp.CC_PLATES):
+def side_for(cc_pf, plates=sizing.CC_PLATES):
     """Plate side in um, on the 0.01 um grid, that gives cc_pf per capacitor at typical cap."""
     per_plate = cc_pf * 1e-12 / plates
     return round(math.sqrt(per_plate / MIM_AREA["typical"]) - MIM_GROWTH["typical"], 2)
@@ -322,7 +323,7 @@ def worst(cc_pf, corners, body_tc=False, freq=None):
     for name in corners:
         corner = BY_CORNER[name]
         for vout in LEVELS:
-            loop = loop_gain(corner, vout, mim_cap(side, side, hvamp.CC_PLATES, corner.cap), freq, body_tc)
+            loop = loop_gain(corner, vout, mim_cap(side, side, sizing.CC_PLATES, corner.cap), freq, body_tc)
             rows.append((figures.margins(*loop)["pm_deg"], name, vout))
     return min(rows)
 
@@ -344,15 +345,15 @@ def choose(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m harlo.sizing.loop")
+    parser = argparse.ArgumentParser(prog="python -m blocks.hvamp.loop_model")
     parser.add_argument("--cc", type=float, help="one CC per capacitor in pF: margins at every corner and level")
     args = parser.parse_args(argv)
     if args.cc:
         side = side_for(args.cc)
-        print(f"CC {args.cc:g} pF: {hvamp.CC_PLATES} plates of {side:g} um per capacitor")
+        print(f"CC {args.cc:g} pF: {sizing.CC_PLATES} plates of {side:g} um per capacitor")
         for corner in CORNERS:
             for vout in LEVELS:
-                result = margins(corner, vout, mim_cap(side, side, hvamp.CC_PLATES, corner.cap))
+                result = margins(corner, vout, mim_cap(side, side, sizing.CC_PLATES, corner.cap))
                 print(f"{corner.name:22s} VOUT {vout:4.2f} V  pm {result['pm_deg']:5.1f} deg  "
                       f"ugf {result['ugf_hz'] / 1e3:6.1f} kHz")
         return 0
@@ -364,7 +365,7 @@ def main(argv=None):
         print(f"{cc:6.1f}  {signoff[0]:5.1f} deg {signoff[1]:>8s} {signoff[2]:4.2f} V  {crossing[0]:8.1f}  "
               f"{crossing_tc[0]:8.1f}")
     cc = choose(rows)
-    print(f"chosen: {cc:g} pF per capacitor, {hvamp.CC_PLATES} plates of {side_for(cc):g} um")
+    print(f"chosen: {cc:g} pF per capacitor, {sizing.CC_PLATES} plates of {side_for(cc):g} um")
     return 0
 
 

@@ -1,6 +1,6 @@
 """hvamp's VDDHV rejection at 2 MHz, from the mirror gate's lag, against the psrr bench at tt.
 
-    python -m harlo.checks.psrr_hand FOLDER
+    python -m blocks.hvamp.checks.psrr_hand FOLDER
 
 FOLDER holds the psrr bench's run folders as `signoff run signoff/hvamp.toml`
 leaves them (build/signoff/hvamp/spec/psrr); tt/psrr_hv_mid.raw,
@@ -20,14 +20,14 @@ import math
 import os
 import sys
 
-from ..figures.raw import RawError, read_run
-from ..sizing import hvamp, loop
-from .hvamp_hand import HandError, read_figures
+from harlo.figures.raw import RawError, read_run
+from .. import loop_model, sizing
+from .dc_hand import HandError, read_figures
 
 RUN = "tt"
 FREQUENCY = 2e6
 LOAD = 10e-12
-LEVELS = (("mid", hvamp.VOUT_MID), ("high", 9.0))
+LEVELS = (("mid", sizing.VOUT_MID), ("high", 9.0))
 VECTORS = ("frequency", "v(vout)", "v(vddhv)", "v(xdut.pg1)")
 
 # a factor of two in gm1 or in the load is 6 dB
@@ -58,17 +58,17 @@ def hand_rejection(gm1, lag, frequency=FREQUENCY, load=LOAD):
 
 def divider_rejection(name):
     """Rejection in dB of MP2's coupling capacitance against the load at level name."""
-    mp2 = hvamp.BY_NAME["MP2"]
+    mp2 = sizing.BY_NAME["MP2"]
     overlap = PFET_CGDO * mp2.w * 1e-6 * mp2.nf
-    coupling = overlap if name == "mid" else loop.gate_cap("MP2")
+    coupling = overlap if name == "mid" else loop_model.gate_cap("MP2")
     return 20 * math.log10((LOAD + coupling) / coupling), coupling
 
 
 def compare(folder):
     """[(level, vout, gm1, lag, hand dB, bench dB, passes)] at the two levels."""
     bench = read_figures(os.path.join(folder, RUN, "post.log"), [f"hv_2meg_{name}_db" for name, _ in LEVELS])
-    corner = loop.BY_CORNER["tt"]
-    cc = loop.mim_cap(hvamp.CC_W, hvamp.CC_L, hvamp.CC_PLATES, corner.cap)
+    corner = loop_model.BY_CORNER["tt"]
+    cc = loop_model.mim_cap(sizing.CC_W, sizing.CC_L, sizing.CC_PLATES, corner.cap)
     rows = []
     for name, vout in LEVELS:
         try:
@@ -79,7 +79,7 @@ def compare(folder):
         if source == 0:
             raise HandError(f"psrr_hv_{name}.raw: VDDHV carries no ac signal")
         lag = (source - at_frequency(vectors, "v(xdut.pg1)", FREQUENCY)) / source
-        gm1 = loop.parameters(corner, vout, cc)["MP1"][0]
+        gm1 = loop_model.parameters(corner, vout, cc)["MP1"][0]
         hand = hand_rejection(gm1, lag)
         simulated = bench[f"hv_2meg_{name}_db"]
         rows.append((name, vout, gm1, lag, hand, simulated, abs(hand - simulated) <= TOLERANCE_DB))
@@ -89,7 +89,7 @@ def compare(folder):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python -m harlo.checks.psrr_hand FOLDER", file=sys.stderr)
+        print("usage: python -m blocks.hvamp.checks.psrr_hand FOLDER", file=sys.stderr)
         return 2
     try:
         if not os.path.isdir(argv[0]):

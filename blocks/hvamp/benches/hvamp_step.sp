@@ -1,5 +1,5 @@
 hvamp step bench: 0.5 V to 9.0 V and back into 10 pF, then a one-code step at VOUT = 0.5, 4.75 and 9.0 V
-* python3 -m harlo.figures.hvamp_step reads step_op.raw and step.raw and prints the figures
+* python3 -m blocks.hvamp.figures.step reads step_op.raw and step.raw and prints the figures
 
 vdd vdd 0 {vdd}
 vddhv vddhv 0 {vddhv}

@@ -1,5 +1,5 @@
 hvamp start-up bench: VDD up first, then VDDHV ramped from 0 V to 10 V in 100 us with VIN at mid code, and VDD collapsing while VDDHV holds
-* python3 -m harlo.figures.hvamp_startup reads startup_op.raw and startup.raw and prints the figures
+* python3 -m blocks.hvamp.figures.startup reads startup_op.raw and startup.raw and prints the figures
 
 * VDD, the DAC output and IBIAS come up together in 10 us, VDDHV ramps from
 * 20 us to 120 us, and the output is read 1 ms after the ramp. VDD, VIN and

@@ -1,5 +1,5 @@
 hvamp ripple bench: VDDHV and VDD to VOUT with FB and INN joined, 10 pF, at VOUT = 0.5, 4.75 and 9.0 V
-* python3 -m harlo.figures.hvamp_psrr reads the three levels' op and ac files and prints the rejections
+* python3 -m blocks.hvamp.figures.psrr reads the three levels' op and ac files and prints the rejections
 
 .param vout_level=4.75
 vdd vdd 0 dc {vdd} ac 0

@@ -1,6 +1,6 @@
-"""Figures of the hvamp closed-loop ac bench, read from the raw files that benches/hvamp_ac.sp writes.
+"""Figures of the hvamp closed-loop ac bench, read from the raw files that blocks/hvamp/benches/hvamp_ac.sp writes.
 
-    python3 -m harlo.figures.hvamp_ac [FOLDER]
+    python3 -m blocks.hvamp.figures.ac [FOLDER]
 
 FOLDER, $SIGNOFF_DIR by default, holds ac_op_LEVEL.raw and ac_LEVEL.raw for
 the levels low, mid and high. bw_hz is the smallest bandwidth and peaking_db
@@ -10,9 +10,11 @@ exit code is 1 when the run is not valid and 2 when a file cannot be read.
 
 import sys
 
-from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, run_post
-from .loop import LoopError, closed_loop
-from .raw import read_run
+from harlo.figures.loop import LoopError, closed_loop
+from harlo.figures.post import RunError, run_post
+from harlo.figures.raw import read_run
+
+from .operating_point import OP_VECTORS, check_operating_point
 
 LEVELS = (("low", 0.5), ("mid", 4.75), ("high", 9.0))
 AC_VECTORS = ("frequency", "v(vout)", "v(vin)")
@@ -63,7 +65,7 @@ def load(folder):
 
 
 def main(argv=None):
-    return run_post("hvamp_ac", argv, load, lambda runs: (measure(runs), []))
+    return run_post("hvamp_ac", "blocks.hvamp.figures.ac", argv, load, lambda runs: (measure(runs), []))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 """Cross-checks of the hvamp benches, run by signoff as the command bench crosscheck.
 
-    python3 -m harlo.checks.crosscheck
+    python3 -m blocks.hvamp.checks.crosscheck
 
 The command runs the ac, step, ripple (psrr) and ripple-transient decks on
 $SIGNOFF_NETLIST with the models and parameters of $SIGNOFF_HEADER, each in
@@ -18,17 +18,19 @@ import os
 import sys
 
 from harlo.checks.deck import CheckError, compose, read_deck, run, signoff_settings
-from harlo.figures import hvamp_ac, hvamp_psrr, hvamp_step
-from harlo.figures.hvamp_loop import OP_VECTORS, RunError, check_operating_point, check_transient, number
+from harlo.figures.post import RunError, number
 from harlo.figures.raw import RawError, read_run
 from harlo.figures.tone import ToneError, rejection_db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from ..figures import ac as hvamp_ac, psrr as hvamp_psrr, step as hvamp_step
+from ..figures.operating_point import OP_VECTORS, check_operating_point, check_transient
+
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
 DECKS = {
-    "ac": "benches/hvamp_ac.sp",
-    "step": "benches/hvamp_step.sp",
-    "psrr": "benches/hvamp_psrr.sp",
-    "ripple": "benches/hvamp_ripple.sp",
+    "ac": "hvamp_ac.sp",
+    "step": "hvamp_step.sp",
+    "psrr": "hvamp_psrr.sp",
+    "ripple": "hvamp_ripple.sp",
 }
 
 # a first-order response rises from 10% to 90% in 2.2 time constants
@@ -45,7 +47,7 @@ RIPPLE_LEVEL = "high"
 
 def run_deck(name, header, netlist, folder):
     """Run one bench deck in folder/name; return the run folder. Raises CheckError when ngspice fails."""
-    text = compose(read_deck(os.path.join(ROOT, DECKS[name]), name), header, netlist)
+    text = compose(read_deck(os.path.join(BENCHES, DECKS[name]), name), header, netlist)
     return run(text, os.path.join(folder, name), name)
 
 
@@ -101,7 +103,7 @@ def compare(ac, step, psrr, ripple_db):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
-        print("usage: python3 -m harlo.checks.crosscheck (reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)",
+        print("usage: python3 -m blocks.hvamp.checks.crosscheck (reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)",
               file=sys.stderr)
         return 2
     try:

@@ -1,6 +1,6 @@
-"""Figures of the hvamp ripple bench, read from the raw files that benches/hvamp_psrr.sp writes.
+"""Figures of the hvamp ripple bench, read from the raw files that blocks/hvamp/benches/hvamp_psrr.sp writes.
 
-    python3 -m harlo.figures.hvamp_psrr [FOLDER]
+    python3 -m blocks.hvamp.figures.psrr [FOLDER]
 
 FOLDER, $SIGNOFF_DIR by default, holds psrr_op_LEVEL.raw, psrr_hv_LEVEL.raw
 and psrr_vdd_LEVEL.raw for the levels low, mid and high. The rejection of
@@ -14,10 +14,12 @@ import bisect
 import math
 import sys
 
-from .hvamp_ac import LEVELS
-from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, run_post
-from .loop import LoopError, band
-from .raw import read_run
+from harlo.figures.loop import LoopError, band
+from harlo.figures.post import RunError, run_post
+from harlo.figures.raw import read_run
+
+from .ac import LEVELS
+from .operating_point import OP_VECTORS, check_operating_point
 
 HV_VECTORS = ("frequency", "v(vout)", "v(vddhv)")
 VDD_VECTORS = ("frequency", "v(vout)", "v(vdd)")
@@ -85,7 +87,7 @@ def load(folder):
 
 
 def main(argv=None):
-    return run_post("hvamp_psrr", argv, load, lambda runs: (measure(runs), []))
+    return run_post("hvamp_psrr", "blocks.hvamp.figures.psrr", argv, load, lambda runs: (measure(runs), []))
 
 
 if __name__ == "__main__":

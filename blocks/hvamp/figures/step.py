@@ -1,6 +1,6 @@
-"""Figures of the hvamp step bench, read from the raw files that benches/hvamp_step.sp writes.
+"""Figures of the hvamp step bench, read from the raw files that blocks/hvamp/benches/hvamp_step.sp writes.
 
-    python3 -m harlo.figures.hvamp_step [FOLDER]
+    python3 -m blocks.hvamp.figures.step [FOLDER]
 
 FOLDER, $SIGNOFF_DIR by default, holds step_op.raw and step.raw. Each edge
 of v(vin) is measured over its window, from its start to the start of the
@@ -20,10 +20,12 @@ is 1 when the run is not valid and 2 when a file cannot be read.
 
 import sys
 
-from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, check_transient, run_post
-from .raw import read_run
-from .step import (StepError, check_held, final_value, find_edges, overshoot, rise_time, settling_time,
-                   slew_rate, value_at, windows)
+from harlo.figures.post import RunError, run_post
+from harlo.figures.raw import read_run
+from harlo.figures.step import (StepError, check_held, final_value, find_edges, overshoot, rise_time, settling_time,
+                                slew_rate, value_at, windows)
+
+from .operating_point import OP_VECTORS, check_operating_point, check_transient
 
 OP_FILE = "step_op.raw"
 STEP_FILE = "step.raw"
@@ -175,7 +177,7 @@ def load(folder):
 
 
 def main(argv=None):
-    return run_post("hvamp_step", argv, load, lambda run: (measure(*run), []))
+    return run_post("hvamp_step", "blocks.hvamp.figures.step", argv, load, lambda run: (measure(*run), []))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
-"""Figures of the hvamp start-up bench, read from the raw files that benches/hvamp_startup.sp writes.
+"""Figures of the hvamp start-up bench, read from the raw files that blocks/hvamp/benches/hvamp_startup.sp writes.
 
-    python3 -m harlo.figures.hvamp_startup [FOLDER]
+    python3 -m blocks.hvamp.figures.startup [FOLDER]
 
 FOLDER, $SIGNOFF_DIR by default, holds startup_op.raw, the settled operating
 point, and startup.raw, the transient from every supply at 0 V. The end of
@@ -15,8 +15,10 @@ when a file cannot be read.
 import bisect
 import sys
 
-from .hvamp_loop import OP_VECTORS, RunError, check_operating_point, check_transient, run_post
-from .raw import read_run
+from harlo.figures.post import RunError, run_post
+from harlo.figures.raw import read_run
+
+from .operating_point import OP_VECTORS, check_operating_point, check_transient
 
 OP_FILE = "startup_op.raw"
 TRAN_FILE = "startup.raw"
@@ -116,7 +118,7 @@ def load(folder):
 
 
 def main(argv=None):
-    return run_post("hvamp_startup", argv, load, lambda run: (measure(*run), []))
+    return run_post("hvamp_startup", "blocks.hvamp.figures.startup", argv, load, lambda run: (measure(*run), []))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 hvamp ripple transient: 100 mV of 1 kHz sine on VDDHV at VOUT = 9.0 V, FB and INN joined, 10 pF
-* harlo.checks.crosscheck runs this deck and reads the 1 kHz tone of VOUT and VDDHV in ripple.raw by a Fourier fit over whole periods
+* blocks.hvamp.checks.crosscheck runs this deck and reads the 1 kHz tone of VOUT and VDDHV in ripple.raw by a Fourier fit over whole periods
 
 vdd vdd 0 {vdd}
 vddhv vddhv 0 sin({vddhv} 0.1 1k)

@@ -1,0 +1,1 @@
+"""hvamp: the gain-of-11 amplifier from the DAC to the quadrature-compensation electrodes."""

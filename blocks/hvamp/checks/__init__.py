@@ -1,0 +1,1 @@
+"""hvamp's own checks: hand calculations against the benches, and the cross-check bench."""

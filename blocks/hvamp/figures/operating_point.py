@@ -1,0 +1,17 @@
+"""hvamp's operating point as its benches check it: every node within 0 V to VDDHV, and VOUT at the level
+that VIN asks for."""
+
+from harlo.figures import post
+
+OP_VECTORS = ("v(vout)", "v(target)", "v(vddhv)")
+SUPPLIES = ("v(vddhv)",)
+
+
+def check_operating_point(vectors, what="the operating point"):
+    """VOUT of an operating point after checking every node against the rails and VOUT against its target."""
+    return post.check_operating_point(vectors, "v(vddhv)", "v(vout)", "v(target)", what)
+
+
+def check_transient(vectors, what, supplies=SUPPLIES):
+    """Raise RunError at the first node that leaves 0 V to the highest of supplies by more than 0.5 V."""
+    post.check_transient(vectors, what, supplies)

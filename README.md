@@ -121,7 +121,7 @@ through both paths and requires an empty XOR of the two GDS files.
 | `harlo/checks/` | the ring check, the array pattern read-back, the matching check against the Pelgrom estimate, the SOA check and the deck runner of command benches, hvamp's hand checks against its dc, loop, ripple and SOA runs, and hvamp's cross-check command bench |
 | `harlo/sizing/` | hvamp's hand calculation and schematic writer, and the kit's body current fitted from `benches/kit_body.sp` |
 | `harlo/figures/` | the post scripts that read the figures of a block bench from its raw files, and the raw reader, loop, step and tone measurements that they share |
-| `blocks/hvamp/` | hvamp's schematic, written by `python -m harlo.sizing.hvamp --netlist` |
+| `blocks/hvamp/` | hvamp's schematic, written by `python -m blocks.hvamp.sizing --netlist` |
 | `harlo/sizes.py` | the size grid of release 0.1 |
 | `benches/` | ngspice decks run by signoff, and `pas_deck.py` and `match_deck.py`, which write the passive and the matching deck from the size grid |
 | `studies/` | runs kept outside CI (`make study`) |
