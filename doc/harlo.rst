@@ -33,6 +33,84 @@ with ``--backend laygo2|klayout`` to force a path). ``make ring-check`` runs
 the ring check on every built GDS file, and ``make pending`` prints the open
 items of ``signoff/pending``.
 
+Repository layout
+-----------------
+
+The library is kept in ``harlo/`` and each block of the gyroscope interface
+in a folder of its own under ``blocks/`` (HARLO architecture, Repository
+layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Content
+   * - ``harlo/tech/``
+     - the sky130A layer map (``layers.py``), the rule values with their
+       rule names (``rules.py``), the placement and routing pitches
+       (``pitches.py``) and the kit's threshold-mismatch coefficients
+       (``mismatch.py``)
+   * - ``harlo/templates/``
+     - the nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1
+       templates, and the cell names (``names.py``)
+   * - ``harlo/primitives/``
+     - the tap guard rings, the deep n-well ring, the resistor-ratio array,
+       the transistor row with the mirror, the common-centroid pair and the
+       cascode stack on it, and the fitting of a device into its ring
+   * - ``harlo/backend/``
+     - the drawing interface, the laygo2 path, and the klayout.db path with
+       its placement grid (``placement.py``)
+   * - ``harlo/netlist.py``
+     - the SPICE writer for every template and primitive
+   * - ``harlo/sizes.py``
+     - the size grid of release 0.1
+   * - ``harlo/build.py``
+     - the build of every cell of the size grid into ``build/``
+       (``python -m harlo.build``)
+   * - ``harlo/checks/``
+     - the ring check, the array pattern check, the matching check, the SOA
+       check, the deck runner of command benches (``deck.py``) and the GDS
+       reader that the checks share (``gds.py``)
+   * - ``harlo/figures/``
+     - the readers that every block's post scripts use (raw files, loop
+       gain, step, tone), and ``post.py`` with the post-script command
+       ``run_post`` and the run checks ``RunError``,
+       ``check_operating_point`` and ``check_transient``
+   * - ``harlo/sizing/``
+     - the kit's body current, fitted from ``benches/kit_body.sp``
+       (``body.py``)
+   * - ``blocks/NAME/``
+     - one block. hvamp holds its device table, hand calculation and
+       schematic writer (``sizing.py``), its loop model, its benches, their
+       post scripts (``figures/``), its hand checks and cross-check
+       (``checks/``) and its schematic. A block also holds its layout
+       generator, its symbol and its Verilog-A model, which hvamp gains with
+       its layout in release 0.3.
+   * - ``benches/``
+     - the library's own decks for drive (``harlo_dev.sp``), passives
+       (``harlo_pas.sp``), matching (``harlo_match.sp``) and the kit's body
+       current (``kit_body.sp``), with ``pas_deck.py`` and ``match_deck.py``,
+       which write the passive and the matching deck from the size grid
+   * - ``signoff/``
+     - ``harlo.toml``, ``hvamp.toml``, the locked ``*.limits.toml`` copies
+       and ``pending``, the list of open items
+   * - ``studies/``
+     - runs kept outside CI (``make study``)
+   * - ``tests/``
+     - the pytest suites. ``tests/cases/`` holds inputs written here,
+       ``tests/fixtures/`` files taken from elsewhere and ``tests/faults/``
+       the planted-fault patches.
+   * - ``doc/``
+     - this manual, its cell table with the generator of that table, the
+       hvamp description with its plots and their script, the design review
+       table and the crossings study
+   * - ``build/``
+     - everything generated, ignored by git
+
+Nothing in ``harlo/`` imports from ``blocks/``, which
+``tests/test_library_imports.py`` holds, so a block uses the library as any
+user would.
+
 Cell names
 ----------
 
@@ -286,8 +364,9 @@ row of licon at 0.17 µm spacing under an li strip, a row of mcon and a met1
 strip. Source strips run down to the source bar and drain strips up to the
 drain bar, each bar 0.29 µm high and 0.4 µm from the diffusion. The gates rise
 past the drain bar to a poly strap 0.33 µm high that carries one licon and one
-mcon centred on each gate, rounded down to the 5 nm grid, under npc and li,
-and the gate bar on met1. A dummy gate of the same length lies one pitch
+mcon centred on each gate, rounded down to the 5 nm grid so that an odd
+length such as 0.505 µm stays on the grid, under npc and li, and the gate
+bar on met1. A dummy gate of the same length lies one pitch
 beyond each outer gate. It runs down to a poly contact in the middle of the
 source bar, so both dummies are tied to the source and no poly floats. The
 device carries its source and drain implant over the diffusion (nsd.5a,
@@ -341,8 +420,9 @@ The unit is a serpentine of ``segments`` vertical poly strips, 0.48 µm apart
 (poly.9). Each strip is a full resistor body of l / segments under the poly
 resistor marker, with a head of 2.08 µm of poly beyond the marker at each
 end. A head holds licon slots 0.19 µm by 2.0 µm starting at the marker's
-edge, 1, 1, 2, 4 and 8 slots for the five widths (licon.1b, licon.1c and the
-slot pitch ``res_slot_pitch``). The heads are joined in li, strip i to strip
+edge, 1, 1, 2, 4 and 8 slots for the five widths (licon.1b, licon.1c, the
+slot pitch ``res_slot_pitch`` and the slot counts that rpm.1g to rpm.1k
+allow), as Magic writes the xpc terminal. The heads are joined in li, strip i to strip
 i + 1 at the top for even i and at the bottom for odd i. Each free head is
 brought up to a met1 pad through a grid of mcon, at least one via landing
 wide. psdm (rpm.4), npc (rpm.5) and urpm (rpm.3, at least urpm.1a wide)
@@ -352,6 +432,15 @@ strip's poly.
 The shortest segment is 0.51 µm because Magic reads 80 nm (licon.8a) of each
 head as terminal and holds the rest of the body to the 0.35 µm width rule in
 both directions.
+
+The front-end block of the kit's full KLayout deck (``sky130A.lydrc``, off by
+default and not part of signoff) was run once outside signoff on every grid
+resistor, array and capacitor, built at commit 0cf8229. It found nothing on
+the capacitors. On the resistors and arrays it marks every head slot as
+licon.1 and licon.7, because that block exempts resistor slots only under rpm
+(res_high_po) and not under urpm, and it codes licon.7 for 0.17 µm contacts
+only. signoff's KLayout deck and Magic's full rules, which know the urpm
+slots, pass every cell.
 
 cap_mim_m3_1
 ~~~~~~~~~~~~
@@ -527,7 +616,7 @@ wiring, and the two never touch. Thick oxide covers the whole ring.
      - nwell.6
    * - n-well beyond the deep n-well edge
      - 0.40 µm
-     - nwell.5
+     - nwell.5 (nwell.5a in Magic)
    * - n+ tap ring, in the 1.43 µm n-well band
      - 0.41 µm, 0.51 µm of n-well each side
      - hvdifftap.19
@@ -561,7 +650,22 @@ ring, fitted as in a tap ring, with the template's limits. It refuses a device
 whose diffusion would lie more than 15 µm (``dnw_tap_reach``, Magic's LU.2.1)
 from the p+ ring's contacts, counting one contact pitch along the side as
 margin. The cell's ports are D, G and S on the nfet's bars and B and W on the
-ring, and the nfet's body is B.
+ring, and the nfet's body is B. A 30/0.5 nfet is accepted up to 29 fingers,
+and Magic passes 30 fingers and first reports LU.2.1 at 31 (recorded with
+commit dc54eac).
+
+Magic extracts the isolated p-well as the nfet's body on B, the n-well ring
+and the deep n-well as W, and the substrate outside the ring as
+``untied_substrate``, since the cell has no substrate tap. It extracts no
+diode, and the two junctions appear only as capacitance, between B and W and
+between W and the substrate.
+
+signoff's KLayout deck has no thick-oxide rules. The front-end block of the
+kit's full KLayout deck, which is off by default, was run once outside
+signoff on the three grid cells (recorded with commit dc54eac). It reported
+no well or thick-oxide violation, and one licon.12 marker (diffusion wider
+than 5.7 µm) on the 20 µm fingers of the 20/4 nfet, which the plain
+``harlo_nfet_w20_l4_nf4`` shows as well.
 
 Resistor-ratio array
 ~~~~~~~~~~~~~~~~~~~~
@@ -904,7 +1008,10 @@ closed and 1 when one is open. It prints ``error`` with the reason and
 exits with 2 when the file cannot be read, when the named top cell is
 missing or none is named among several, and when no ring is found.
 ``make ring-check`` runs the check on every file in ``build/gds``, and
-``tests/test_rings.py`` runs it on every grid cell. Four planted faults in ``tests/faults/`` each remove one side of
+``tests/test_rings.py`` runs it on every grid cell. The same tests cut the
+tie between one unit's well and its R0 in a copy of hvamp's feedback string
+(``harlo_rrarray_w1p41_l406_s7_daaaaabaaaaad_nw``), and the check fails
+the array's p+ ring, which then holds a well tied to no port. Four planted faults in ``tests/faults/`` each remove one side of
 one kind of ring in its generator (p+ tap ring, n+ tap ring, the deep n-well
 ring's n-well, its inner p+ tap), and ``signoff/harlo.toml`` requires
 ``open ring`` from ``make ring-check`` on each patched build.
@@ -1027,6 +1134,83 @@ with a title line and ``name = number`` figures.
      - every grid mirror and common-centroid pair; see Matching
      - one stretch row per cell, the sigma over 30 samples at tt
 
+Drive bench
+~~~~~~~~~~~
+
+The drive bench runs each cell as signoff extracts it, with wiring
+resistance and capacitance. Its rows hold every ratio between 0.90 and 1.0
+at every corner, which catches a template that loses contacts along its
+source or drain columns. The transistors read as follows (``signoff sim
+signoff/harlo.toml dev --corner CORNER`` at commit 188a36b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``harlo_nfet_w0p42_l0p5_nf1``
+     - 0.979
+     - 0.979
+     - 0.979
+   * - ``harlo_nfet_w2_l1_nf4``
+     - 0.974
+     - 0.972
+     - 0.978
+   * - ``harlo_nfet_w5_l2_nf6``
+     - 0.972
+     - 0.968
+     - 0.978
+   * - ``harlo_nfet_w20_l4_nf4``
+     - 0.941
+     - 0.928
+     - 0.956
+   * - ``harlo_pfet_w0p42_l0p5_nf1``
+     - 0.963
+     - 0.963
+     - 0.963
+   * - ``harlo_pfet_w2_l1_nf4``
+     - 0.970
+     - 0.969
+     - 0.972
+   * - ``harlo_pfet_w5_l2_nf6``
+     - 0.977
+     - 0.974
+     - 0.979
+   * - ``harlo_pfet_w20_l4_nf4``
+     - 0.961
+     - 0.957
+     - 0.966
+
+The three isolated nfets (``harlo_dnw_nfet_*``) run in the same bench with
+the isolated p-well on ground and the deep n-well on VDD. They read as the
+plain nfets of their size, 0.979, 0.968 and 0.928 at ss_cold (``signoff sim
+signoff/harlo.toml dev --corner ss_cold`` at commit 35ffb7c).
+
+The loss is largest in the 20/4 nfet with four fingers, and its cause is
+Magic's resistance extraction, not the layout. Magic attaches the source
+terminal of an end column, which no other finger shares, at one point on the
+gate edge and reaches the contact cuts through one licon (185 Ω) and a strip
+of diffusion, instead of along the whole column. A shared inner column is
+attached along its full width. In the extracted cell each outer source
+terminal therefore hangs on the S port through 97.5 Ω and each inner one
+through 7.8 Ω. The kit's extraction values give about 11 Ω for an outer
+column (58 licons of 185 Ω in parallel, 55 mcons of 9.3 Ω, the met1 column
+fed along its length and 8.7 µm of source bar). The kit's own device, drawn
+by the kit's Magic generator at the same size with met1 straps added and
+extracted the same way from GDS, shows the same pattern (101.9 Ω and 94.5 Ω
+to the outer columns, 12.0 Ω to the inner one) and drives 0.932 of the kit
+device. Joining the outer source terminals to an inner one in a copy of the
+extracted netlist lifts the HARLO cell from 0.941 to 0.971 at tt. Extracted
+straight from Magic's drawing, where each column is one contact area and not
+a row of cuts, the kit's device shows no such pattern (10.6 Ω to 18.0 Ω).
+The layout is not changed for this. These figures are from
+``studies/source_columns/run.sh`` in ``make study`` at commit 8780508, which
+extracts the cell with ``signoff extract``, draws and extracts the kit's
+device in Magic, solves each source path of both netlists and runs both, and
+the tied copy, beside the kit device at tt.
+
 The cascode stacks read as follows in the drive bench (``signoff sim
 signoff/harlo.toml dev --corner CORNER`` at commit 61f7145). The stack with
 two diffusions is lowest because all of its lower device's sources lie in end
@@ -1076,7 +1260,8 @@ that ``signoff sim signoff/harlo.toml match --samples N`` leaves under
 ``build/signoff/harlo.sim.match/spec/match``, and prints the sigma of each
 figure beside the Pelgrom estimate from the kit's threshold mismatch
 (8.2 mV·µm for the nfet and 12 mV·µm for the pfet, HARLO architecture,
-Technology). For a pair the estimate is A·√(2 / (W·L)) with W·L the gate
+Technology), which ``AVT`` in ``harlo/tech/mismatch.py`` holds. For a
+pair the estimate is A·√(2 / (W·L)) with W·L the gate
 area of one device. For a mirror it is gm/Id · A · √(1 / (W·L)\ :sub:`ref` +
 1 / (W·L)\ :sub:`out`), with gm/Id as the samples' mean. The check exits with 1
 when any sigma lies outside a factor of two of its estimate, and
@@ -1195,9 +1380,11 @@ one line per straight segment, because Magic extracts each strip under the
 marker as one device. The line takes the model of the strip width and the
 marker length as l, with the terminals r0, r1 and the body, which is the
 substrate (B) or the unit's own n-well. signoff's LVS merges the series
-segments and does not compare the body terminal, so ``tests/test_passives.py``
-and ``tests/test_rrarray.py`` compare the writer's body nets with Magic's
-extraction instead.
+segments and does not compare the body terminal (``signoff help drawn``),
+so a unit whose well is tied to the wrong net would still match.
+``tests/test_passives.py`` and ``tests/test_rrarray.py`` therefore compare
+the writer's body net of every resistor segment with Magic's extraction of
+the built cell.
 
 .. list-table::
    :header-rows: 1
@@ -1390,7 +1577,7 @@ as the size grid states it.
      - 22.2
      - 2
      - the 2 pF capacitor of hvamp, 2 fF/µm² × (w + 0.15 µm)(l + 0.15 µm)
-       on each of two plates
+       on each of two plates, 1.998 pF in all
    * - 5
      - 12.5
      - 3
@@ -1540,5 +1727,12 @@ on its standard error. Only a run that ends in ``SIGNOFF PASS`` signs the
 library off. A run that ends in ``SIGNOFF OPEN`` has failed items that are
 all listed in ``signoff/pending`` with their reasons, and the sentence above
 the table names the verdict of its run.
+
+``signoff run signoff/harlo.toml`` ends in ``SIGNOFF PASS`` at commit
+4d81b78, and so does the same run with ``--release``. Every cell of the size
+grid passes drc, lvs and pex, the transistors and cascode stacks pass the
+drive bench, the passive cells pass the passive bench, the matching bench
+measures every mirror and common-centroid pair, and each of the four planted
+ring faults is caught. ``signoff/pending`` holds no row for the library.
 
 .. include:: cells.rst

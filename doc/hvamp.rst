@@ -11,7 +11,8 @@ low cap at −40 °C, and the dc rows in 30 mismatch samples. The layout is
 release 0.3. The schematic also meets the ripple and start-up rows at every
 corner and output level, both stretch rows of supply rejection and the SOA
 row, and the dc and loop rows at the seven crossings of ``doc/crossings.rst``.
-The stretch row offset is missed. The open items are listed in
+The stretch row offset is missed. ``signoff run signoff/hvamp.toml`` ends in
+``SIGNOFF OPEN`` at commit a08a9e8, and the open items are listed in
 ``signoff/pending``.
 
 Ports
@@ -445,6 +446,11 @@ res_high_cap_low_cold, whose own run is at 1.2 µA. Adding the bypass CB changed
 the mismatch samples, because the same seeds now draw different values: at
 commit f2653f4, before it, the 30 samples gave gain_min down to 10.954,
 vout_max down to 9.847 V and an offset σ of 12.48 mV.
+
+The planted fault ``r3_unit_dropped``
+(``tests/faults/hvamp_r3_unit_dropped.patch``) drops the tenth unit of R3,
+so that nine units stand over R4 and the gain falls to 10. It fails the
+gain_min row (``signoff run signoff/hvamp.toml`` at commit a08a9e8).
 
 Offset
 ------
