@@ -1125,10 +1125,12 @@ with a title line and ``name = number`` figures.
        every corner
    * - pas
      - ``benches/harlo_pas.sp``, written by ``benches/pas_deck.py``
-     - every grid resistor and capacitor beside kit devices, and hvamp's
-       feedback string as a divider of 11
-     - res_low, res_high, cap_low, cap_high, rr_gain_low, rr_gain_high at
-       every corner; rr_gain_mc_low and rr_gain_mc_high over 30 samples
+     - every grid resistor and capacitor beside kit devices, hvamp's
+       feedback string as a divider of 11, and each leg of the other grid
+       arrays beside a kit chain of its units; see Passive bench
+     - res_low, res_high, cap_low, cap_high, rr_gain_low, rr_gain_high,
+       rr_leg_low, rr_leg_high, rr_leg_err_low and rr_leg_err_high at every
+       corner; rr_gain_mc_low and rr_gain_mc_high over 30 samples
    * - match
      - ``benches/harlo_match.sp``, written by ``benches/match_deck.py``
      - every grid mirror and common-centroid pair; see Matching
@@ -1241,6 +1243,53 @@ full width. The plain 20/4 nfet template shows the same effect.
      - 0.973
      - 0.969
      - 0.976
+
+Passive bench
+~~~~~~~~~~~~~
+
+Besides hvamp's feedback string, the size grid holds two arrays, ``D A B D``
+in the substrate and ``D A B C A B C A B C D`` in wells, and the passive
+bench measures every leg of both. A leg is driven with 1 V at its top end,
+and its X0 returns to ground through a 0 V sense source of its own, so each
+unit's R0 is its lower end. DUM and B are on ground. Beside each leg lies a
+chain of kit res_xhigh_po devices of the same width and segment length. Each
+kit unit's body is tied as in the array's netlist, to the unit's lower end in
+wells and to ground otherwise, and the kit model's body term therefore acts
+alike on both.
+
+rr_leg_ratio_min and rr_leg_ratio_max are the smallest and largest leg
+current over its kit chain's current across both arrays. For each pair of
+legs of one array, the ratio of their currents is compared with the same
+ratio of their kit chains, and rr_leg_err_pct is the pair error furthest from
+zero, with its sign. The rows hold the leg ratios between 0.98 and 1.0 and
+the error within ±0.02 %, as for the grid resistors and hvamp's string. The
+leg figures are also printed in the 30 mismatch samples, where no row judges
+them.
+
+The figures read as follows (``signoff run signoff/harlo.toml --only spec``
+at commit 82f15c8). Both legs of ``D A B D`` read the same and give the
+smallest ratio. In the three-leg array the legs read lower from A to C by 5
+to 7 ppm a step, which sets the ratio error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rr_leg_ratio_min
+     - 0.9862
+     - 0.9879
+     - 0.9838
+   * - rr_leg_ratio_max
+     - 0.9969
+     - 0.9973
+     - 0.9963
+   * - rr_leg_err_pct (%)
+     - 0.0013
+     - 0.0011
+     - 0.0015
 
 Matching
 ~~~~~~~~
