@@ -139,52 +139,6 @@ xu11_4 u11_4 u11_5 tk9 sky130_fd_pr__res_xhigh_po_1p41 l=58
 xu11_5 u11_5 u11_6 tk9 sky130_fd_pr__res_xhigh_po_1p41 l=58
 xu11_6 u11_6 top tk9 sky130_fd_pr__res_xhigh_po_1p41 l=58
 
-* the other arrays: 1 V on the top end of each leg and X0 on ground through
-* its own 0 V sense source, so each unit's R0 is its lower end; DUM and B on
-* ground; beside each leg a kit chain of its units, each unit's body on its
-* lower end when the array has wells and on ground otherwise
-xg1 g1a0 one g1b0 one 0 0 harlo_rrarray_w0p35_l0p51_s1_dabd
-vg1a g1a0 0 0
-vg1b g1b0 0 0
-xk1a1_0 k1a0 one 0 sky130_fd_pr__res_xhigh_po_0p35 l=0.51
-vk1a k1a0 0 0
-xk1b1_0 k1b0 one 0 sky130_fd_pr__res_xhigh_po_0p35 l=0.51
-vk1b k1b0 0 0
-xg2 g2a0 g2a1 g2a2 one g2b0 g2b1 g2b2 one g2c0 g2c1 g2c2 one 0 0 harlo_rrarray_w2p85_l60_s3_dabcabcabcd_nw
-vg2a g2a0 0 0
-vg2b g2b0 0 0
-vg2c g2c0 0 0
-xk2a1_0 k2a0 k2a1_1 k2a0 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2a1_1 k2a1_1 k2a1_2 k2a0 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2a1_2 k2a1_2 k2a1 k2a0 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2a2_0 k2a1 k2a2_1 k2a1 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2a2_1 k2a2_1 k2a2_2 k2a1 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2a2_2 k2a2_2 k2a2 k2a1 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2a3_0 k2a2 k2a3_1 k2a2 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2a3_1 k2a3_1 k2a3_2 k2a2 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2a3_2 k2a3_2 one k2a2 sky130_fd_pr__res_xhigh_po_2p85 l=20
-vk2a k2a0 0 0
-xk2b1_0 k2b0 k2b1_1 k2b0 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2b1_1 k2b1_1 k2b1_2 k2b0 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2b1_2 k2b1_2 k2b1 k2b0 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2b2_0 k2b1 k2b2_1 k2b1 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2b2_1 k2b2_1 k2b2_2 k2b1 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2b2_2 k2b2_2 k2b2 k2b1 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2b3_0 k2b2 k2b3_1 k2b2 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2b3_1 k2b3_1 k2b3_2 k2b2 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2b3_2 k2b3_2 one k2b2 sky130_fd_pr__res_xhigh_po_2p85 l=20
-vk2b k2b0 0 0
-xk2c1_0 k2c0 k2c1_1 k2c0 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2c1_1 k2c1_1 k2c1_2 k2c0 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2c1_2 k2c1_2 k2c1 k2c0 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2c2_0 k2c1 k2c2_1 k2c1 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2c2_1 k2c2_1 k2c2_2 k2c1 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2c2_2 k2c2_2 k2c2 k2c1 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2c3_0 k2c2 k2c3_1 k2c2 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2c3_1 k2c3_1 k2c3_2 k2c2 sky130_fd_pr__res_xhigh_po_2p85 l=20
-xk2c3_2 k2c3_2 one k2c2 sky130_fd_pr__res_xhigh_po_2p85 l=20
-vk2c k2c0 0 0
-
 .control
 set num_threads=1
 op
@@ -202,26 +156,6 @@ echo "res_ratio_max = $&res_ratio_max"
 echo "rr_gain = $&rr_gain"
 echo "rr_gain_err_pct = $&rr_gain_err_pct"
 print res
-let leg = vector(5)
-let leg[0] = i(vg1a) / i(vk1a)
-let leg[1] = i(vg1b) / i(vk1b)
-let leg[2] = i(vg2a) / i(vk2a)
-let leg[3] = i(vg2b) / i(vk2b)
-let leg[4] = i(vg2c) / i(vk2c)
-let pair = vector(4)
-let pair[0] = 100 * (leg[0] / leg[1] - 1)
-let pair[1] = 100 * (leg[2] / leg[3] - 1)
-let pair[2] = 100 * (leg[2] / leg[4] - 1)
-let pair[3] = 100 * (leg[3] / leg[4] - 1)
-let rr_leg_ratio_min = vecmin(leg)
-let rr_leg_ratio_max = vecmax(leg)
-let high = vecmax(pair)
-let low = vecmin(pair)
-let rr_leg_err_pct = high * (high ge -low) + low * (high lt -low)
-echo "rr_leg_ratio_min = $&rr_leg_ratio_min"
-echo "rr_leg_ratio_max = $&rr_leg_ratio_max"
-echo "rr_leg_err_pct = $&rr_leg_err_pct"
-print leg
 ac lin 1 1k 1k
 let cap = vector(4)
 let cap[0] = mag(i(vc1)) / mag(i(vd1))

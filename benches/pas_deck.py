@@ -3,7 +3,6 @@
 import sys
 
 from harlo import netlist, sizes
-from harlo.primitives import rrarray
 from harlo.templates import mim, res
 
 STRING = "D A A A A A B A A A A A D"
@@ -14,29 +13,6 @@ def chain(prefix, low, high, segments, body, model, length):
     nodes = [low] + [f"{prefix}_{j}" for j in range(1, segments)] + [high]
     return [f"x{prefix}_{j} {a} {b} {body} {model} l={netlist.fmt(length)}"
             for j, (a, b) in enumerate(zip(nodes, nodes[1:]))]
-
-
-def legs(index, size):
-    """Deck lines of one array's legs and their kit chains, and the sense sources of each leg, array then kit."""
-    w, l, segments, pattern, wells = size
-    counts = rrarray.legs(rrarray.parse_pattern(pattern))
-    ports = {"DUM": "0", "B": "0"}
-    for leg, count in counts.items():
-        for j in range(count + 1):
-            ports[f"{leg}{j}"] = "one" if j == count else f"g{index}{leg.lower()}{j}"
-    cell = netlist.array(w, l, segments, pattern, wells)
-    lines = [f"xg{index} {' '.join(ports[port] for port in cell.ports)} {cell.name}"]
-    lines += [f"vg{index}{leg.lower()} g{index}{leg.lower()}0 0 0" for leg in counts]
-    sources = []
-    for leg, count in counts.items():
-        name = f"{index}{leg.lower()}"
-        ends = [f"k{name}{j}" for j in range(count)] + ["one"]
-        for unit, (low, high) in enumerate(zip(ends, ends[1:]), start=1):
-            body = low if wells else "0"
-            lines += chain(f"k{name}{unit}", low, high, segments, body, res.model(w), l / segments)
-        lines.append(f"vk{name} k{name}0 0 0")
-        sources.append((f"vg{name}", f"vk{name}"))
-    return lines, sources
 
 
 def deck():
@@ -83,23 +59,6 @@ def deck():
     for unit, (low, high) in enumerate(zip(ends, ends[1:]), start=1):
         lines += chain(f"u{unit}", low, high, segments, low, res.model(w), l / segments)
 
-    others = [size for size in sizes.ARRAYS if size != strings[0]]
-    for wells, place in ((False, "in the substrate"), (True, "in wells")):
-        if not any(size[4] == wells for size in others):
-            raise RuntimeError(f"the size grid holds no array {place} besides hvamp's feedback string")
-    lines += [
-        "",
-        "* the other arrays: 1 V on the top end of each leg and X0 on ground through",
-        "* its own 0 V sense source, so each unit's R0 is its lower end; DUM and B on",
-        "* ground; beside each leg a kit chain of its units, each unit's body on its",
-        "* lower end when the array has wells and on ground otherwise",
-    ]
-    arrays = []
-    for index, size in enumerate(others, start=1):
-        array_lines, sources = legs(index, size)
-        lines += array_lines
-        arrays.append(sources)
-
     count_r, count_c = len(sizes.RESISTORS), len(sizes.CAPACITORS)
     lines += ["", ".control", "set num_threads=1", "op", f"let res = vector({count_r})"]
     lines += [f"let res[{k - 1}] = i(vr{k}) / i(vq{k})" for k in range(1, count_r + 1)]
@@ -113,31 +72,6 @@ def deck():
         'echo "rr_gain = $&rr_gain"',
         'echo "rr_gain_err_pct = $&rr_gain_err_pct"',
         "print res",
-    ]
-
-    # every leg over its kit chain, then the error of each pair of legs of one
-    # array; the figure is the pair error furthest from zero, with its sign
-    count_legs = sum(len(sources) for sources in arrays)
-    lines.append(f"let leg = vector({count_legs})")
-    pairs = []
-    first = 0
-    for sources in arrays:
-        for k, (cell_source, kit_source) in enumerate(sources):
-            lines.append(f"let leg[{first + k}] = i({cell_source}) / i({kit_source})")
-        pairs += [(first + a, first + b) for a in range(len(sources)) for b in range(a + 1, len(sources))]
-        first += len(sources)
-    lines.append(f"let pair = vector({len(pairs)})")
-    lines += [f"let pair[{k}] = 100 * (leg[{a}] / leg[{b}] - 1)" for k, (a, b) in enumerate(pairs)]
-    lines += [
-        "let rr_leg_ratio_min = vecmin(leg)",
-        "let rr_leg_ratio_max = vecmax(leg)",
-        "let high = vecmax(pair)",
-        "let low = vecmin(pair)",
-        "let rr_leg_err_pct = high * (high ge -low) + low * (high lt -low)",
-        'echo "rr_leg_ratio_min = $&rr_leg_ratio_min"',
-        'echo "rr_leg_ratio_max = $&rr_leg_ratio_max"',
-        'echo "rr_leg_err_pct = $&rr_leg_err_pct"',
-        "print leg",
         "ac lin 1 1k 1k",
         f"let cap = vector({count_c})",
     ]

@@ -11,7 +11,7 @@ DECK = "benches/harlo_pas.sp"
 def passive_cells():
     names = [netlist.resistor(*size).name for size in sizes.RESISTORS]
     names += [netlist.capacitor(*size).name for size in sizes.CAPACITORS]
-    names += [netlist.array(*size).name for size in sizes.ARRAYS]
+    names += [netlist.array(*size).name for size in sizes.ARRAYS if size[3] == pas_deck.STRING and size[4]]
     return names
 
 
@@ -37,9 +37,6 @@ def test_schematic_cells_match_the_kit_devices(tmp_path, root, built):
     # ten equal units over one, with each unit's body on its lower end
     assert figures["rr_gain"] == pytest.approx(11.0, abs=1e-9)
     assert figures["rr_gain_err_pct"] == pytest.approx(0.0, abs=1e-7)
-    assert figures["rr_leg_ratio_min"] == pytest.approx(1.0, abs=1e-9)
-    assert figures["rr_leg_ratio_max"] == pytest.approx(1.0, abs=1e-9)
-    assert figures["rr_leg_err_pct"] == pytest.approx(0.0, abs=1e-7)
 
 
 # the worst and best ratio with the low and the high cell in both slots: a
@@ -63,17 +60,6 @@ def test_short_string_reads_a_divider_of_ten(tmp_path, root, built):
     assert figures["rr_gain_err_pct"] == pytest.approx(100 * (10 / 11 - 1), rel=1e-5)
 
 
-# leg B of the three-leg array with one unit 0.6 um longer: leg B alone reads
-# about 0.6 um in 180.6 um low, and A over B is the pair error furthest from zero
-def test_long_unit_moves_the_leg_error(tmp_path, root, built):
-    run, figures = run_bench(tmp_path, root, built, replaced="pas_bench_array_long_unit.spice")
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    assert 1 - figures["rr_leg_ratio_min"] == pytest.approx(0.6 / 180.6, rel=0.02)
-    assert figures["rr_leg_ratio_max"] == pytest.approx(1.0, abs=1e-9)
-    assert figures["rr_leg_err_pct"] == pytest.approx(100 * (1 / figures["rr_leg_ratio_min"] - 1), abs=1e-3)
-    assert figures["rr_leg_err_pct"] > 0.02
-
-
 def test_missing_cell_gives_no_figure(tmp_path, root, built):
     run, figures = run_bench(tmp_path, root, built, drop=(passive_cells()[0],))
     assert run.returncode != 0
@@ -83,12 +69,4 @@ def test_missing_cell_gives_no_figure(tmp_path, root, built):
 def test_generator_needs_the_string_in_the_grid(monkeypatch):
     monkeypatch.setattr(sizes, "ARRAYS", [size for size in sizes.ARRAYS if size[3] != pas_deck.STRING])
     with pytest.raises(RuntimeError, match="holds 0 arrays"):
-        pas_deck.deck()
-
-
-@pytest.mark.parametrize("wells, place", [(False, "in the substrate"), (True, "in wells")])
-def test_generator_needs_an_array_of_each_kind(monkeypatch, wells, place):
-    keep = [size for size in sizes.ARRAYS if (size[3] == pas_deck.STRING and size[4]) or size[4] != wells]
-    monkeypatch.setattr(sizes, "ARRAYS", keep)
-    with pytest.raises(RuntimeError, match=f"no array {place}"):
         pas_deck.deck()
