@@ -1106,7 +1106,7 @@ signoff.
 Benches
 -------
 
-``signoff/harlo.toml`` runs three ngspice decks on the extracted cells, each
+``signoff/harlo.toml`` runs four ngspice decks on the extracted cells, each
 with a title line and ``name = number`` figures.
 
 .. list-table::
@@ -1125,12 +1125,16 @@ with a title line and ``name = number`` figures.
        every corner
    * - pas
      - ``benches/harlo_pas.sp``, written by ``benches/pas_deck.py``
-     - every grid resistor and capacitor beside kit devices, hvamp's
-       feedback string as a divider of 11, and each leg of the other grid
-       arrays beside a kit chain of its units; see Passive bench
-     - res_low, res_high, cap_low, cap_high, rr_gain_low, rr_gain_high,
-       rr_leg_low, rr_leg_high, rr_leg_err_low and rr_leg_err_high at every
-       corner; rr_gain_mc_low and rr_gain_mc_high over 30 samples
+     - every grid resistor and capacitor beside kit devices, and hvamp's
+       feedback string as a divider of 11; see Passive bench
+     - res_low, res_high, cap_low, cap_high, rr_gain_low, rr_gain_high at
+       every corner; rr_gain_mc_low and rr_gain_mc_high over 30 samples
+   * - array
+     - ``benches/harlo_array.sp``, written by ``benches/array_deck.py``
+     - each leg of every grid array beside a kit chain of its units; see
+       Array bench
+     - array_leg_low, array_leg_high, array_leg_err_low and
+       array_leg_err_high at every corner
    * - match
      - ``benches/harlo_match.sp``, written by ``benches/match_deck.py``
      - every grid mirror and common-centroid pair; see Matching
@@ -1247,29 +1251,201 @@ full width. The plain 20/4 nfet template shows the same effect.
 Passive bench
 ~~~~~~~~~~~~~
 
-Besides hvamp's feedback string, the size grid holds two arrays, ``D A B D``
-in the substrate and ``D A B C A B C A B C D`` in wells, and the passive
-bench measures every leg of both. A leg is driven with 1 V at its top end,
-and its X0 returns to ground through a 0 V sense source of its own, so each
-unit's R0 is its lower end. DUM and B are on ground. Beside each leg lies a
-chain of kit res_xhigh_po devices of the same width and segment length. Each
-kit unit's body is tied as in the array's netlist, to the unit's lower end in
-wells and to ground otherwise, and the kit model's body term therefore acts
+The passive bench runs every grid resistor and capacitor as signoff extracts
+it, with wiring resistance and capacitance, beside kit devices of the same
+size. A resistor unit gets 1 V from R0 to R1 with R1 and its body on ground,
+and the bench prints the ratio of the two currents. A capacitor's C0 is
+driven at 1 kHz with each C1 held at 0 V through its own sense source, so
+that only the C0 to C1 capacitance is compared. hvamp's feedback string
+(``harlo_rrarray_w1p41_l406_s7_daaaaabaaaaad_nw``) is run as a divider, 9 V
+on A10 with A0 and B1 joined, beside the same string of kit devices with each
+unit's body on its lower end. The project's own rows in
+``signoff/harlo.toml`` hold each resistor between 0.98 and 1.0 of its kit
+devices, each capacitor between 0.99 and 1.01, the divider within 0.02 % of
+the kit string (the budget for resistor heads and contacts in HARLO
+architecture, hvamp, Budgets) at every corner, and every one of 30
+mismatch samples of the divider inside hvamp's gain window of 10.89 to 11.11.
+The table gives the ratios of ``signoff run signoff/harlo.toml`` at commit
+e540c1c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss_cold
+     - ff_hot
+   * - harlo_resxhigh_w0p35_l0p51_s1
+     - 0.9909
+     - 0.9921
+     - 0.9891
+   * - harlo_resxhigh_w1p41_l406_s7_nw
+     - 0.9994
+     - 0.9995
+     - 0.9993
+   * - harlo_resxhigh_w1p41_l406_s7
+     - 0.9994
+     - 0.9995
+     - 0.9993
+   * - harlo_resxhigh_w5p73_l240_s4_nw
+     - 0.9983
+     - 0.9985
+     - 0.9979
+   * - harlo_mim_w2_l2_n1
+     - 1.0081
+     - 1.0067
+     - 1.0100
+   * - harlo_mim_w22p2_l22p2_n2
+     - 1.0025
+     - 1.0023
+     - 1.0029
+   * - harlo_mim_w5_l12p5_n3
+     - 1.0046
+     - 1.0041
+     - 1.0054
+   * - harlo_mim_w30_l30_n4
+     - 1.0019
+     - 1.0017
+     - 1.0021
+   * - divider error of the feedback string
+     - +0.0013 %
+     - +0.0011 %
+     - +0.0015 %
+
+The resistors read low because Magic adds the resistance of the head
+contacts, li and mcon to the kit model, whose head resistance holds part of
+the same path. That is about 30 Ω, which is 1.1 % of the shortest unit (about
+3.3 kΩ at ff_hot) and 0.06 % of hvamp's 576 kΩ unit. The row's floor of 0.98
+leaves room for it and still fails a unit that loses a segment or takes the
+model of another width.
+
+Over mismatch the divider's spread agrees with a hand calculation from the
+kit's coefficient. Each 58 µm segment of a 1.41 µm unit has σ(ΔR/R) =
+4.64 %·µm / √(1.41 µm × 58 µm) = 0.513 %, a unit of seven 0.194 %, and the
+divider (1 + R3/R4) therefore (10/11) × 0.194 % × √(1/10 + 1) = 0.185 %.
+``signoff sim signoff/harlo.toml pas --corner tt --samples 300`` at commit
+aa713a6 gave σ/mean = 0.183 % and samples from 10.928 to 11.058. The 30
+samples of signoff's run give 0.135 % and 10.956 to 11.026, a low draw of the
+spread.
+
+The capacitors read high because Magic counts met4 over met3 as wiring
+capacitance from C0 to C1, 84.03 aF/µm² of overlap and up to 70.52 aF/µm of
+met4 edge, although on silicon the top plate lies between the two metals at
+the potential of met4. In the extractions of the grid capacitors at commit
+53e4101, a met4 sheet over the whole plate added 4.3 % to 4.8 % to every grid
+cell at tt, each via3 of a row along the plate's edge added about 44 aF and
+each via3 of a column down the middle of the plate about 65 aF, since an edge
+row faces met3 on one side only. Magic's fringe from a met4 edge reaches
+8 µm over met3, so met3 drawn beyond the bottom plate adds coupling as well.
+A 0.5 µm met3 bar below the plates for the C1 pin added 1.04 aF to
+``harlo_mim_w2_l2_n1`` and nothing to the larger cells, whose plates are
+longer than 8 µm. A parent that joins C1 in met3 adds such coupling in its
+own extraction, as the bar did.
+
+The wiring that Magic adds is the same at every corner, so the ratio is
+highest at ff_hot, where the kit's capacitance is low.
+``harlo_mim_w2_l2_n1`` has the least room: its via3 and met4 add 75.02 aF
+against 1 % of 7.517 fF, 75.17 aF. These contacts of the 2 µm plate were
+extracted with ``signoff extract`` and run in ngspice outside signoff with
+the kit's ll section (the capacitance of ff_hot) at commit b292c90, each
+checked in both DRC decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - met4 of the 2 µm plate
+     - C0 to C1 wiring (aF)
+     - Ratio at ll
+     - DRC
+   * - pad with a 0.33 µm tab out across the top edge, 0.185 µm beyond the
+       bottom plate (the template)
+     - 75.02
+     - 1.00998
+     - clean
+   * - the same, with a 0.5 µm C1 bar below the bottom plate (commit
+       53e4101)
+     - 76.06
+     - 1.01012
+     - clean
+   * - the pad alone
+     - 56.18
+     - 1.00747
+     - m4.4a, 0.109 µm²
+   * - the pad and the tab up to the edge of the bottom plate
+     - 72.32
+     - 1.00962
+     - m4.4a, 0.180 µm²
+   * - a 0.33 µm by 0.73 µm strip inside capm, no tab
+     - 94.45
+     - 1.01256
+     - clean
+   * - a 0.49 µm square inside capm, no tab
+     - 88.65
+     - 1.01179
+     - clean
+   * - a strip over a full row of four via3, no tab
+     - 167.43
+     - 1.02227
+     - clean
+   * - a 0.30 µm tab, 0.225 µm beyond the bottom plate
+     - 75.24
+     - 1.01001
+     - clean
+   * - the 0.33 µm tab, 0.30 µm beyond the bottom plate
+     - 76.50
+     - 1.01018
+     - clean
+   * - a 0.30 µm tab up to an arm 1 µm above the bottom plate, running left
+       past its corner
+     - 85.67
+     - 1.01140
+     - clean
+
+m4.4a asks for 0.24 µm² of met4. Kept inside capm, all of it is overlap and
+each of its edges fringes onto the plate. The tab puts a quarter of that area
+beyond the bottom plate, where only the fringe from the plate's own edge
+reaches it. Any met4 beyond the top edge and over its length adds coupling,
+whether it lies close to the edge or 1 µm away, so the tab is as short as
+m4.4a allows.
+
+Magic gives the capm layer no resistance, so the top plate's series
+resistance in the extraction is that of the via3, 4.5 Ω each, and of the
+met4. The real part of each cell's impedance from C0 to C1 at 1 MHz, from the
+same netlists, is 4.63 Ω for ``harlo_mim_w2_l2_n1``, 1.25 Ω for
+``harlo_mim_w22p2_l22p2_n2``, 0.40 Ω for ``harlo_mim_w5_l12p5_n3`` and
+1.18 Ω for ``harlo_mim_w30_l30_n4``, the same within 0.02 Ω at the three
+sections. The kit's model has no resistance, so the spread of current across
+a plate is not modelled by either.
+
+Array bench
+~~~~~~~~~~~
+
+The array bench measures every leg of the three grid arrays, hvamp's
+feedback string ``D A A A A A B A A A A A D`` and ``D A B C A B C A B C D``
+in wells and ``D A B D`` in the substrate. A leg is driven with 1 V at its
+top end, and its X0 returns to ground through a 0 V sense source of its own,
+so each unit's R0 is its lower end. DUM and B are on ground. Beside each leg
+lies a chain of kit res_xhigh_po devices of the same width and segment
+length. Each kit unit's body is tied as in the array's netlist, to the unit's
+lower end in wells and to ground otherwise, so the kit model's body term acts
 alike on both.
 
-rr_leg_ratio_min and rr_leg_ratio_max are the smallest and largest leg
-current over its kit chain's current across both arrays. For each pair of
-legs of one array, the ratio of their currents is compared with the same
-ratio of their kit chains, and rr_leg_err_pct is the pair error furthest from
-zero, with its sign. The rows hold the leg ratios between 0.98 and 1.0 and
-the error within ±0.02 %, as for the grid resistors and hvamp's string. The
-leg figures are also printed in the 30 mismatch samples, where no row judges
-them.
+leg_ratio_min and leg_ratio_max are the smallest and largest leg current over
+its kit chain's current across all arrays. For each pair of legs of one
+array, the ratio of their currents is compared with the same ratio of their
+kit chains, and leg_err_pct is the pair error furthest from zero, with its
+sign. The rows hold the leg ratios between 0.98 and 1.0 and the error within
+±0.02 %, as for the grid resistors and hvamp's string in the passive bench.
+The bench is kept apart from the passive bench because every added device
+with kit mismatch redraws the mismatch samples of the others in ngspice, and
+the passive bench's samples of hvamp's string are kept as they were.
 
 The figures read as follows (``signoff run signoff/harlo.toml --only spec``
-at commit 82f15c8). Both legs of ``D A B D`` read the same and give the
-smallest ratio. In the three-leg array the legs read lower from A to C by 5
-to 7 ppm a step, which sets the ratio error.
+at commit e609644). Both legs of ``D A B D`` read the same and give the
+smallest ratio, because the heads and routing weigh most in its 0.51 µm
+units. The largest pair error is that of hvamp's string, between its leg of
+ten units and its leg of one, and the three legs of the three-leg array read
+lower from A to C by 5 to 8 ppm a step.
 
 .. list-table::
    :header-rows: 1
@@ -1278,18 +1454,18 @@ to 7 ppm a step, which sets the ratio error.
      - tt
      - ss_cold
      - ff_hot
-   * - rr_leg_ratio_min
+   * - leg_ratio_min
      - 0.9862
      - 0.9879
      - 0.9838
-   * - rr_leg_ratio_max
-     - 0.9969
-     - 0.9973
-     - 0.9963
-   * - rr_leg_err_pct (%)
-     - 0.0013
-     - 0.0011
-     - 0.0015
+   * - leg_ratio_max
+     - 0.9993
+     - 0.9994
+     - 0.9992
+   * - leg_err_pct (%)
+     - +0.0025
+     - +0.0027
+     - +0.0023
 
 Matching
 ~~~~~~~~
