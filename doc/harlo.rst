@@ -28,8 +28,12 @@ Two commands serve a fresh checkout, run from the repository's root.
        checks (``make hvamp-hand``, ``loop-hand``, ``psrr-hand`` and
        ``soa-hand``)
 
-``make gds`` rebuilds the cells alone (``python -m harlo.build --out build``,
-with ``--backend laygo2|klayout`` to force a path). ``make ring-check`` runs
+``make gds`` builds the cells alone (``python -m harlo.build --out build``,
+with ``--backend laygo2|klayout`` to force a path). It builds them only when a
+source under ``harlo/`` is newer than ``build/backend.txt``, which the build
+writes last, so ``make test`` after ``make`` builds nothing again and a build
+that stopped part-way is redone. A change of ``HARLO_BACKEND`` alone does not
+rebuild the cells; ``make clean`` first does. ``make ring-check`` runs
 the ring check on every built GDS file, and ``make pending`` prints the open
 items of ``signoff/pending``.
 
@@ -88,9 +92,10 @@ layout).
        its layout in release 0.3.
    * - ``benches/``
      - the library's own decks for drive (``harlo_dev.sp``), passives
-       (``harlo_pas.sp``), matching (``harlo_match.sp``) and the kit's body
-       current (``kit_body.sp``), with ``pas_deck.py`` and ``match_deck.py``,
-       which write the passive and the matching deck from the size grid
+       (``harlo_pas.sp``), array legs (``harlo_array.sp``), matching
+       (``harlo_match.sp``) and the kit's body current (``kit_body.sp``),
+       with ``pas_deck.py``, ``array_deck.py`` and ``match_deck.py``, which
+       write three of them from the size grid
    * - ``signoff/``
      - ``harlo.toml``, ``hvamp.toml``, the locked ``*.limits.toml`` copies
        and ``pending``, the list of open items

@@ -85,7 +85,7 @@ Every figure, with the run that made it, is in the documents below.
 | --- | --- |
 | `harlo/` | the library: technology, templates, primitives, drawing paths, SPICE writer, size grid, build, checks, figure readers, body-current fit |
 | `blocks/NAME/` | one block, for hvamp its sizing and schematic writer, loop model, benches, post scripts, hand checks and schematic |
-| `benches/` | the library's own ngspice decks and the scripts that write two of them |
+| `benches/` | the library's own ngspice decks and the scripts that write three of them |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `studies/` | runs kept outside CI (`make study`) |
 | `tests/` | pytest suites, with their inputs, fixtures and planted faults |
