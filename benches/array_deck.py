@@ -2,16 +2,10 @@
 
 import sys
 
+from benches.pas_deck import chain
 from harlo import netlist, sizes
 from harlo.primitives import rrarray
 from harlo.templates import res
-
-
-def chain(prefix, low, high, segments, body, model, length):
-    """Kit devices of one unit in series from low to high, each segment's body on body."""
-    nodes = [low] + [f"{prefix}_{j}" for j in range(1, segments)] + [high]
-    return [f"x{prefix}_{j} {a} {b} {body} {model} l={netlist.fmt(length)}"
-            for j, (a, b) in enumerate(zip(nodes, nodes[1:]))]
 
 
 def legs(index, size):
