@@ -51,6 +51,8 @@ def check_operating_point(vectors, supply, output, target, what="the operating p
 def check_transient(vectors, what, supplies, margin=TRANSIENT_MARGIN):
     """Raise RunError at the first node, in file order, that lies more than margin outside 0 V to the
     highest of supplies at some time point, or that is not a finite number there."""
+    if not supplies:
+        raise ValueError("a transient needs at least one supply to be checked against")
     time = vectors["time"]
     tops = [max(values) for values in zip(*(vectors[supply] for supply in supplies))]
     for name, trace in vectors.items():
