@@ -179,3 +179,10 @@ def test_bypass_bottom_plate_on_vddhv(root):
     assert len(lines) == 1
     assert lines[0][1:4] == ["PG2", "VDDHV", "sky130_fd_pr__cap_mim_m3_1"]
     assert f"w={hvamp.CB_W:g}" in lines[0] and f"m={hvamp.CB_PLATES}" in lines[0]
+
+
+def test_mismatch_coefficients_come_from_the_technology():
+    from harlo.checks import matching
+    from harlo.tech import mismatch
+    assert hvamp.AVT is mismatch.AVT
+    assert matching.AVT is mismatch.AVT
