@@ -33,9 +33,9 @@ with ``--backend laygo2|klayout`` to force a path). It builds them only when a
 source under ``harlo/`` is newer than ``build/backend.txt``, which the build
 writes last, so ``make test`` after ``make`` builds nothing again and a build
 that stopped part-way is redone. A change of ``HARLO_BACKEND`` alone does not
-rebuild the cells, so a forced path needs ``make clean`` first. ``make ring-check`` runs
-the ring check on every built GDS file, and ``make pending`` prints the open
-items of ``signoff/pending``.
+rebuild the cells, so a forced path needs ``make clean`` first.
+``make ring-check`` runs the ring check on every built GDS file, and
+``make pending`` prints the open items of ``signoff/pending``.
 
 Repository layout
 -----------------
