@@ -1963,6 +1963,9 @@ the table names the verdict of its run.
 grid passes drc, lvs and pex, the transistors and cascode stacks pass the
 drive bench, the passive cells pass the passive bench, the matching bench
 measures every mirror and common-centroid pair, and each of the four planted
-ring faults is caught. ``signoff/pending`` holds no row for the library.
+ring faults is caught. ``signoff/pending`` holds no row for the library. The
+same run in ``make test`` of ``.ci/run`` at commit a80ac81, with the array
+bench added, also ends in ``SIGNOFF PASS``, and the arrays pass the array
+bench.
 
 .. include:: cells.rst
