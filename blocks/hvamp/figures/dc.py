@@ -10,7 +10,7 @@ the run is not valid and 2 when dc.raw cannot be read.
 import bisect
 import sys
 
-from harlo.figures.post import run_post
+from harlo.figures.post import RunError, run_post
 from harlo.figures.raw import RawError, read_run
 
 RAW_FILE = "dc.raw"
@@ -48,10 +48,6 @@ HYSTERESIS_LIMIT = 10e-3
 # that a last time point a rounding error short of a pwl corner does not
 # fail the run.
 RAMP_SLACK = 1e-6
-
-
-class RunError(ValueError):
-    """The run gives no valid figures."""
 
 
 def load(folder):
@@ -257,7 +253,7 @@ def measure(vectors):
 
 
 def main(argv=None):
-    return run_post("hvamp_dc", "blocks.hvamp.figures.dc", argv, load, measure, invalid=RunError)
+    return run_post("hvamp_dc", "blocks.hvamp.figures.dc", argv, load, measure)
 
 
 if __name__ == "__main__":

@@ -3,13 +3,14 @@ that VIN asks for."""
 
 from harlo.figures import post
 
-OP_VECTORS = ("v(vout)", "v(target)", "v(vddhv)")
-SUPPLIES = ("v(vddhv)",)
+VOUT, TARGET, VDDHV = "v(vout)", "v(target)", "v(vddhv)"
+OP_VECTORS = (VOUT, TARGET, VDDHV)
+SUPPLIES = (VDDHV,)
 
 
 def check_operating_point(vectors, what="the operating point"):
     """VOUT of an operating point after checking every node against the rails and VOUT against its target."""
-    return post.check_operating_point(vectors, "v(vddhv)", "v(vout)", "v(target)", what)
+    return post.check_operating_point(vectors, VDDHV, VOUT, TARGET, what)
 
 
 def check_transient(vectors, what, supplies=SUPPLIES):

@@ -29,7 +29,6 @@ READ_DELAY = 1e-3
 COLLAPSE_FRACTION = 0.99
 
 
-
 def check_time(tran):
     """The time scale, after checking that it rises at every point and that every trace has one value per point."""
     time = tran["time"]

@@ -25,6 +25,7 @@ from harlo.figures.raw import read_run
 from harlo.figures.step import (StepError, check_held, final_value, find_edges, overshoot, rise_time, settling_time,
                                 slew_rate, value_at, windows)
 
+from .ac import LEVELS
 from .operating_point import OP_VECTORS, check_operating_point, check_transient
 
 OP_FILE = "step_op.raw"
@@ -37,7 +38,6 @@ STEP_VECTORS = (TIME, VIN, VOUT, "v(fb)", VDDHV, "v(xdut.x)", "v(xdut.n16)", "v(
                 "v(xdut.m2)", "v(xdut.p1)", "v(xdut.vmid)")
 
 GAIN = 11.0
-LEVELS = (("low", 0.5), ("mid", 4.75), ("high", 9.0))
 LARGE_STEPS = {"up": (0.5, 9.0), "down": (9.0, 0.5)}
 CODE = 2.6e-3
 CODE_TOLERANCE = 0.2
