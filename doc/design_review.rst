@@ -6,7 +6,8 @@ second review of the plan and the specification added two cases. Row 8 was
 found in the first sign-off runs of the library, rows 9 to 12 by a
 schematic-level trial of the plan's topology, and rows 13 to 15 by the review
 of the layout plan, which began with a schematic trial that carried the
-string's extracted well capacitance. Each row
+string's extracted well capacitance, and row 16 by a transient run that held
+VIN at the first DAC codes. Each row
 below gives the failing case in short, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. A finding whose test
 belongs to a later release names that release, and its row stays in
@@ -268,3 +269,10 @@ belongs to a later release names that release, and its row stays in
      - ``tests/test_spacing.py``, whose neighbour just inside 4.5 µm is
        refused, and hvamp's drc in signoff once the block is drawn
        (release 0.3).
+   * - 16
+     - VOUT oscillates with VIN held at 0 V or the next code (ss_cold,
+       res_high_cap_low_cold).
+     - low
+     - None, since it lies below the 0.5 V output range (hvamp description,
+       sections Ports and DC figures).
+     - No bench checks it.

@@ -37,10 +37,10 @@ VOUT_MID = 4.75
 VIN_TOP = 0.830
 VIN_MID = 0.4316
 
-# Where VIN reaches 0 V the output sits on its floor and rings as it leaves
-# it, and the string taps swing up to about 65 mV below ground through the
-# Miller capacitors (ss_cold); a false solution of the string lies volts
-# outside the rails.
+# While VIN stays at 0 V the loop has no phase margin at ss_cold and
+# res_high_cap_low_cold, so VOUT oscillates at its floor for as long as VIN
+# is held there and the string taps can swing below ground through the
+# Miller capacitors. A false solution of the string lies volts outside the rails.
 RAIL_MARGIN = 0.1
 HYSTERESIS_LIMIT = 10e-3
 
@@ -130,8 +130,9 @@ def grid_traces(vectors):
     """VOUT, VDDHV current and reference current per DAC code averaged over both ramps, and VOUT's hysteresis.
 
     The hysteresis is taken over the codes where both ramps lie inside VOUT_LOW
-    to VOUT_HIGH: at the output's floor the loop leaves saturation with a few
-    cycles of ringing, which the two ramps meet at different moments.
+    to VOUT_HIGH. At the first DAC codes the loop has no phase margin at
+    ss_cold and res_high_cap_low_cold and VOUT oscillates, so the two ramps
+    do not agree there.
     """
     rising, falling = (on_grid(vectors[VIN], ramp) for ramp in ramps(vectors[VIN]))
     ramp_pairs = [(sample(vectors[name], rising), sample(vectors[name], falling)) for name in (VOUT, IDDHV, IREF)]
